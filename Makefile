@@ -1,19 +1,33 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+export TMPDIR := /tmp
 
 CELLS := bias clkgen ota1 sc1 ota2 sc2 comparator
-SCHEMATICS := $(wildcard $(CELLS:%=cells/%.sch))
-NETLISTS := $(SCHEMATICS:cells/%.sch=build/%.spice)
+NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile xschemrc -o build
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim check test signoff clean
+.PHONY: all sim check test signoff spectrum clean
 
 all: $(NETLISTS)
 
-build/%.spice: cells/%.sch xschemrc
+build/%.spice: cells/%.sch cells/%.sym xschemrc
 	@mkdir -p build $(HOME)/.xschem
 	$(XSCHEM) $<
-	@test -s $@
+	@grep -q '^\.subckt $*' $@
+
+sim: all
+	signoff sim signoff/vigrel.toml modulator_levels --corner tt
+	signoff sim signoff/vigrel.toml modulator_dc --corner tt
+
+test:
+	tclsh tests/all.tcl
+
+signoff: all
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+check: all test signoff
 
 clean:
 	rm -rf build

@@ -1,0 +1,53 @@
+first integrator input-referred offset in test mode, y alternating
+.include spice/integ1.spice
+.include spice/integ2.spice
+
+.param tclk = 488.28125n
+
+vsup vdd_source 0 {vdd}
+rsup vdd_source vdd 0.5
+vrefp refp_source 0 {vdd/2 + vref/2}
+rrefp refp_source vrefp 50
+vrefn refn_source 0 {vdd/2 - vref/2}
+rrefn refn_source vrefn 50
+* the input is left at mid-supply; test mode samples vcm instead
+vinp inp_source 0 {vdd/2}
+rinp inp_source vinp 1k
+vinn inn_source 0 {vdd/2}
+rinn inn_source vinn 1k
+
+* y toggles each clock just after the strobe, so the reference cancels over pairs
+vclk clk_source 0 pulse({vdd} 0 {tclk/2} 1n 1n {tclk/2 - 1n} {tclk})
+rclk clk_source clk 100
+vrst rst_source 0 pwl(0 {vdd} {0.1*tclk} {vdd} {0.1*tclk + 1n} 0)
+rrst rst_source rst 100
+vtest test_source 0 {vdd}
+rtest test_source test 100
+vy y_source 0 pulse(0 {vdd} {tclk + 5n} 1n 1n {tclk - 1n} {2*tclk})
+ry y_source y 1k
+
+xbias vdd 0 ib1 ib2 vcm vcmota bias
+xclk clk rst test y p1 p1b p1d p1db p2 p2b p2d p2db sin sinb scm scmb dp dpb dn dnb strobe vdd 0 clkgen
+xint1 vinp vinn vrefp vrefn vcm vcmota v1p v1n p1 p2 sin sinb scm scmb dp dpb dn dnb rst ib1 vdd 0 integ1
+xint2 v1p v1n vrefp vrefn vcm vcmota v2p v2n p1 p1d p1db p2 p2d p2db dp dpb dn dnb rst ib2 vdd 0 integ2
+ccmpp v2p 0 20f
+ccmpn v2n 0 20f
+cwp1 p1 0 40f
+cwp2 p2 0 40f
+cwp1d p1d 0 40f
+cwp2d p2d 0 40f
+cwdp dp 0 40f
+cwdn dn 0 40f
+
+* a 0.1 mV offset moves v1 by 33 uV a clock, below default tolerances
+.options method=gear reltol=1e-6 vntol=1n abstol=1e-15 chgtol=1e-20
+.csparam tstop = {36*tclk}
+.control
+set wr_singlescale
+set wr_vecnames
+save p2 v1p v1n
+tran 0.5n $&tstop 0 2n
+let v1 = v(v1p) - v(v1n)
+wrdata offset.txt v(p2) v1
+.endc
+.end

@@ -1,0 +1,50 @@
+vigrel at half-scale dc inputs, from reset, with its supply power
+.include spice/vigrel.spice
+
+.param tclk = 488.28125n
+.param vin = 0.3
+
+* supply, reference and inputs through their source impedances
+vsup vdd_source 0 {vdd}
+rsup vdd_source vdd 0.5
+vrefp refp_source 0 {vdd/2 + vref/2}
+rrefp refp_source vrefp 50
+vrefn refn_source 0 {vdd/2 - vref/2}
+rrefn refn_source vrefn 50
+vinp inp_source 0 {vdd/2 + vin/2}
+rinp inp_source vinp 1k
+vinn inn_source 0 {vdd/2 - vin/2}
+rinn inn_source vinn 1k
+
+* clock, reset released in the third clock high phase, test mode off
+vclk clk_source 0 pulse(0 {vdd} 0 1n 1n {tclk/2 - 1n} {tclk})
+rclk clk_source clk 100
+vrst rst_source 0 pwl(0 {vdd} {2.1*tclk} {vdd} {2.1*tclk + 1n} 0)
+rrst rst_source rst 100
+vtest test_source 0 0
+rtest test_source test 100
+
+xdut vdd 0 vinp vinn vrefp vrefn clk rst test bit vigrel
+* bit drives the offset counter and about 200 um of wire
+cbit bit 0 30f
+
+.options method=gear reltol=1e-4
+.csparam tstop = {290.5*tclk}
+.csparam tfrom = {34.6*tclk}
+.csparam supply = {vdd}
+.control
+set wr_singlescale
+set wr_vecnames
+save clk rst bit vsup#branch
+tran 1n $&tstop
+wrdata bits_pos.txt v(clk) v(rst) v(bit)
+meas tran isupply avg i(vsup) from=$&tfrom to=$&tstop
+let power_uw = -isupply * supply * 1e6
+print power_uw
+alterparam vin = -0.3
+reset
+save clk rst bit
+tran 1n $&tstop
+wrdata bits_neg.txt v(clk) v(rst) v(bit)
+.endc
+.end

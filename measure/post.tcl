@@ -1,0 +1,73 @@
+set here [file dirname [info script]]
+source [file join $here bitstream.tcl]
+source [file join $here settling.tcl]
+
+proc setting {name {default ""}} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        set value $::env($name)
+    } elseif {$default ne ""} {
+        set value $default
+    } else {
+        error "$name is not set"
+    }
+    if {![string is double -strict $value]} {
+        error "$name is not a number: $value"
+    }
+    return $value
+}
+
+proc run_file {name} {
+    file join [setting_text SIGNOFF_DIR] $name
+}
+
+proc setting_text {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+proc figure {name value} {
+    puts [format "%s = %.9g" $name $value]
+}
+
+proc main {arguments} {
+    if {[llength $arguments] != 1} {
+        error "usage: post.tcl halves|level|settle|offset"
+    }
+    switch -- [lindex $arguments 0] {
+        halves {
+            set vdd [setting SIGNOFF_VDD]
+            set positive [bitstream::file_mean [run_file bits_pos.txt] $vdd]
+            set negative [bitstream::file_mean [run_file bits_neg.txt] $vdd]
+            figure mean_pos_half $positive
+            figure mean_neg_half $negative
+        }
+        level {
+            set vdd [setting SIGNOFF_VDD]
+            set level [setting SIGNOFF_LEVEL]
+            set mean [bitstream::file_mean [run_file bits_level.txt] $vdd]
+            figure transfer_error [expr {abs($mean - $level)}]
+            figure bitstream_mean $mean
+        }
+        settle {
+            set short [wrdata::read [run_file settle_short.txt] 3]
+            set long [wrdata::read [run_file settle_long.txt] 3]
+            figure settling_error_pct [settling::error_pct $short $long]
+        }
+        offset {
+            set a1 [setting SIGNOFF_A1 [expr {1.0 / 3.0}]]
+            lassign [settling::offset [wrdata::read [run_file offset.txt] 3] $a1] offset drift
+            figure offset_mv $offset
+            figure drift_uv_per_clock $drift
+        }
+        default {
+            error "unknown kind [lindex $arguments 0]"
+        }
+    }
+}
+
+if {[catch {main $argv} message]} {
+    puts stderr "post: $message"
+    exit 1
+}

@@ -1,0 +1,37 @@
+* vigrel: second-order 1-bit switched-capacitor delta-sigma modulator
+
+.include integ1.spice
+.include integ2.spice
+
+.subckt vigrel vdd vss vinp vinn vrefp vrefn clk rst test bit
+xbias vdd vss ib1 ib2 vcm vcmota bias
+xclk clk rst test bit p1 p1b p1d p1db p2 p2b p2d p2db sin sinb scm scmb dp dpb dn dnb strobe vdd vss clkgen
+xint1 vinp vinn vrefp vrefn vcm vcmota v1p v1n p1 p2 sin sinb scm scmb dp dpb dn dnb rst ib1 vdd vss integ1
+xint2 v1p v1n vrefp vrefn vcm vcmota v2p v2n p1 p1d p1db p2 p2d p2db dp dpb dn dnb rst ib2 vdd vss integ2
+xcmp v2p v2n strobe rst bit yb vdd vss comparator
+
+* estimated wire loads
+* phase lines from the clock generator across both integrators, about 300 um each
+cwp1 p1 vss 40f
+cwp2 p2 vss 40f
+cwp1d p1d vss 40f
+cwp1db p1db vss 40f
+cwp2d p2d vss 40f
+cwp2db p2db vss 40f
+cwdp dp vss 40f
+cwdpb dpb vss 40f
+cwdn dn vss 40f
+cwdnb dnb vss 40f
+* input switch controls reach the first integrator only, about 150 um
+cwsin sin vss 20f
+cwsinb sinb vss 20f
+cwscm scm vss 20f
+cwscmb scmb vss 20f
+* bias and common-mode lines, about 300 um
+cwib1 ib1 vss 40f
+cwib2 ib2 vss 40f
+cwvcm vcm vss 40f
+cwvcmota vcmota vss 40f
+* decision back to the clock generator, about 200 um
+cwy bit vss 25f
+.ends vigrel
