@@ -7,6 +7,8 @@ vigrel at half-scale dc inputs, from reset, with its supply power
 * supply, reference and inputs through their source impedances
 vsup vdd_source 0 {vdd}
 rsup vdd_source vdd 0.5
+* supply decoupling of the host chip
+cdecouple vdd 0 100p
 vrefp refp_source 0 {vdd/2 + vref/2}
 rrefp refp_source vrefp 50
 vrefn refn_source 0 {vdd/2 - vref/2}
@@ -36,7 +38,7 @@ cbit bit 0 30f
 set wr_singlescale
 set wr_vecnames
 save clk rst bit vsup#branch
-tran 1n $&tstop
+tran 20n $&tstop
 wrdata bits_pos.txt v(clk) v(rst) v(bit)
 meas tran isupply avg i(vsup) from=$&tfrom to=$&tstop
 let power_uw = -isupply * supply * 1e6
@@ -44,7 +46,7 @@ print power_uw
 alterparam vin = -0.3
 reset
 save clk rst bit
-tran 1n $&tstop
+tran 20n $&tstop
 wrdata bits_neg.txt v(clk) v(rst) v(bit)
 .endc
 .end

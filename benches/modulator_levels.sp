@@ -7,6 +7,8 @@ vigrel transfer at one dc level, from reset
 * supply, reference and inputs through their source impedances
 vsup vdd_source 0 {vdd}
 rsup vdd_source vdd 0.5
+* supply decoupling of the host chip
+cdecouple vdd 0 100p
 vrefp refp_source 0 {vdd/2 + vref/2}
 rrefp refp_source vrefp 50
 vrefn refn_source 0 {vdd/2 - vref/2}
@@ -35,7 +37,7 @@ cbit bit 0 30f
 set wr_singlescale
 set wr_vecnames
 save clk rst bit
-tran 1n $&tstop
+tran 20n $&tstop
 wrdata bits_level.txt v(clk) v(rst) v(bit)
 .endc
 .end

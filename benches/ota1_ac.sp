@@ -48,7 +48,9 @@ lbreakn snx inn 1g
 
 * Bench-only DC servo: holds the input common mode at vcmota + dv and closes
 * the differential DC loop through 1 GH, so the open-loop gain is read above
-* a fraction of a hertz without offset pushing the outputs to a rail.
+* a fraction of a hertz without offset pushing the outputs to a rail. The
+* clamp at 50 mV removes a false operating point with the summing nodes below
+* ground.
 .param dv = 0
 bservop servop 0 v=max(0.05, v(vcmota) + dv - 0.5*(v(outp) - v(outn)))
 bservon servon 0 v=max(0.05, v(vcmota) + dv + 0.5*(v(outp) - v(outn)))
@@ -62,7 +64,6 @@ etestn testn 0 test 0 -0.5
 cbreakp testp inp 1
 cbreakn testn inn 1
 
-* the ideal servo also admits a state with the summing nodes below ground
 .nodeset v(vcmota)={0.22*vdd} v(vcm)={vdd/2} v(inp)={0.22*vdd} v(inn)={0.22*vdd}
 + v(spx)={0.22*vdd} v(snx)={0.22*vdd} v(outp)={vdd/2} v(outn)={vdd/2}
 
@@ -72,7 +73,7 @@ let supply_ua = i(vota)*1e6
 print supply_ua
 
 ac dec 20 1 1g
-let gain_db = db(v(outp) - v(outn))
+let gain_db = db(ac1.v(outp) - ac1.v(outn))
 meas ac dc_gain_db find gain_db at=1
 meas ac unity when gain_db=0
 let gbw_mhz = unity/1e6
@@ -80,16 +81,16 @@ print dc_gain_db gbw_mhz
 
 * .noise is an estimate: ngspice has no periodic noise analysis
 noise v(outp,outn) vtest lin 1 1e3 1e3
-let noise_1k_nv = inoise_spectrum*1e9
+let noise_1k_nv = noise1.inoise_spectrum*1e9
 print noise_1k_nv
 noise v(outp,outn) vtest lin 1 1e6 1e6
-let noise_1m_nv = inoise_spectrum*1e9
+let noise_1m_nv = noise2.inoise_spectrum*1e9
 print noise_1m_nv
 
 alterparam dv = -0.1
 reset
 ac dec 20 1 1g
-let gain_db = db(v(outp) - v(outn))
+let gain_db = db(ac2.v(outp) - ac2.v(outn))
 meas ac dc_gain_db_cm_low find gain_db at=1
 meas ac unity_cm_low when gain_db=0
 let gbw_mhz_cm_low = unity_cm_low/1e6
@@ -98,7 +99,7 @@ print dc_gain_db_cm_low gbw_mhz_cm_low
 alterparam dv = 0.1
 reset
 ac dec 20 1 1g
-let gain_db = db(v(outp) - v(outn))
+let gain_db = db(ac3.v(outp) - ac3.v(outn))
 meas ac dc_gain_db_cm_high find gain_db at=1
 meas ac unity_cm_high when gain_db=0
 let gbw_mhz_cm_high = unity_cm_high/1e6

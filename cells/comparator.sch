@@ -23,13 +23,13 @@ C {lab_pin.sym} 220 -1230 0 1 {name=l5 lab=xa}
 C {lab_pin.sym} 220 -1170 0 1 {name=l6 lab=tail}
 C {lab_pin.sym} 180 -1200 0 0 {name=l7 lab=inp}
 C {lab_pin.sym} 220 -1200 0 1 {name=l8 lab=vss}
-T {8 um2 pair, 1.4 mv sigma each} 270 -1220 0 0 0.2 0.2 {}
+T {8 um2 each, offset against kickback} 270 -1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -1000 0 0 {name=M3 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -1030 0 1 {name=l9 lab=xb}
 C {lab_pin.sym} 220 -970 0 1 {name=l10 lab=tail}
 C {lab_pin.sym} 180 -1000 0 0 {name=l11 lab=inn}
 C {lab_pin.sym} 220 -1000 0 1 {name=l12 lab=vss}
-T {8 um2 pair, 1.4 mv sigma each} 270 -1020 0 0 0.2 0.2 {}
+T {8 um2 each, offset against kickback} 270 -1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -800 0 0 {name=M4 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -830 0 1 {name=l13 lab=oa}
 C {lab_pin.sym} 220 -770 0 1 {name=l14 lab=xa}
@@ -78,30 +78,30 @@ C {lab_pin.sym} 220 570 0 1 {name=l42 lab=vdd}
 C {lab_pin.sym} 180 600 0 0 {name=l43 lab=strobe}
 C {lab_pin.sym} 220 600 0 1 {name=l44 lab=vdd}
 T {precharge within the phi2 half period} 270 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=M12 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 830 0 1 {name=l45 lab=sa}
 C {lab_pin.sym} 220 770 0 1 {name=l46 lab=vdd}
 C {lab_pin.sym} 180 800 0 0 {name=l47 lab=oa}
 C {lab_pin.sym} 220 800 0 1 {name=l48 lab=vdd}
-T {equal load on both outputs} 270 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak, keeps the threshold low} 270 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 970 0 1 {name=l49 lab=sa}
 C {lab_pin.sym} 220 1030 0 1 {name=l50 lab=vss}
 C {lab_pin.sym} 180 1000 0 0 {name=l51 lab=oa}
 C {lab_pin.sym} 220 1000 0 1 {name=l52 lab=vss}
-T {equal load on both outputs} 270 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1200 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {low threshold, ignores the common droop} 270 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1200 0 0 {name=M14 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1230 0 1 {name=l53 lab=sb}
 C {lab_pin.sym} 220 1170 0 1 {name=l54 lab=vdd}
 C {lab_pin.sym} 180 1200 0 0 {name=l55 lab=ob}
 C {lab_pin.sym} 220 1200 0 1 {name=l56 lab=vdd}
-T {equal load on both outputs} 270 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -1400 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak, keeps the threshold low} 270 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -1400 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -1430 0 1 {name=l57 lab=sb}
 C {lab_pin.sym} 580 -1370 0 1 {name=l58 lab=vss}
 C {lab_pin.sym} 540 -1400 0 0 {name=l59 lab=ob}
 C {lab_pin.sym} 580 -1400 0 1 {name=l60 lab=vss}
-T {equal load on both outputs} 630 -1420 0 0 0.2 0.2 {}
+T {low threshold, ignores the common droop} 630 -1420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -1200 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -1170 0 1 {name=l61 lab=da}
 C {lab_pin.sym} 580 -1230 0 1 {name=l62 lab=vdd}

@@ -54,14 +54,14 @@ T {load drains 0.1 to 0.2 v over corners} 540 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 260 0 0 {name=RN3 w=0.5e-6 l=50e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 230 0 1 {name=p31 lab=vcr}
 C {lab_pin.sym} 600 290 0 1 {name=p32 lab=vss}
-T {four units, 20 ua fixed tail} 840 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 260 0 0 {name=MT1 l=2u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {two units, 10 ua fixed tail} 840 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 260 0 0 {name=MT1 l=2u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 290 0 1 {name=p33 lab=tail}
 C {lab_pin.sym} 880 260 0 0 {name=p34 lab=ibias}
 C {lab_pin.sym} 920 230 0 1 {name=p35 lab=vdd}
 C {lab_pin.sym} 920 260 0 1 {name=p36 lab=vdd}
-T {20 ua tail set by cmfb, 4:1 on m11} 1140 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 260 0 0 {name=MT2 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {30 ua tail set by cmfb, fast cm loop} 1140 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 260 0 0 {name=MT2 l=1u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 290 0 1 {name=p37 lab=tail}
 C {lab_pin.sym} 1180 260 0 0 {name=p38 lab=cmc}
 C {lab_pin.sym} 1220 230 0 1 {name=p39 lab=vdd}
@@ -142,12 +142,12 @@ T {zero near the second pole} -60 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1040 0 0 {name=RZB w=1e-6 l=22e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1010 0 1 {name=p87 lab=xb}
 C {lab_pin.sym} 0 1070 0 1 {name=p88 lab=zb}
-T {1.6 pf miller cap} 240 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 1040 0 0 {name=CCA model=cap_cmim w=33e-6 l=33e-6 m=1 spiceprefix=X}
+T {2 pf miller cap, sets sampled noise} 240 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 1040 0 0 {name=CCA model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 1010 0 1 {name=p89 lab=za}
 C {lab_pin.sym} 300 1070 0 1 {name=p90 lab=outp}
-T {1.6 pf miller cap} 540 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 1040 0 0 {name=CCB model=cap_cmim w=33e-6 l=33e-6 m=1 spiceprefix=X}
+T {2 pf miller cap, sets sampled noise} 540 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1040 0 0 {name=CCB model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1010 0 1 {name=p91 lab=zb}
 C {lab_pin.sym} 600 1070 0 1 {name=p92 lab=outn}
 T {0.5 mohm sense} 840 930 0 0 0.2 0.2 {}
@@ -184,7 +184,7 @@ C {lab_pin.sym} 920 1270 0 1 {name=p109 lab=ct}
 C {lab_pin.sym} 880 1300 0 0 {name=p110 lab=nc}
 C {lab_pin.sym} 920 1330 0 1 {name=p111 lab=vss}
 C {lab_pin.sym} 920 1300 0 1 {name=p112 lab=vss}
-T {diode, 1:4 into mt2} 1140 1190 0 0 0.2 0.2 {}
+T {diode, 1:6 into mt2} 1140 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1300 0 0 {name=M11 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1330 0 1 {name=p113 lab=cmc}
 C {lab_pin.sym} 1180 1300 0 0 {name=p114 lab=cmc}
