@@ -1,11 +1,12 @@
 first integrator input-referred offset in test mode, y alternating
 .include spice/integ1.spice
-.include spice/integ2.spice
 
 .param tclk = 488.28125n
 
 vsup vdd_source 0 {vdd}
 rsup vdd_source vdd 0.5
+* supply decoupling of the host chip
+cdecouple vdd 0 100p
 vrefp refp_source 0 {vdd/2 + vref/2}
 rrefp refp_source vrefp 50
 vrefn refn_source 0 {vdd/2 - vref/2}
@@ -29,9 +30,18 @@ ry y_source y 1k
 xbias vdd 0 ib1 ib2 vcm vcmota bias
 xclk clk rst test y p1 p1b p1d p1db p2 p2b p2d p2db sin sinb scm scmb dp dpb dn dnb strobe vdd 0 clkgen
 xint1 vinp vinn vrefp vrefn vcm vcmota v1p v1n p1 p2 sin sinb scm scmb dp dpb dn dnb rst ib1 vdd 0 integ1
-xint2 v1p v1n vrefp vrefn vcm vcmota v2p v2n p1 p1d p1db p2 p2d p2db dp dpb dn dnb rst ib2 vdd 0 integ2
-ccmpp v2p 0 20f
-ccmpn v2n 0 20f
+* the second integrator's sampling network as the load, its summing node held at vcmota
+.subckt sample_load v1 vcm vcmota p1 p1d p1db p2 p2d p2db vdd vss
+xsan left p1d v1 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xsap left p1db v1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xsbn left p2d vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xsbp left p2db vcm vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xcs right left cap_cmim w=14.1u l=14.1u m=1
+xra right p1 vcmota vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xrb right p2 vcmota vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+.ends sample_load
+xloadp v1p vcm vcmota p1 p1d p1db p2 p2d p2db vdd 0 sample_load
+xloadn v1n vcm vcmota p1 p1d p1db p2 p2d p2db vdd 0 sample_load
 cwp1 p1 0 40f
 cwp2 p2 0 40f
 cwp1d p1d 0 40f
@@ -40,7 +50,9 @@ cwdp dp 0 40f
 cwdn dn 0 40f
 
 * a 0.1 mV offset moves v1 by 33 uV a clock, below default tolerances
-.options method=gear reltol=1e-6 vntol=1n abstol=1e-15 chgtol=1e-20
+* 10 aF on every node keeps the step control off the capacitance-free nodes
+* inside the resistor strings, far below any wire capacitance
+.options method=gear reltol=1e-6 vntol=1n chgtol=1e-20 cshunt=1e-17
 .csparam tstop = {36*tclk}
 .control
 set wr_singlescale

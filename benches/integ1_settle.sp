@@ -8,6 +8,8 @@ first integrator settling for the full-scale packet, against a long integration 
 * supply, reference and input through their source impedances
 vsup vdd_source 0 {vdd}
 rsup vdd_source vdd 0.5
+* supply decoupling of the host chip
+cdecouple vdd 0 100p
 vrefp refp_source 0 {vdd/2 + vref/2}
 rrefp refp_source vrefp 50
 vrefn refn_source 0 {vdd/2 - vref/2}
@@ -43,7 +45,9 @@ cwdp dp 0 40f
 cwdn dn 0 40f
 
 * the errors sought are tens of nV to a few uV, far below default tolerances
-.options method=gear reltol=1e-6 vntol=1n abstol=1e-15 chgtol=1e-20
+* 10 aF on every node keeps the step control off the capacitance-free nodes
+* inside the resistor strings, far below any wire capacitance
+.options method=gear reltol=1e-6 vntol=1n chgtol=1e-20 cshunt=1e-17
 .csparam tshort = {tclk + 20n}
 .csparam tlong = {tclk/2 + 2u + 20n}
 .control

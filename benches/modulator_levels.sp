@@ -29,7 +29,9 @@ rtest test_source test 100
 xdut vdd 0 vinp vinn vrefp vrefn clk rst test bit vigrel
 cbit bit 0 30f
 
-.options method=gear reltol=1e-4
+* 10 aF on every node keeps the step control off the capacitance-free nodes
+* inside the resistor strings, far below any wire capacitance
+.options method=gear reltol=1e-4 cshunt=1e-17
 .csparam tstop = {290.5*tclk}
 .csparam tfrom = {34.6*tclk}
 .csparam supply = {vdd}

@@ -1,0 +1,83 @@
+Design notes
+============
+
+Failures met while designing, each with its cause and the fix that was kept.
+Figures are from the schematic at tt unless a corner is named.
+
+Integrators counted the wrong way
+---------------------------------
+
+The first whole-circuit run at level 0.25 saturated within seven clocks. The
+first integrator moved by -0.25 V a clock where the loop equations ask for
++0.25 V, and the second integrator was inverted too, which turns the inner
+feedback term positive. Cause: with the summing node held by the OTA, the
+charge that Cs pushes in during phi2 raises the opposite output, so the
+switched-capacitor integrator with cross-coupled Ci inverts. Fix: integ1 and
+integ2 export the OTA's negative output as the positive state (ports outp and
+outn take the OTA's outn and outp). The feedback through Ci is unchanged.
+
+Poly resistor body left floating
+--------------------------------
+
+The kit's rppd symbol ties its body to the global net sub!, which xschem
+writes into each subcircuit as a local net. No deck declares it global, so the
+body floated: the bias cell drew 183 uA instead of 45 uA with a singular
+matrix on sub!, and the OTA outputs sat at vdd. Fix: every rppd body is tied to
+vss in the schematic.
+
+Time step collapse on the supply
+--------------------------------
+
+With reltol=1e-3 the whole-circuit transient stopped with "timestep too small,
+trouble with node vdd" at a clock edge, with or without supply decoupling.
+Fix: the modulator benches run Gear integration at reltol=1e-4 and put 100 pF
+of host-chip decoupling on vdd behind the 0.5 ohm supply resistance. A print
+step of 1 ns had also capped the internal step at 1 ns; 20 ns lets the step
+control follow the edges, and halves the run time.
+
+Comparator hysteresis
+---------------------
+
+With the set-reset latch driven straight from the StrongARM outputs, the
+latch's input capacitance depended on the stored y, which gave a
+state-dependent offset: 0.05 mV inputs gave 4 wrong decisions in 8. Matched
+buffers on both outputs fixed it (0 wrong at 0.01 mV).
+
+Comparator tripping both latch inputs
+-------------------------------------
+
+The losing StrongARM output sags to about 0.5 V before regeneration ends,
+which could set and reset the latch together. The first buffer now has a weak
+PMOS, so its threshold sits low and the losing side never trips it.
+
+OTA1 gain at fast_hot
+---------------------
+
+Without cascodes on the first-stage loads the DC gain was 57 to 61 dB at
+fast_hot, because the NMOS output conductance stays high even at L of 2 to
+4 um. Cascoded, degenerated loads give 64.8 dB there (69.6 dB at tt).
+
+False operating point of the AC servo
+-------------------------------------
+
+The ideal DC servo of the OTA benches could settle with the summing nodes and
+vcmota below ground, where the held-off NMOS switches conduct. A 50 mV clamp in
+the servo and a .nodeset on the summing nodes remove that solution.
+
+Clock generator operating point at slow_cold
+--------------------------------------------
+
+On its own, the clock generator's DC operating point does not converge at ss
+and -40 C: nodes inside gate stacks between two off transistors see only
+femtoamp leakage. clkgen_gap therefore ramps vdd under rst and starts from
+zero (uic). The whole modulator converges at slow_cold by gmin stepping.
+
+Bias start-up check passing without a start-up device
+-----------------------------------------------------
+
+A 10 us supply ramp alone starts the constant-gm core, so a ramp-only bench
+still passed with the start-up device removed. bias_startup also starts a
+second copy at full supply from the zero-current state, and it takes its
+final values from an operating point seeded in the live state. With the
+start-up device deleted the figure becomes the whole window (30 us) and the
+row fails.
