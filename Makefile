@@ -31,3 +31,7 @@ check: all test signoff
 
 clean:
 	rm -rf build
+
+# transistor-level spectrum: 8192 coherent clocks at tt, hours on one thread
+spectrum: all
+	signoff sim benches/spectrum.toml modulator_spectrum --corner tt --out build/spectrum

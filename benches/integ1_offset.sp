@@ -50,9 +50,9 @@ cwdp dp 0 40f
 cwdn dn 0 40f
 
 * a 0.1 mV offset moves v1 by 33 uV a clock, below default tolerances
-* 10 aF on every node keeps the step control off the capacitance-free nodes
-* inside the resistor strings, far below any wire capacitance
-.options method=gear reltol=1e-6 vntol=1n chgtol=1e-20 cshunt=1e-17
+* a 1 Tohm and 0.1 fF shunt on every node gives the thermal nodes of the kit's
+* resistors a defined path; both lie far below any real leakage or wire load
+.options method=gear reltol=1e-6 vntol=1n chgtol=1e-20 rshunt=1e12 cshunt=1e-16
 .csparam tstop = {36*tclk}
 .control
 set wr_singlescale

@@ -45,9 +45,9 @@ cwdp dp 0 40f
 cwdn dn 0 40f
 
 * the errors sought are tens of nV to a few uV, far below default tolerances
-* 10 aF on every node keeps the step control off the capacitance-free nodes
-* inside the resistor strings, far below any wire capacitance
-.options method=gear reltol=1e-6 vntol=1n chgtol=1e-20 cshunt=1e-17
+* a 1 Tohm and 0.1 fF shunt on every node gives the thermal nodes of the kit's
+* resistors a defined path; both lie far below any real leakage or wire load
+.options method=gear reltol=1e-6 vntol=1n chgtol=1e-20 rshunt=1e12 cshunt=1e-16
 .csparam tshort = {tclk + 20n}
 .csparam tlong = {tclk/2 + 2u + 20n}
 .control

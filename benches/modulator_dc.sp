@@ -30,9 +30,9 @@ xdut vdd 0 vinp vinn vrefp vrefn clk rst test bit vigrel
 * bit drives the offset counter and about 200 um of wire
 cbit bit 0 30f
 
-* 10 aF on every node keeps the step control off the capacitance-free nodes
-* inside the resistor strings, far below any wire capacitance
-.options method=gear reltol=1e-4 cshunt=1e-17
+* a 1 Tohm and 0.1 fF shunt on every node gives the thermal nodes of the kit's
+* resistors a defined path; both lie far below any real leakage or wire load
+.options method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-16
 .csparam tstop = {290.5*tclk}
 .csparam tfrom = {34.6*tclk}
 .csparam supply = {vdd}

@@ -91,3 +91,31 @@ yet.
      - medium
      - Slew rate of at least 20 V/us at the slow corner.
      - settling_error row at slow_cold, and slew_v_per_us of ota1_loop.
+   * - C1
+     - The constant-gm reference also rests at zero current. With a weak or
+       miswired start-up branch at slow_cold, every mirror stays at leakage,
+       and a row that times each current against its own final value then
+       passes in well under 10 us while the chip powers up dead.
+     - high
+     - bias_startup takes its final values from an operating point seeded in
+       the live state at the same corner, and also starts a second copy at
+       full supply from the zero-current state. A current that never comes
+       within 5 % of the live value prints the whole window, which misses the
+       row. With the start-up device removed the figure is 30 us.
+     - bias_startup row at every corner.
+   * - C2
+     - With 70 degrees of phase margin the closed-loop poles are complex, so
+       a single-pole settling law disagrees with the circuit by far more than
+       25 % at 60, 90 and 120 ns.
+     - high
+     - The model's linear settling must use the closed-loop two-pole response
+       built from the crossover and phase margin that ota1_loop measures at
+       the same corner.
+     - Not covered yet. The rule stands with the model in the pending list.
+   * - C3
+     - Computed as a signed figure, an overshooting response (60 degrees of
+       margin, 6 MHz crossover) reads -0.06 % and passes a 0.02 % maximum.
+     - medium
+     - settling_error_pct is the magnitude of the error.
+     - settling_error row, and tcltest cases with an overshooting and an
+       undershooting second-order step.

@@ -32,8 +32,8 @@ proc figure {name value} {
 }
 
 proc main {arguments} {
-    if {[llength $arguments] != 1} {
-        error "usage: post.tcl halves|level|settle|offset"
+    if {[llength $arguments] < 1} {
+        error "usage: post.tcl halves|level|settle|offset|spectrum points tone"
     }
     switch -- [lindex $arguments 0] {
         halves {
@@ -60,6 +60,19 @@ proc main {arguments} {
             lassign [settling::offset [wrdata::read [run_file offset.txt] 3] $a1] offset drift
             figure offset_mv $offset
             figure drift_uv_per_clock $drift
+        }
+        spectrum {
+            set vdd [setting SIGNOFF_VDD]
+            lassign $arguments kind length tone
+            if {![string is integer -strict $length] || ![string is double -strict $tone]} {
+                error "spectrum needs a record length and a tone frequency"
+            }
+            set samples [bitstream::samples [wrdata::read [run_file bits_spectrum.txt] 4] $vdd]
+            if {[llength $samples] < 32 + $length} {
+                error "[llength $samples] samples after reset, [expr {32 + $length}] needed"
+            }
+            set record [lrange $samples 32 [expr {32 + $length - 1}]]
+            figure sndr_db [spectrum::sndr_db $record 2.048e6 8e3 $tone]
         }
         default {
             error "unknown kind [lindex $arguments 0]"
