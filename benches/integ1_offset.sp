@@ -52,8 +52,8 @@ cwdn dn 0 40f
 * a 0.1 mV offset moves v1 by 33 uV a clock, below default tolerances
 * a 1 Tohm and 0.1 fF shunt on every node gives the thermal nodes of the kit's
 * resistors a defined path; both lie far below any real leakage or wire load
-.options method=gear reltol=1e-6 vntol=1n chgtol=1e-20 rshunt=1e12 cshunt=1e-16
-.csparam tstop = {36*tclk}
+.options method=trap reltol=1e-6 vntol=1n chgtol=1e-20 rshunt=1e12 cshunt=1e-16
+.csparam tstop = {33.2*tclk}
 .control
 set wr_singlescale
 set wr_vecnames

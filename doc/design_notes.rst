@@ -81,3 +81,43 @@ second copy at full supply from the zero-current state, and it takes its
 final values from an operating point seeded in the live state. With the
 start-up device deleted the figure becomes the whole window (30 us) and the
 row fails.
+
+Tight tolerances that stop at clock edges
+-----------------------------------------
+
+At the tolerances that the settling and offset figures need (reltol 1e-6,
+vntol 1 nV, chgtol 1e-20), integ1_settle first failed its operating point at
+slow_cold, and then stopped with "timestep too small" at the first clock edge,
+with a singular matrix on the nodes of the bias cell's resistor string. Three
+causes were found. An absolute current tolerance of 1e-15 A, which the
+figures do not need, made the operating point fail, so abstol stays at its
+default. The supply node had no capacitance, so the pseudo-transient
+operating point had nothing to hold it, and the host chip's 100 pF of supply
+decoupling was added as in the modulator benches. The kit's poly resistors
+carry an internal thermal node with no capacitance and no conductance when
+self-heating is off, so every node now gets a 1 Tohm and 0.1 fF shunt
+(rshunt, cshunt). Both lie far below any real leakage or wire load, and
+results with 10 aF and 0.1 fF agreed to 20 nV.
+
+Cost of the offset bench
+------------------------
+
+At these tolerances, the first integrator with the clock generator and the
+bias takes about 28 s a clock with Gear integration, almost all of it in the
+20 ns after each clock edge, where charge must be resolved to 1e-20 C. Thirty
+mismatch samples of 36 clocks would have taken about 500 core minutes. The
+bench now runs trapezoidal integration (20 s a clock; the integrator output
+after six clocks moved by 0.1 uV against Gear), stops after 33 clocks
+(32 drift samples are needed), and loads the first integrator with the second
+integrator's sampling network instead of the whole second integrator.
+
+Slow tail of the settling at fast_hot
+-------------------------------------
+
+At fast_hot the first integrator's output keeps moving after the packet has
+settled: 44 uV between 0.48 and 1 us into a long phi2 and 25 uV in the next
+microsecond, a tail with a time constant near 0.7 us and about 70 uV in all.
+It puts settling_error at 0.0169 %, against 8e-5 % at tt and 0.003 % at
+slow_cold, and inside the 0.02 % limit by a small margin. Its source has not
+been traced yet. A slow doublet in ota1 and the recovery of the bias cell's
+decoupled reference lines (time constants of 0.6 and 0.9 us) both fit it.

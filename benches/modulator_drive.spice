@@ -1,0 +1,23 @@
+* supply, reference, clock, reset and test mode of the whole-modulator benches;
+* the including deck drives vinp and vinn and defines tclk
+
+vsup vdd_source 0 {vdd}
+rsup vdd_source vdd 0.5
+* supply decoupling of the host chip
+cdecouple vdd 0 100p
+vrefp refp_source 0 {vdd/2 + vref/2}
+rrefp refp_source vrefp 50
+vrefn refn_source 0 {vdd/2 - vref/2}
+rrefn refn_source vrefn 50
+
+* reset is released in the third clock high phase, test mode off
+vclk clk_source 0 pulse(0 {vdd} 0 1n 1n {tclk/2 - 1n} {tclk})
+rclk clk_source clk 100
+vrst rst_source 0 pwl(0 {vdd} {2.1*tclk} {vdd} {2.1*tclk + 1n} 0)
+rrst rst_source rst 100
+vtest test_source 0 0
+rtest test_source test 100
+
+xdut vdd 0 vinp vinn vrefp vrefn clk rst test bit vigrel
+* bit drives the offset counter and about 200 um of wire
+cbit bit 0 30f
