@@ -1,10 +1,9 @@
 * supply, reference, clock, reset and test mode of the whole-modulator benches;
 * the including deck drives vinp and vinn and defines tclk
 
-vsup vdd_source 0 {vdd}
-rsup vdd_source vdd 0.5
-* supply decoupling of the host chip
-cdecouple vdd 0 100p
+* stiff supply: with 0.5 ohm and 100 pF of decoupling the vdd node stopped the
+* time step at a clock edge at slow_cold
+vsup vdd 0 {vdd}
 vrefp refp_source 0 {vdd/2 + vref/2}
 rrefp refp_source vrefp 50
 vrefn refn_source 0 {vdd/2 - vref/2}
