@@ -9,6 +9,9 @@ vinp inp_source 0 {vdd/2 + vin/2}
 rinp inp_source vinp 1k
 vinn inn_source 0 {vdd/2 - vin/2}
 rinn inn_source vinn 1k
+* anti-alias filter of the telemetry input, 10 ns
+cinp vinp 0 10p
+cinn vinn 0 10p
 
 * a 1 Tohm and 0.1 fF shunt on every node gives the thermal nodes of the kit's
 * resistors a defined path; both lie far below any real leakage or wire load

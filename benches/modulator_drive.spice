@@ -4,10 +4,13 @@
 * stiff supply: with 0.5 ohm and 100 pF of decoupling the vdd node stopped the
 * time step at a clock edge at slow_cold
 vsup vdd 0 {vdd}
+* reference buffer of the host chip: 50 ohm with 20 pF of decoupling a side
 vrefp refp_source 0 {vdd/2 + vref/2}
 rrefp refp_source vrefp 50
+crefp vrefp 0 20p
 vrefn refn_source 0 {vdd/2 - vref/2}
 rrefn refn_source vrefn 50
+crefn vrefn 0 20p
 
 * reset is released in the third clock high phase, test mode off
 vclk clk_source 0 pulse(0 {vdd} 0 1n 1n {tclk/2 - 1n} {tclk})

@@ -121,3 +121,16 @@ It puts settling_error at 0.0169 %, against 8e-5 % at tt and 0.003 % at
 slow_cold, and inside the 0.02 % limit by a small margin. Its source has not
 been traced yet. A slow doublet in ota1 and the recovery of the bias cell's
 decoupled reference lines (time constants of 0.6 and 0.9 us) both fit it.
+
+Time step collapse on stiff bench nodes at slow_cold
+----------------------------------------------------
+
+At slow_cold the 580-clock modulator_dc run stopped with "timestep too small"
+twice, on the supply node (0.5 ohm source, 100 pF) at 56.9 us and, with the
+supply made ideal, on vrefp (50 ohm source, 40 fF of wire) at 28.3 us of the
+negative half. Both runs repeat exactly. Cause: nodes held by a small source
+resistance with almost no capacitance, where Newton iteration at a clock edge
+kept failing. Fix: the modulator benches take the supply from an ideal source,
+give each reference line the host chip's 20 pF of decoupling behind its 50 ohm,
+and put a 1 kohm and 10 pF anti-alias filter on each input. The failing
+stretch at slow_cold then ran through (62 clocks checked).
