@@ -36,24 +36,22 @@ integrator uses the same scheme.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads; nothing is
-drawn or extracted yet, and the real-number model is not built. Each was made
-by `signoff sim signoff/vigrel.toml BENCH --corner CORNER` on 2026-12-23
-while designing: the modulator runs at tt on the tree of commit edfeaa1, the
-settling runs on c12737a, the other corners on 2920047 and the offset samples
-on e320d08. The circuits did not change between those commits; the benches'
-solver options did.
-The limit column holds the specification's limit or, for the project's own
-rows, the design target.
+Every figure below is from the schematic with estimated wire loads. Nothing is
+drawn or extracted yet, and the real-number model is not built. The figures
+come from the `signoff run` inside `.ci/run` on a clean clone of commit
+bdeabf8 (2026-12-23), except ota2_ac, the noise densities, the GBW and the slew
+rates, which are printed by `signoff sim signoff/vigrel.toml BENCH --corner
+CORNER` runs of the same circuits while designing. The limit column holds the
+specification's limit or, for the project's own rows, the design target.
 
 | figure | bench | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|
 | conversion at -0.75, -0.25, 0, 0.25, 0.75 of full scale, abs(mean - level) | modulator_levels | 0, 0, 0, 0, 0 | not run | not run | 0.02, tt only |
-| mean at +0.3 V | modulator_dc | 0.500 | see CI | see CI | 0.48 to 0.52 |
-| mean at -0.3 V | modulator_dc | -0.500 | see CI | see CI | -0.52 to -0.48 |
-| supply power | modulator_dc | 274.7 uW | | | 360 uW at tt |
+| mean at +0.3 V | modulator_dc | 0.500 | 0.500 | 0.500 | 0.48 to 0.52 |
+| mean at -0.3 V | modulator_dc | -0.500 | -0.500 | -0.500 | -0.52 to -0.48 |
+| supply power | modulator_dc | 274.8 uW | 150.3 uW | 510.7 uW | 360 uW at tt |
 | first-integrator settling error | integ1_settle | 8.0e-5 % | 0.0030 % | 0.0169 % | 0.02 % |
-| offset, mean and 3 sigma of 8 mismatch samples | integ1_offset | 0.61 mV, 0.98 mV | | | 3 mV over 30 samples |
+| offset, mean and 3 sigma of 30 mismatch samples | integ1_offset | 0.61 mV, 0.98 mV (8 samples, designing run) | | | 3 mV |
 | ota1 DC gain | ota1_ac | 69.6 dB | 70.8 dB | 64.8 dB | 60 dB |
 | ota1 GBW | ota1_ac | 29.2 MHz | 19.6 MHz | 37.3 MHz | |
 | ota1 input noise at 1 kHz, 1 MHz (.noise estimate) | ota1_ac | 110, 16.9 nV/rtHz | 97, 16.3 | 128, 18.0 | |
@@ -61,6 +59,7 @@ rows, the design target.
 | ota1 common-mode loop phase margin | ota1_loop | 65.5 deg | 71.3 deg | 59.0 deg | 45 deg |
 | ota1 loop crossover | ota1_loop | 15.0 MHz | 11.0 MHz | 19.1 MHz | |
 | ota1 slew rate | ota1_loop | 12.3 V/us | 9.6 V/us | 26.2 V/us | |
+| ota2 DC gain | ota2_ac | 58.1 dB | 59.0 dB | 56.2 dB | |
 | ota2 phase margin | ota2_loop | 84.0 deg | 87.1 deg | 80.2 deg | 60 deg |
 | ota2 common-mode loop phase margin | ota2_loop | 77.3 deg | 79.9 deg | 74.3 deg | 45 deg |
 | bias start-up | bias_startup | 0.25 us | 0.42 us | 0.22 us | 10 us |
@@ -68,8 +67,10 @@ rows, the design target.
 | comparator decision for 0.5 mV | comparator_decide | 1.28 ns | 1.97 ns | 0.99 ns | 20 ns |
 
 The whole circuit simulates at about 3.2 s a clock on one ngspice thread at tt
-(30 clocks in 96 s, reltol 1e-4), so a 288-clock run takes about 16 minutes
-and the CI run takes far longer than the 30 minutes aimed at. The first
+(30 clocks in 96 s, reltol 1e-4), so a 288-clock run takes about 16 minutes,
+and `.ci/run` takes about 95 minutes on 8 cores, far longer than the 30 minutes
+aimed at. The 30 offset samples and the three 580-clock modulator_dc runs take
+most of it. The first
 integrator at the tolerances of the settling and offset benches takes about
 20 s a clock. The transistor-level spectrum (`make spectrum`, 8192 coherent
 clocks at -6 dBFS and 2 kHz) has not been run: it needs about 8 hours on one
