@@ -51,7 +51,7 @@ specification's limit or, for the project's own rows, the design target.
 | mean at -0.3 V | modulator_dc | -0.500 | -0.500 | -0.500 | -0.52 to -0.48 |
 | supply power | modulator_dc | 274.8 uW | 150.3 uW | 510.7 uW | 360 uW at tt |
 | first-integrator settling error | integ1_settle | 8.0e-5 % | 0.0030 % | 0.0169 % | 0.02 % |
-| offset, mean and 3 sigma of 30 mismatch samples | integ1_offset | 0.61 mV, 0.98 mV (8 samples, designing run) | | | 3 mV |
+| offset, mean and 3 sigma of 30 mismatch samples | integ1_offset | 0.51 mV, 1.23 mV (-0.72 to 1.74 mV) | | | 3 mV |
 | ota1 DC gain | ota1_ac | 69.6 dB | 70.8 dB | 64.8 dB | 60 dB |
 | ota1 GBW | ota1_ac | 29.2 MHz | 19.6 MHz | 37.3 MHz | |
 | ota1 input noise at 1 kHz, 1 MHz (.noise estimate) | ota1_ac | 110, 16.9 nV/rtHz | 97, 16.3 | 128, 18.0 | |
@@ -68,7 +68,7 @@ specification's limit or, for the project's own rows, the design target.
 
 The whole circuit simulates at about 3.2 s a clock on one ngspice thread at tt
 (30 clocks in 96 s, reltol 1e-4), so a 288-clock run takes about 16 minutes,
-and `.ci/run` takes about 95 minutes on 8 cores, far longer than the 30 minutes
+and `.ci/run` took 89 minutes on 8 cores (signoff 86 minutes), far longer than the 30 minutes
 aimed at. The 30 offset samples and the three 580-clock modulator_dc runs take
 most of it. The first
 integrator at the tolerances of the settling and offset benches takes about
