@@ -30,8 +30,11 @@ Time step collapse on the supply
 
 With reltol=1e-3 the whole-circuit transient stopped with "timestep too small,
 trouble with node vdd" at a clock edge, with or without supply decoupling.
-Fix: the modulator benches run Gear integration at reltol=1e-4 and put 100 pF
-of host-chip decoupling on vdd behind the 0.5 ohm supply resistance. A print
+Fix: the modulator benches run Gear integration at reltol=1e-4. The 100 pF of
+host-chip decoupling added here behind the 0.5 ohm supply resistance did not
+hold at slow_cold, and the modulator benches now take an ideal supply (see the
+note on stiff bench nodes below); integ1_settle and integ1_offset keep the
+0.5 ohm and 100 pF supply with which their figures were made. A print
 step of 1 ns had also capped the internal step at 1 ns; 20 ns lets the step
 control follow the edges, and halves the run time.
 
