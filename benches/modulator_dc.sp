@@ -1,4 +1,4 @@
-vigrel at half-scale dc inputs, from reset, with its supply power
+vigrel at +0.3 V differential dc input, from reset, with its supply power
 .include spice/vigrel.spice
 .include benches/modulator_drive.spice
 
@@ -28,10 +28,5 @@ wrdata bits_pos.txt v(clk) v(rst) v(bit)
 meas tran isupply avg i(vsup) from=$&tfrom to=$&tstop
 let power_uw = -isupply * supply * 1e6
 print power_uw
-alterparam vin = -0.3
-reset
-save clk rst bit
-tran 20n $&tstop
-wrdata bits_neg.txt v(clk) v(rst) v(bit)
 .endc
 .end

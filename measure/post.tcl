@@ -33,15 +33,16 @@ proc figure {name value} {
 
 proc main {arguments} {
     if {[llength $arguments] < 1} {
-        error "usage: post.tcl halves|level|settle|offset|spectrum points tone"
+        error "usage: post.tcl positive|negative|level|settle|offset|spectrum points tone"
     }
     switch -- [lindex $arguments 0] {
-        halves {
+        positive {
             set vdd [setting SIGNOFF_VDD]
-            set positive [bitstream::file_mean [run_file bits_pos.txt] $vdd]
-            set negative [bitstream::file_mean [run_file bits_neg.txt] $vdd]
-            figure mean_pos_half $positive
-            figure mean_neg_half $negative
+            figure mean_pos_half [bitstream::file_mean [run_file bits_pos.txt] $vdd]
+        }
+        negative {
+            set vdd [setting SIGNOFF_VDD]
+            figure mean_neg_half [bitstream::file_mean [run_file bits_neg.txt] $vdd]
         }
         level {
             set vdd [setting SIGNOFF_VDD]

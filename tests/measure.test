@@ -300,13 +300,15 @@ test bitstream-8 {threshold follows the supply} -body {
 
 # post.tcl, bitstream kinds
 
-test post-1 {halves prints both means in their places} -body {
+test post-1 {each half prints its own mean from its own file} -body {
     set dir [scratch_dir post1]
     bit_file [file join $dir bits_pos.txt] [half_pattern {1 1 1 0}] 5
     bit_file [file join $dir bits_neg.txt] [half_pattern {1 0 0 0}] 5
-    lassign [post_run halves $dir {SIGNOFF_VDD 1.2 SIGNOFF_CORNER tt}] status output
-    list $status [figure $output mean_pos_half] [figure $output mean_neg_half]
-} -result {0 0.5 -0.5}
+    lassign [post_run positive $dir {SIGNOFF_VDD 1.2 SIGNOFF_CORNER tt}] status output
+    lassign [post_run negative $dir {SIGNOFF_VDD 1.2 SIGNOFF_CORNER tt}] status_neg output_neg
+    list $status [figure $output mean_pos_half] [string match *mean_neg_half* $output] \
+        $status_neg [figure $output_neg mean_neg_half] [string match *mean_pos_half* $output_neg]
+} -result {0 0.5 0 0 -0.5 0}
 
 test post-2 {level below the mean} -body {
     set dir [scratch_dir post2]
@@ -325,7 +327,7 @@ test post-3 {level above the mean} -body {
 test post-4 {missing negative half fails} -body {
     set dir [scratch_dir post4]
     bit_file [file join $dir bits_pos.txt] [half_pattern {1 1 1 0}] 5
-    lassign [post_run halves $dir {SIGNOFF_VDD 1.2}] status output
+    lassign [post_run negative $dir {SIGNOFF_VDD 1.2}] status output
     list $status [string match "*cannot read*bits_neg.txt*" $output]
 } -result {1 1}
 
@@ -334,7 +336,7 @@ test post-5 {truncated half fails} -body {
     bit_file [file join $dir whole.txt] [half_pattern {1 1 1 0}] 5
     damage [file join $dir whole.txt] [file join $dir bits_pos.txt] truncate
     bit_file [file join $dir bits_neg.txt] [half_pattern {1 0 0 0}] 5
-    lindex [post_run halves $dir {SIGNOFF_VDD 1.2}] 0
+    lindex [post_run positive $dir {SIGNOFF_VDD 1.2}] 0
 } -result 1
 
 test post-6 {garbled level file fails} -body {
@@ -353,7 +355,7 @@ test post-7 {level kind without its level fails} -body {
 
 test post-8 {unknown kind and missing run folder fail} -body {
     list [lindex [post_run spectrum [temporaryDirectory] {SIGNOFF_VDD 1.2}] 0] \
-        [lindex [post_run halves "" {SIGNOFF_VDD 1.2}] 0]
+        [lindex [post_run positive "" {SIGNOFF_VDD 1.2}] 0]
 } -result {1 1}
 
 # settling

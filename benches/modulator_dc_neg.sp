@@ -1,0 +1,27 @@
+vigrel at -0.3 V differential dc input, from reset
+.include spice/vigrel.spice
+.include benches/modulator_drive.spice
+
+.param tclk = 488.28125n
+.param vin = -0.3
+
+vinp inp_source 0 {vdd/2 + vin/2}
+rinp inp_source vinp 1k
+vinn inn_source 0 {vdd/2 - vin/2}
+rinn inn_source vinn 1k
+* anti-alias filter of the telemetry input, 10 ns
+cinp vinp 0 10p
+cinn vinn 0 10p
+
+* a 1 Tohm and 0.1 fF shunt on every node gives the thermal nodes of the kit's
+* resistors a defined path; both lie far below any real leakage or wire load
+.options method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-16
+.csparam tstop = {290.5*tclk}
+.control
+set wr_singlescale
+set wr_vecnames
+save clk rst bit
+tran 20n $&tstop
+wrdata bits_neg.txt v(clk) v(rst) v(bit)
+.endc
+.end
