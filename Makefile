@@ -5,12 +5,25 @@ export TMPDIR := /tmp
 CELLS := bias clkgen ota1 sc1 ota2 sc2 comparator
 NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile xschemrc -o build
+LAYOUTS := ota1 sc1 integ1
+GDS := $(LAYOUTS:%=build/layout/%.gds)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim check test signoff spectrum clean
+.PHONY: all layout sim check test signoff spectrum clean
 
 all: $(NETLISTS)
+
+layout: $(GDS)
+
+# each script draws its cell in build/layout and writes CELL.gds there
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../$< > $*.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+build/layout/integ1.gds: build/layout/ota1.gds build/layout/sc1.gds
 
 build/%.spice: cells/%.sch cells/%.sym xschemrc
 	@mkdir -p build $(HOME)/.xschem
