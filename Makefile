@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all layout sim check test signoff spectrum clean
 
-all: $(NETLISTS)
+all: $(NETLISTS) build/integ1.spice layout
 
 layout: $(GDS)
 
@@ -24,6 +24,10 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
 build/layout/integ1.gds: build/layout/ota1.gds build/layout/sc1.gds
+
+# schematic of the assembled first integrator, for its layout's lvs
+build/integ1.spice: spice/integ1.spice build/sc1.spice build/ota1.spice
+	cat build/sc1.spice build/ota1.spice spice/integ1.spice > $@
 
 build/%.spice: cells/%.sch cells/%.sym xschemrc
 	@mkdir -p build $(HOME)/.xschem

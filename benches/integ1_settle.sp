@@ -1,31 +1,20 @@
 first integrator settling for the full-scale packet, against a long integration phase
-.include spice/integ1.spice
-.include spice/integ2.spice
+.include spice/vigrel.spice
+.include benches/drive.spice
 
 .param tclk = 488.28125n
 .param tlow = {tclk/2 - 1n}
+* supply up from the operating point, rst released in the first clock high phase
+.param powered = 1
+.param release = {0.1*tclk}
+.param testmode = 0
 
-* supply, reference and input through their source impedances
-vsup vdd_source 0 {vdd}
-rsup vdd_source vdd 0.5
-* supply decoupling of the host chip
-cdecouple vdd 0 100p
-vrefp refp_source 0 {vdd/2 + vref/2}
-rrefp refp_source vrefp 50
-vrefn refn_source 0 {vdd/2 - vref/2}
-rrefn refn_source vrefn 50
 vinp inp_source 0 {vdd/2 + 0.3}
 rinp inp_source vinp 1k
 vinn inn_source 0 {vdd/2 - 0.3}
 rinn inn_source vinn 1k
 
 * the packet is the first integration after reset, with y held low (dac at -vref)
-vclk clk_source 0 pulse({vdd} 0 {tclk/2} 1n 1n {tlow} {20*tclk})
-rclk clk_source clk 100
-vrst rst_source 0 pwl(0 {vdd} {0.1*tclk} {vdd} {0.1*tclk + 1n} 0)
-rrst rst_source rst 100
-vtest test_source 0 0
-rtest test_source test 100
 vy y_source 0 0
 ry y_source y 1k
 
@@ -33,34 +22,29 @@ xbias vdd 0 ib1 ib2 vcm vcmota bias
 xclk clk rst test y p1 p1b p1d p1db p2 p2b p2d p2db sin sinb scm scmb dp dpb dn dnb strobe vdd 0 clkgen
 xint1 vinp vinn vrefp vrefn vcm vcmota v1p v1n p1 p2 sin sinb scm scmb dp dpb dn dnb rst ib1 vdd 0 integ1
 xint2 v1p v1n vrefp vrefn vcm vcmota v2p v2n p1 p1d p1db p2 p2d p2db dp dpb dn dnb rst ib2 vdd 0 integ2
+xwires p1 p1d p1db p2 p2d p2db dp dpb dn dnb sin sinb scm scmb ib1 ib2 vcm vcmota y 0 wires
 * comparator input as the second integrator's load
 ccmpp v2p 0 20f
 ccmpn v2n 0 20f
-* phase-line wire loads as at the top level
-cwp1 p1 0 40f
-cwp2 p2 0 40f
-cwp1d p1d 0 40f
-cwp2d p2d 0 40f
-cwdp dp 0 40f
-cwdn dn 0 40f
 
-* the errors sought are tens of nV to a few uV, far below default tolerances
+* the errors sought are tens of nV to a few uV, far below default tolerances;
+* reltol 5e-7, chgtol 5e-21 and a 0.1 ns step limit move the tt figure by about 1 %
 * a 1 Tohm and 0.1 fF shunt on every node gives the thermal nodes of the kit's
 * resistors a defined path; both lie far below any real leakage or wire load
-.options method=gear reltol=1e-6 vntol=1n chgtol=1e-20 rshunt=1e12 cshunt=1e-16
+.options method=gear reltol=1e-5 vntol=1n chgtol=1e-16 rshunt=1e12 cshunt=1e-16
 .csparam tshort = {tclk + 20n}
 .csparam tlong = {tclk/2 + 2u + 20n}
 .control
 set wr_singlescale
 set wr_vecnames
 save p2 v1p v1n
-tran 0.1n $&tshort 0 0.2n
+tran 1n $&tshort 0 2n
 let v1 = v(v1p) - v(v1n)
 wrdata settle_short.txt v(p2) v1
 alterparam tlow = 2u
 reset
 save p2 v1p v1n
-tran 0.1n $&tlong 0 0.2n
+tran 1n $&tlong 0 2n
 let v1 = v(v1p) - v(v1n)
 wrdata settle_long.txt v(p2) v1
 .endc

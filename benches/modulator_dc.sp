@@ -1,8 +1,13 @@
 vigrel at +0.3 V differential dc input, from reset, with its supply power
 .include spice/vigrel.spice
-.include benches/modulator_drive.spice
+.include benches/drive.spice
 
 .param tclk = 488.28125n
+.param tlow = {tclk/2 - 1n}
+* supply ramp under rst, released in the third clock high phase, test mode off
+.param powered = 0
+.param release = {2.1*tclk}
+.param testmode = 0
 .param vin = 0.3
 
 vinp inp_source 0 {vdd/2 + vin/2}
@@ -13,8 +18,14 @@ rinn inn_source vinn 1k
 cinp vinp 0 10p
 cinn vinn 0 10p
 
+xdut vdd 0 vinp vinn vrefp vrefn clk rst test bit vigrel
+* bit drives the offset counter and about 200 um of wire
+cbit bit 0 30f
+
 * a 1 Tohm and 0.1 fF shunt on every node gives the thermal nodes of the kit's
 * resistors a defined path; both lie far below any real leakage or wire load
+* keep reltol at 1e-4: 3e-4 stopped with a time step too small on vrefp after
+* 115 clocks at tt, and 1e-3 let the loop fall into long runs of equal bits
 .options method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-16
 .csparam tstop = {290.5*tclk}
 .csparam tfrom = {34.6*tclk}
@@ -23,7 +34,7 @@ cinn vinn 0 10p
 set wr_singlescale
 set wr_vecnames
 save clk rst bit vsup#branch
-tran 20n $&tstop
+tran 20n $&tstop 0 20n uic
 wrdata bits_pos.txt v(clk) v(rst) v(bit)
 meas tran isupply avg i(vsup) from=$&tfrom to=$&tstop
 let power_uw = -isupply * supply * 1e6

@@ -60,13 +60,13 @@ C {lab_pin.sym} 620 230 0 1 {name=p35 lab=tail}
 C {lab_pin.sym} 620 260 0 1 {name=p36 lab=tail}
 T {5 ua load, two fingers} 840 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 260 0 0 {name=M3 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 230 0 1 {name=p37 lab=xa}
+C {lab_pin.sym} 920 230 0 1 {name=p37 lab=xla}
 C {lab_pin.sym} 880 260 0 0 {name=p38 lab=nb}
 C {lab_pin.sym} 920 290 0 1 {name=p39 lab=vss}
 C {lab_pin.sym} 920 260 0 1 {name=p40 lab=vss}
 T {5 ua load, two fingers} 1140 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 260 0 0 {name=M4 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 230 0 1 {name=p41 lab=xb}
+C {lab_pin.sym} 1220 230 0 1 {name=p41 lab=xlb}
 C {lab_pin.sym} 1180 260 0 0 {name=p42 lab=nb}
 C {lab_pin.sym} 1220 290 0 1 {name=p43 lab=vss}
 C {lab_pin.sym} 1220 260 0 1 {name=p44 lab=vss}
@@ -110,12 +110,12 @@ T {1 pf miller cap} -60 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 780 0 0 {name=CCB model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 750 0 1 {name=p67 lab=zb}
 C {lab_pin.sym} 0 810 0 1 {name=p68 lab=outn}
-T {0.5 mohm sense} 240 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 780 0 0 {name=RSA w=0.5e-6 l=960e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {2 mohm sense, keeps 2nd stage gain} 240 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 780 0 0 {name=RSA w=0.5e-6 l=3840e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 750 0 1 {name=p69 lab=outp}
 C {lab_pin.sym} 300 810 0 1 {name=p70 lab=cms}
-T {0.5 mohm sense} 540 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 780 0 0 {name=RSB w=0.5e-6 l=960e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {2 mohm sense, keeps 2nd stage gain} 540 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 780 0 0 {name=RSB w=0.5e-6 l=3840e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 750 0 1 {name=p71 lab=outn}
 C {lab_pin.sym} 600 810 0 1 {name=p72 lab=cms}
 T {100 ff bypass} 840 670 0 0 0.2 0.2 {}
@@ -164,3 +164,31 @@ C {ipin.sym} -300 -340 0 0 {name=p101 lab=vocm}
 C {iopin.sym} -100 -340 0 0 {name=p102 lab=ibias}
 C {iopin.sym} 100 -340 0 0 {name=p103 lab=vdd}
 C {iopin.sym} 300 -340 0 0 {name=p104 lab=vss}
+T {cascode, 60 db at ff hot} 0 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 1300 0 0 {name=M3C l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 1270 0 1 {name=p201 lab=xa}
+C {lab_pin.sym} 40 1300 0 0 {name=p202 lab=vc}
+C {lab_pin.sym} 80 1330 0 1 {name=p203 lab=xla}
+C {lab_pin.sym} 80 1300 0 1 {name=p204 lab=vss}
+T {cascode, 60 db at ff hot} 300 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1300 0 0 {name=M4C l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1270 0 1 {name=p205 lab=xb}
+C {lab_pin.sym} 340 1300 0 0 {name=p206 lab=vc}
+C {lab_pin.sym} 380 1330 0 1 {name=p207 lab=xlb}
+C {lab_pin.sym} 380 1300 0 1 {name=p208 lab=vss}
+T {one unit, 2.5 ua to cascode bias} 600 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 1300 0 0 {name=MB4 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 1330 0 1 {name=p209 lab=vc}
+C {lab_pin.sym} 640 1300 0 0 {name=p210 lab=ibias}
+C {lab_pin.sym} 680 1270 0 1 {name=p211 lab=vdd}
+C {lab_pin.sym} 680 1300 0 1 {name=p212 lab=vdd}
+T {cascode gate one vgs plus 0.13 v} 900 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1300 0 0 {name=MN3 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1270 0 1 {name=p213 lab=vc}
+C {lab_pin.sym} 940 1300 0 0 {name=p214 lab=vc}
+C {lab_pin.sym} 980 1330 0 1 {name=p215 lab=vcr}
+C {lab_pin.sym} 980 1300 0 1 {name=p216 lab=vss}
+T {52 kohm, load drains near 0.13 v} 1200 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 1300 0 0 {name=RN3 w=0.5e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 1270 0 1 {name=p217 lab=vcr}
+C {lab_pin.sym} 1260 1330 0 1 {name=p218 lab=vss}

@@ -76,14 +76,6 @@ C {lab_pin.sym} 20 430 0 1 {name=l49 lab=outn}
 C {lab_pin.sym} -20 400 0 0 {name=l50 lab=rstb}
 C {lab_pin.sym} 20 370 0 1 {name=l51 lab=vcm}
 C {lab_pin.sym} 20 400 0 1 {name=l52 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 260 400 0 0 {name=CSP model=cap_cmim w=31.55u l=31.55u m=1 spiceprefix=X}
-C {lab_pin.sym} 260 370 0 1 {name=l53 lab=rp}
-C {lab_pin.sym} 260 430 0 1 {name=l54 lab=lp}
-T {cs1 1.5 pf, kt/c at 125 c} 300 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 400 0 0 {name=CIP model=cap_cmim w=54.7u l=54.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 520 370 0 1 {name=l55 lab=sp}
-C {lab_pin.sym} 520 430 0 1 {name=l56 lab=outn}
-T {ci1 4.5 pf, a1 = 1/3} 560 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 400 0 0 {name=MINNN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 370 0 1 {name=l57 lab=ln}
 C {lab_pin.sym} 760 400 0 0 {name=l58 lab=sin}
@@ -156,21 +148,13 @@ C {lab_pin.sym} 800 830 0 1 {name=l105 lab=outp}
 C {lab_pin.sym} 760 800 0 0 {name=l106 lab=rstb}
 C {lab_pin.sym} 800 770 0 1 {name=l107 lab=vcm}
 C {lab_pin.sym} 800 800 0 1 {name=l108 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1040 800 0 0 {name=CSN model=cap_cmim w=31.55u l=31.55u m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 770 0 1 {name=l109 lab=rn}
-C {lab_pin.sym} 1040 830 0 1 {name=l110 lab=ln}
-T {cs1 1.5 pf, kt/c at 125 c} 1080 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 800 0 0 {name=CIN model=cap_cmim w=54.7u l=54.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 770 0 1 {name=l111 lab=sn}
-C {lab_pin.sym} 1300 830 0 1 {name=l112 lab=outp}
-T {ci1 4.5 pf, a1 = 1/3} 1340 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MRSTP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MRSTP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1030 0 1 {name=l113 lab=rstb}
 C {lab_pin.sym} -20 1000 0 0 {name=l114 lab=rst}
 C {lab_pin.sym} 20 970 0 1 {name=l115 lab=vdd}
 C {lab_pin.sym} 20 1000 0 1 {name=l116 lab=vdd}
-T {local reset inverter} 40 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1000 0 0 {name=MRSTN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {local reset inverter, static, at the reset switch sizes} 40 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1000 0 0 {name=MRSTN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 970 0 1 {name=l117 lab=rstb}
 C {lab_pin.sym} 240 1000 0 0 {name=l118 lab=rst}
 C {lab_pin.sym} 280 1030 0 1 {name=l119 lab=vss}
@@ -198,3 +182,151 @@ C {ipin.sym} -300 570 0 0 {name=p140 lab=dnb}
 C {ipin.sym} -300 600 0 0 {name=p141 lab=rst}
 C {iopin.sym} -300 630 0 0 {name=p142 lab=vdd}
 C {iopin.sym} -300 660 0 0 {name=p143 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=CSP1 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1270 0 1 {name=lcspt1 lab=rp}
+C {lab_pin.sym} 0 1330 0 1 {name=lcspb1 lab=lp}
+C {sg13g2_pr/cap_cmim.sym} 80 1300 0 0 {name=CSP2 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 80 1270 0 1 {name=lcspt2 lab=rp}
+C {lab_pin.sym} 80 1330 0 1 {name=lcspb2 lab=lp}
+C {sg13g2_pr/cap_cmim.sym} 160 1300 0 0 {name=CSP3 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 160 1270 0 1 {name=lcspt3 lab=rp}
+C {lab_pin.sym} 160 1330 0 1 {name=lcspb3 lab=lp}
+C {sg13g2_pr/cap_cmim.sym} 240 1300 0 0 {name=CSP4 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 240 1270 0 1 {name=lcspt4 lab=rp}
+C {lab_pin.sym} 240 1330 0 1 {name=lcspb4 lab=lp}
+C {sg13g2_pr/cap_cmim.sym} 320 1300 0 0 {name=CSP5 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 320 1270 0 1 {name=lcspt5 lab=rp}
+C {lab_pin.sym} 320 1330 0 1 {name=lcspb5 lab=lp}
+C {sg13g2_pr/cap_cmim.sym} 400 1300 0 0 {name=CSP6 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 1270 0 1 {name=lcspt6 lab=rp}
+C {lab_pin.sym} 400 1330 0 1 {name=lcspb6 lab=lp}
+T {cs1 1.5 pf as 6 units of 250 ff (12.86 um side), kt/c at 125 c} 0 1220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=CIP1 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1570 0 1 {name=lcipt1 lab=sp}
+C {lab_pin.sym} 0 1630 0 1 {name=lcipb1 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 80 1600 0 0 {name=CIP2 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 80 1570 0 1 {name=lcipt2 lab=sp}
+C {lab_pin.sym} 80 1630 0 1 {name=lcipb2 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 160 1600 0 0 {name=CIP3 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 160 1570 0 1 {name=lcipt3 lab=sp}
+C {lab_pin.sym} 160 1630 0 1 {name=lcipb3 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 240 1600 0 0 {name=CIP4 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 240 1570 0 1 {name=lcipt4 lab=sp}
+C {lab_pin.sym} 240 1630 0 1 {name=lcipb4 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 320 1600 0 0 {name=CIP5 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 320 1570 0 1 {name=lcipt5 lab=sp}
+C {lab_pin.sym} 320 1630 0 1 {name=lcipb5 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 400 1600 0 0 {name=CIP6 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 1570 0 1 {name=lcipt6 lab=sp}
+C {lab_pin.sym} 400 1630 0 1 {name=lcipb6 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 0 1720 0 0 {name=CIP7 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1690 0 1 {name=lcipt7 lab=sp}
+C {lab_pin.sym} 0 1750 0 1 {name=lcipb7 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 80 1720 0 0 {name=CIP8 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 80 1690 0 1 {name=lcipt8 lab=sp}
+C {lab_pin.sym} 80 1750 0 1 {name=lcipb8 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 160 1720 0 0 {name=CIP9 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 160 1690 0 1 {name=lcipt9 lab=sp}
+C {lab_pin.sym} 160 1750 0 1 {name=lcipb9 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 240 1720 0 0 {name=CIP10 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 240 1690 0 1 {name=lcipt10 lab=sp}
+C {lab_pin.sym} 240 1750 0 1 {name=lcipb10 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 320 1720 0 0 {name=CIP11 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 320 1690 0 1 {name=lcipt11 lab=sp}
+C {lab_pin.sym} 320 1750 0 1 {name=lcipb11 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 400 1720 0 0 {name=CIP12 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 1690 0 1 {name=lcipt12 lab=sp}
+C {lab_pin.sym} 400 1750 0 1 {name=lcipb12 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 0 1840 0 0 {name=CIP13 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1810 0 1 {name=lcipt13 lab=sp}
+C {lab_pin.sym} 0 1870 0 1 {name=lcipb13 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 80 1840 0 0 {name=CIP14 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 80 1810 0 1 {name=lcipt14 lab=sp}
+C {lab_pin.sym} 80 1870 0 1 {name=lcipb14 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 160 1840 0 0 {name=CIP15 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 160 1810 0 1 {name=lcipt15 lab=sp}
+C {lab_pin.sym} 160 1870 0 1 {name=lcipb15 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 240 1840 0 0 {name=CIP16 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 240 1810 0 1 {name=lcipt16 lab=sp}
+C {lab_pin.sym} 240 1870 0 1 {name=lcipb16 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 320 1840 0 0 {name=CIP17 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 320 1810 0 1 {name=lcipt17 lab=sp}
+C {lab_pin.sym} 320 1870 0 1 {name=lcipb17 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 400 1840 0 0 {name=CIP18 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 1810 0 1 {name=lcipt18 lab=sp}
+C {lab_pin.sym} 400 1870 0 1 {name=lcipb18 lab=outn}
+T {ci1 4.5 pf as 18 units, a1 = 1/3} 0 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1300 0 0 {name=CSN1 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 1270 0 1 {name=lcsnt1 lab=rn}
+C {lab_pin.sym} 600 1330 0 1 {name=lcsnb1 lab=ln}
+C {sg13g2_pr/cap_cmim.sym} 680 1300 0 0 {name=CSN2 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 680 1270 0 1 {name=lcsnt2 lab=rn}
+C {lab_pin.sym} 680 1330 0 1 {name=lcsnb2 lab=ln}
+C {sg13g2_pr/cap_cmim.sym} 760 1300 0 0 {name=CSN3 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 760 1270 0 1 {name=lcsnt3 lab=rn}
+C {lab_pin.sym} 760 1330 0 1 {name=lcsnb3 lab=ln}
+C {sg13g2_pr/cap_cmim.sym} 840 1300 0 0 {name=CSN4 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 840 1270 0 1 {name=lcsnt4 lab=rn}
+C {lab_pin.sym} 840 1330 0 1 {name=lcsnb4 lab=ln}
+C {sg13g2_pr/cap_cmim.sym} 920 1300 0 0 {name=CSN5 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 920 1270 0 1 {name=lcsnt5 lab=rn}
+C {lab_pin.sym} 920 1330 0 1 {name=lcsnb5 lab=ln}
+C {sg13g2_pr/cap_cmim.sym} 1000 1300 0 0 {name=CSN6 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 1270 0 1 {name=lcsnt6 lab=rn}
+C {lab_pin.sym} 1000 1330 0 1 {name=lcsnb6 lab=ln}
+T {cs1 1.5 pf as 6 units of 250 ff (12.86 um side)} 600 1220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1600 0 0 {name=CIN1 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 1570 0 1 {name=lcint1 lab=sn}
+C {lab_pin.sym} 600 1630 0 1 {name=lcinb1 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 680 1600 0 0 {name=CIN2 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 680 1570 0 1 {name=lcint2 lab=sn}
+C {lab_pin.sym} 680 1630 0 1 {name=lcinb2 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 760 1600 0 0 {name=CIN3 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 760 1570 0 1 {name=lcint3 lab=sn}
+C {lab_pin.sym} 760 1630 0 1 {name=lcinb3 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 840 1600 0 0 {name=CIN4 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 840 1570 0 1 {name=lcint4 lab=sn}
+C {lab_pin.sym} 840 1630 0 1 {name=lcinb4 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 920 1600 0 0 {name=CIN5 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 920 1570 0 1 {name=lcint5 lab=sn}
+C {lab_pin.sym} 920 1630 0 1 {name=lcinb5 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 1000 1600 0 0 {name=CIN6 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 1570 0 1 {name=lcint6 lab=sn}
+C {lab_pin.sym} 1000 1630 0 1 {name=lcinb6 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 600 1720 0 0 {name=CIN7 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 1690 0 1 {name=lcint7 lab=sn}
+C {lab_pin.sym} 600 1750 0 1 {name=lcinb7 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 680 1720 0 0 {name=CIN8 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 680 1690 0 1 {name=lcint8 lab=sn}
+C {lab_pin.sym} 680 1750 0 1 {name=lcinb8 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 760 1720 0 0 {name=CIN9 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 760 1690 0 1 {name=lcint9 lab=sn}
+C {lab_pin.sym} 760 1750 0 1 {name=lcinb9 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 840 1720 0 0 {name=CIN10 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 840 1690 0 1 {name=lcint10 lab=sn}
+C {lab_pin.sym} 840 1750 0 1 {name=lcinb10 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 920 1720 0 0 {name=CIN11 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 920 1690 0 1 {name=lcint11 lab=sn}
+C {lab_pin.sym} 920 1750 0 1 {name=lcinb11 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 1000 1720 0 0 {name=CIN12 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 1690 0 1 {name=lcint12 lab=sn}
+C {lab_pin.sym} 1000 1750 0 1 {name=lcinb12 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 600 1840 0 0 {name=CIN13 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 1810 0 1 {name=lcint13 lab=sn}
+C {lab_pin.sym} 600 1870 0 1 {name=lcinb13 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 680 1840 0 0 {name=CIN14 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 680 1810 0 1 {name=lcint14 lab=sn}
+C {lab_pin.sym} 680 1870 0 1 {name=lcinb14 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 760 1840 0 0 {name=CIN15 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 760 1810 0 1 {name=lcint15 lab=sn}
+C {lab_pin.sym} 760 1870 0 1 {name=lcinb15 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 840 1840 0 0 {name=CIN16 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 840 1810 0 1 {name=lcint16 lab=sn}
+C {lab_pin.sym} 840 1870 0 1 {name=lcinb16 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 920 1840 0 0 {name=CIN17 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 920 1810 0 1 {name=lcint17 lab=sn}
+C {lab_pin.sym} 920 1870 0 1 {name=lcinb17 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 1000 1840 0 0 {name=CIN18 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 1810 0 1 {name=lcint18 lab=sn}
+C {lab_pin.sym} 1000 1870 0 1 {name=lcinb18 lab=outp}
+T {ci1 4.5 pf as 18 units, a1 = 1/3} 600 1520 0 0 0.2 0.2 {}

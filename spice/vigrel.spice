@@ -3,14 +3,8 @@
 .include integ1.spice
 .include integ2.spice
 
-.subckt vigrel vdd vss vinp vinn vrefp vrefn clk rst test bit
-xbias vdd vss ib1 ib2 vcm vcmota bias
-xclk clk rst test bit p1 p1b p1d p1db p2 p2b p2d p2db sin sinb scm scmb dp dpb dn dnb strobe vdd vss clkgen
-xint1 vinp vinn vrefp vrefn vcm vcmota v1p v1n p1 p2 sin sinb scm scmb dp dpb dn dnb rst ib1 vdd vss integ1
-xint2 v1p v1n vrefp vrefn vcm vcmota v2p v2n p1 p1d p1db p2 p2d p2db dp dpb dn dnb rst ib2 vdd vss integ2
-xcmp v2p v2n strobe rst bit yb vdd vss comparator
-
-* estimated wire loads
+* estimated wire loads of the top level, shared with the integrator benches
+.subckt wires p1 p1d p1db p2 p2d p2db dp dpb dn dnb sin sinb scm scmb ib1 ib2 vcm vcmota bit vss
 * phase lines from the clock generator across both integrators, about 300 um each
 cwp1 p1 vss 40f
 cwp2 p2 vss 40f
@@ -34,4 +28,13 @@ cwvcm vcm vss 40f
 cwvcmota vcmota vss 40f
 * decision back to the clock generator, about 200 um
 cwy bit vss 25f
+.ends wires
+
+.subckt vigrel vdd vss vinp vinn vrefp vrefn clk rst test bit
+xbias vdd vss ib1 ib2 vcm vcmota bias
+xclk clk rst test bit p1 p1b p1d p1db p2 p2b p2d p2db sin sinb scm scmb dp dpb dn dnb strobe vdd vss clkgen
+xint1 vinp vinn vrefp vrefn vcm vcmota v1p v1n p1 p2 sin sinb scm scmb dp dpb dn dnb rst ib1 vdd vss integ1
+xint2 v1p v1n vrefp vrefn vcm vcmota v2p v2n p1 p1d p1db p2 p2d p2db dp dpb dn dnb rst ib2 vdd vss integ2
+xcmp v2p v2n strobe rst bit yb vdd vss comparator
+xwires p1 p1d p1db p2 p2d p2db dp dpb dn dnb sin sinb scm scmb ib1 ib2 vcm vcmota bit vss wires
 .ends vigrel
