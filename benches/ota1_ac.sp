@@ -79,6 +79,14 @@ meas ac unity when gain_db=0
 let gbw_mhz = unity/1e6
 print dc_gain_db gbw_mhz
 
+* phi2 loop: crossover and feedback factor through the detached summing nodes
+let loop_db = db(ac1.v(spx) - ac1.v(snx))
+meas ac loop_fc when loop_db=0
+let beta_ac = mag(ac1.v(spx) - ac1.v(snx)) / mag(ac1.v(outn) - ac1.v(outp))
+meas ac beta find beta_ac at=1e6
+let loop_fc_mhz = loop_fc/1e6
+print loop_fc_mhz beta
+
 * .noise is an estimate: ngspice has no periodic noise analysis
 noise v(outp,outn) vtest lin 1 1e3 1e3
 let noise_1k_nv = noise1.inoise_spectrum*1e9
@@ -86,6 +94,7 @@ print noise_1k_nv
 noise v(outp,outn) vtest lin 1 1e6 1e6
 let noise_1m_nv = noise2.inoise_spectrum*1e9
 print noise_1m_nv
+
 
 alterparam dv = -0.1
 reset
@@ -104,5 +113,17 @@ meas ac dc_gain_db_cm_high find gain_db at=1
 meas ac unity_cm_high when gain_db=0
 let gbw_mhz_cm_high = unity_cm_high/1e6
 print dc_gain_db_cm_high gbw_mhz_cm_high
+
+* in-band noise at the modulator input: flicker from 30 Hz to 8 kHz, and the
+* white density sampled over the loop's noise bandwidth (pi/2) fc and spread
+* to fs/2 (OSR 128); both referred by (Cs1 + Cp)/Cs1 = (Ci1/Cs1)(1/beta - 1)
+noise v(outp,outn) vtest dec 20 30 8e3
+let flicker_v2 = inoise_total^2
+let white_v2 = (noise2.noise_1m_nv*1e-9)^2 * (pi/2) * ac1.loop_fc / 128
+let referral = 3 * (1/ac1.beta - 1)
+let noise_inband_uv = sqrt(flicker_v2 + white_v2) * referral * 1e6
+let noise_white_uv = sqrt(white_v2) * referral * 1e6
+let noise_flicker_uv = sqrt(flicker_v2) * referral * 1e6
+print noise_inband_uv noise_white_uv noise_flicker_uv referral
 .endc
 .end

@@ -68,13 +68,13 @@ T {reset, static only} 1080 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 200 0 0 {name=MZOPN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 170 0 1 {name=l45 lab=outn}
 C {lab_pin.sym} 1280 200 0 0 {name=l46 lab=rst}
-C {lab_pin.sym} 1320 230 0 1 {name=l47 lab=vcm}
+C {lab_pin.sym} 1320 230 0 1 {name=l47 lab=outp}
 C {lab_pin.sym} 1320 200 0 1 {name=l48 lab=vss}
-T {output reset to vcm} 1340 140 0 0 0.2 0.2 {}
+T {output short, keeps rst off the vcm line} 1340 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MZOPP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 430 0 1 {name=l49 lab=outn}
 C {lab_pin.sym} -20 400 0 0 {name=l50 lab=rstb}
-C {lab_pin.sym} 20 370 0 1 {name=l51 lab=vcm}
+C {lab_pin.sym} 20 370 0 1 {name=l51 lab=outp}
 C {lab_pin.sym} 20 400 0 1 {name=l52 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 400 0 0 {name=MINNN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 370 0 1 {name=l57 lab=ln}
@@ -140,13 +140,13 @@ T {reset, static only} 300 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 800 0 0 {name=MZONN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 770 0 1 {name=l101 lab=outp}
 C {lab_pin.sym} 500 800 0 0 {name=l102 lab=rst}
-C {lab_pin.sym} 540 830 0 1 {name=l103 lab=vcm}
+C {lab_pin.sym} 540 830 0 1 {name=l103 lab=outn}
 C {lab_pin.sym} 540 800 0 1 {name=l104 lab=vss}
-T {output reset to vcm} 560 740 0 0 0.2 0.2 {}
+T {output short, keeps rst off the vcm line} 560 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 800 0 0 {name=MZONP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 830 0 1 {name=l105 lab=outp}
 C {lab_pin.sym} 760 800 0 0 {name=l106 lab=rstb}
-C {lab_pin.sym} 800 770 0 1 {name=l107 lab=vcm}
+C {lab_pin.sym} 800 770 0 1 {name=l107 lab=outn}
 C {lab_pin.sym} 800 800 0 1 {name=l108 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MRSTP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1030 0 1 {name=l113 lab=rstb}

@@ -76,13 +76,13 @@ T {reset, static only} 40 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 400 0 0 {name=MZOPN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 370 0 1 {name=l53 lab=out2n}
 C {lab_pin.sym} 240 400 0 0 {name=l54 lab=rst}
-C {lab_pin.sym} 280 430 0 1 {name=l55 lab=vcm}
+C {lab_pin.sym} 280 430 0 1 {name=l55 lab=out2p}
 C {lab_pin.sym} 280 400 0 1 {name=l56 lab=vss}
-T {output reset to vcm} 300 340 0 0 0.2 0.2 {}
+T {output short, keeps rst off the vcm line} 300 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=MZOPP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 430 0 1 {name=l57 lab=out2n}
 C {lab_pin.sym} 500 400 0 0 {name=l58 lab=rstb}
-C {lab_pin.sym} 540 370 0 1 {name=l59 lab=vcm}
+C {lab_pin.sym} 540 370 0 1 {name=l59 lab=out2p}
 C {lab_pin.sym} 540 400 0 1 {name=l60 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 780 400 0 0 {name=CSP model=cap_cmim w=14.1u l=14.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 780 370 0 1 {name=l61 lab=rp}
@@ -168,13 +168,13 @@ T {reset, static only} 40 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 1000 0 0 {name=MZONN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 970 0 1 {name=l119 lab=out2p}
 C {lab_pin.sym} 240 1000 0 0 {name=l120 lab=rst}
-C {lab_pin.sym} 280 1030 0 1 {name=l121 lab=vcm}
+C {lab_pin.sym} 280 1030 0 1 {name=l121 lab=out2n}
 C {lab_pin.sym} 280 1000 0 1 {name=l122 lab=vss}
-T {output reset to vcm} 300 940 0 0 0.2 0.2 {}
+T {output short, keeps rst off the vcm line} 300 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 1000 0 0 {name=MZONP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1030 0 1 {name=l123 lab=out2p}
 C {lab_pin.sym} 500 1000 0 0 {name=l124 lab=rstb}
-C {lab_pin.sym} 540 970 0 1 {name=l125 lab=vcm}
+C {lab_pin.sym} 540 970 0 1 {name=l125 lab=out2n}
 C {lab_pin.sym} 540 1000 0 1 {name=l126 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 780 1000 0 0 {name=CSN model=cap_cmim w=14.1u l=14.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 780 970 0 1 {name=l127 lab=rn}

@@ -59,8 +59,8 @@ set devices [list \
     [list MSBN n $width_plate p2 rn sn] \
     [list MZP n $width_reset rst sp vcmota] \
     [list MZN n $width_reset rst sn vcmota] \
-    [list MZOPN n $width_reset rst outn vcm] \
-    [list MZONN n $width_reset rst outp vcm] \
+    [list MZOPN n $width_reset rst outn outp] \
+    [list MZONN n $width_reset rst outp outn] \
     [list MRSTN n $width_inverter_n rst rstb vss] \
     [list MINPP p $width_input_p sinb lp vinp] \
     [list MINNP p $width_input_p sinb ln vinn] \
@@ -70,8 +70,8 @@ set devices [list \
     [list MRPNP p $width_input_p dpb ln vrefn] \
     [list MRNPP p $width_input_p dnb lp vrefn] \
     [list MRNNP p $width_input_p dnb ln vrefp] \
-    [list MZOPP p $width_reset_p rstb outn vcm] \
-    [list MZONP p $width_reset_p rstb outp vcm] \
+    [list MZOPP p $width_reset_p rstb outn outp] \
+    [list MZONP p $width_reset_p rstb outp outn] \
     [list MRSTP p $width_inverter_p rst rstb vdd] \
 ]
 
