@@ -46,14 +46,14 @@ C {lab_pin.sym} 20 290 0 1 {name=p25 lab=tail}
 C {lab_pin.sym} -20 260 0 0 {name=p26 lab=cmc}
 C {lab_pin.sym} 20 230 0 1 {name=p27 lab=vdd}
 C {lab_pin.sym} 20 260 0 1 {name=p28 lab=vdd}
-T {own well, summing node at vcmota} 240 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 260 0 0 {name=M1 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {own well, l=2u for gain at ff hot} 240 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 260 0 0 {name=M1 l=2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 290 0 1 {name=p29 lab=xa}
 C {lab_pin.sym} 280 260 0 0 {name=p30 lab=inp}
 C {lab_pin.sym} 320 230 0 1 {name=p31 lab=tail}
 C {lab_pin.sym} 320 260 0 1 {name=p32 lab=tail}
-T {own well, summing node at vcmota} 540 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 260 0 0 {name=M2 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {own well, l=2u for gain at ff hot} 540 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 260 0 0 {name=M2 l=2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 290 0 1 {name=p33 lab=xb}
 C {lab_pin.sym} 580 260 0 0 {name=p34 lab=inn}
 C {lab_pin.sym} 620 230 0 1 {name=p35 lab=tail}
@@ -70,14 +70,14 @@ C {lab_pin.sym} 1220 230 0 1 {name=p41 lab=xlb}
 C {lab_pin.sym} 1180 260 0 0 {name=p42 lab=nb}
 C {lab_pin.sym} 1220 290 0 1 {name=p43 lab=vss}
 C {lab_pin.sym} 1220 260 0 1 {name=p44 lab=vss}
-T {10 ua second stage} 1440 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 260 0 0 {name=M5 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {10 ua second stage, l=3u for gain} 1440 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 260 0 0 {name=M5 l=3u w=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 230 0 1 {name=p45 lab=outp}
 C {lab_pin.sym} 1480 260 0 0 {name=p46 lab=xa}
 C {lab_pin.sym} 1520 290 0 1 {name=p47 lab=vss}
 C {lab_pin.sym} 1520 260 0 1 {name=p48 lab=vss}
-T {10 ua second stage} -60 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M6 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {10 ua second stage, l=3u for gain} -60 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M6 l=3u w=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=p49 lab=outn}
 C {lab_pin.sym} -20 520 0 0 {name=p50 lab=xb}
 C {lab_pin.sym} 20 550 0 1 {name=p51 lab=vss}
@@ -94,12 +94,12 @@ C {lab_pin.sym} 620 550 0 1 {name=p57 lab=outn}
 C {lab_pin.sym} 580 520 0 0 {name=p58 lab=ibias}
 C {lab_pin.sym} 620 490 0 1 {name=p59 lab=vdd}
 C {lab_pin.sym} 620 520 0 1 {name=p60 lab=vdd}
-T {zero near the second pole} 840 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 520 0 0 {name=RZA w=1e-6 l=50e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {zero past the second pole, 77 deg at ff} 840 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 520 0 0 {name=RZA w=1e-6 l=75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 490 0 1 {name=p61 lab=xa}
 C {lab_pin.sym} 900 550 0 1 {name=p62 lab=za}
-T {zero near the second pole} 1140 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 520 0 0 {name=RZB w=1e-6 l=50e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {zero past the second pole, 77 deg at ff} 1140 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 520 0 0 {name=RZB w=1e-6 l=75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 490 0 1 {name=p63 lab=xb}
 C {lab_pin.sym} 1200 550 0 1 {name=p64 lab=zb}
 T {1 pf miller cap} 1440 410 0 0 0.2 0.2 {}
@@ -188,7 +188,7 @@ C {lab_pin.sym} 980 1270 0 1 {name=p213 lab=vc}
 C {lab_pin.sym} 940 1300 0 0 {name=p214 lab=vc}
 C {lab_pin.sym} 980 1330 0 1 {name=p215 lab=vcr}
 C {lab_pin.sym} 980 1300 0 1 {name=p216 lab=vss}
-T {52 kohm, load drains near 0.13 v} 1200 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 1300 0 0 {name=RN3 w=0.5e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {73 kohm, load drains 0.17 v at ff 1.08 v hot} 1200 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 1300 0 0 {name=RN3 w=0.5e-6 l=140e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 1270 0 1 {name=p217 lab=vcr}
 C {lab_pin.sym} 1260 1330 0 1 {name=p218 lab=vss}

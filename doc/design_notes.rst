@@ -137,3 +137,73 @@ kept failing. Fix: the modulator benches take the supply from an ideal source,
 give each reference line the host chip's 20 pF of decoupling behind its 50 ohm,
 and put a 1 kohm and 10 pF anti-alias filter on each input. The failing
 stretch at slow_cold then ran through (62 clocks checked).
+
+Reset loading the common-mode lines
+-----------------------------------
+
+The slow tail of the settling at fast_hot, and a worse one at ff, 1.08 V and
+125 C (0.0705 % against the 0.02 % limit, integ1_settle on the schematic at
+that crossing), was neither the OTA nor switch
+leakage. The shortest run that showed it was the long phi2 of integ1_settle
+alone (3 us, reltol 1e-5, 30 s on one thread), saving vcm and vcmota beside
+v1. At t = 0 the operating point had vcm at 0.337 V instead of 0.540 V and
+vcmota at 0.144 V instead of 0.231 V, and both were still rising 3 us later.
+Cause: while rst was high, each integrator tied its outputs to vcm through
+the output reset switches, and the OTA's common-mode loop, which regulates
+the same outputs to the same vcm, pushed its whole error current (about
+7 uA at ff and 125 C) into the vcm line. The bias cell's 120 kohm string with
+58 pF of decoupling then recovered with a time constant near 1.7 us after rst
+fell, so the first integration after reset saw its common modes move. Fix:
+the output reset switches of both integrators now short outp to outn, which
+zeroes the state without fighting the common-mode loop. The same run then
+gave vcm at 0.540 V from t = 0, and v1 moved by 0.9 uV between 0.2 and 1.9 us
+into the long phase, where it had moved by 65 uV.
+
+OTA2 gain at fast_hot
+---------------------
+
+ota2 gave 56.2 dB at fast_hot. An operating point there showed the first
+stage at a gain of 30 (pair and load output conductances 1.3 and 2.3 uS) and
+the second stage loaded by the 0.5 Mohm common-mode sense resistors as much
+as by its own devices. Longer pair or second-stage devices alone gave 57.3
+and 57.5 dB. Cascoded loads, as in ota1, and 2 Mohm sense resistors gave
+61.8 dB at fast_hot, but only 58.6 dB at the ff, 1.08 V, 125 C crossing,
+where the load sat in triode (drain at 0.14 V against 0.22 V of saturation
+voltage, with the first-stage output at 0.31 V). A 73 kohm cascode-bias
+resistor lifts the load drains to about 0.17 V there, and a 40/2 um pair
+and 9/3 um second-stage devices raise the two stage gains; a 75 um zero
+resistor restores the phase margin that the slower second stage took. The
+gain is now 62.3 dB at that crossing and at least 64.8 dB at the three
+corners, with at least 77 degrees of margin. The slower common-mode loop
+lowers ota2's slew rate at slow_cold from 5.2 to about 4 V/us. The second
+integrator's settling is first-order shaped by the loop and has no row of
+its own, so this was accepted, and the half-scale rows at slow_cold cover it.
+
+OTA1 in-band noise over its budget
+----------------------------------
+
+ota1_ac prints the in-band noise of ota1 referred to the modulator input
+(white density over the phi2 loop's noise bandwidth, plus flicker from 30 Hz
+to 8 kHz, both referred by (Cs1 + Cp)/Cs1 from the feedback factor that the
+same run measures). On the schematic it is 17.0 uV at tt and 20.4 uV at
+fast_hot (14.0 uV white, 14.8 uV flicker), against the 13.4 uV that
+quantization and kT/C leave for 80 dB at -6 dBFS. At 1 kHz, 88 % of the
+noise power comes from the flicker of the PMOS input pair. Three attempts
+were run on ota1_ac at fast_hot, each on a netlist copy:
+
+#. Pair twice as wide (120/2 um): flicker fell to 10.1 uV and white rose to
+   14.0 uV with the bench's fixed 0.8 pF of summing-node capacitance. With
+   the pair's own extra 0.8 pF the referral grows from 1.55 to about 2.1,
+   which brings the total back above 20 uV. Flicker power falls with gate
+   area while the referral grows with it, so sizing cannot meet the row.
+#. Miller capacitors of 3 pF with 1.5 times the first-stage current: white
+   13.4 uV, flicker 15.3 uV, total 20.4 uV, and ota1's supply current rose
+   from 281 to 313 uA. Reaching 9 uV of white noise this way needs about 2.4
+   times the Miller capacitance and current, which breaks the 360 uW row.
+#. Load degeneration three times larger (3 kohm): total 19.0 uV, but the
+   load current and the loop crossover fall (14.6 MHz at fast_hot), which
+   costs the settling margin at slow_cold.
+
+The row stays open with 20.4 uV as its best figure. Chopping the first
+stage, which moves the pair's flicker out of band, is the remaining remedy
+and changes ota1, its layout and the clock generator.
