@@ -11,7 +11,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PD
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all layout sim check test signoff spectrum clean
+.PHONY: all layout plots sim check test signoff spectrum crossings clean
 
 all: $(NETLISTS) build/integ1.spice layout
 
@@ -24,6 +24,10 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
 build/layout/integ1.gds: build/layout/ota1.gds build/layout/sc1.gds
+
+# layout pictures committed in doc/
+plots: layout
+	for cell in $(LAYOUTS); do GDS=build/layout/$$cell.gds PNG=doc/$${cell}_layout.png klayout -zz -r layout/plot.py || exit 1; done
 
 # schematic of the assembled first integrator, for its layout's lvs
 build/integ1.spice: spice/integ1.spice build/sc1.spice build/ota1.spice
@@ -52,3 +56,11 @@ clean:
 # transistor-level spectrum: 8192 coherent clocks at tt, hours on one thread
 spectrum: all
 	signoff sim benches/spectrum.toml modulator_spectrum --corner tt --out build/spectrum
+
+# each block's shortest bench at the crossings of process, supply, temperature
+# and passives, run once outside CI
+CROSSINGS := ff_low_hot,ss_low_hot,ff_high_cold,sf_low_cold,fs_low_cold,ss_passives_low,ff_passives_high
+crossings: all
+	signoff sim benches/crossings.toml ota1_ac ota1_loop ota2_ac ota2_loop bias_startup clkgen_gap comparator_decide sc1_sample --corner $(CROSSINGS) --out build/crossings
+	signoff sim benches/crossings.toml integ1_settle --corner ff_low_hot,ss_low_hot,ff_high_cold --out build/crossings_settle
+	signoff sim benches/crossings.toml integ1_settle_cm --corner slow_cold --at dvcmota=-0.1,0.1 --out build/crossings_cm

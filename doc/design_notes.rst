@@ -207,3 +207,145 @@ were run on ota1_ac at fast_hot, each on a netlist copy:
 The row stays open with 20.4 uV as its best figure. Chopping the first
 stage, which moves the pair's flicker out of band, is the remaining remedy
 and changes ota1, its layout and the clock generator.
+
+Tolerances of the settling and offset benches
+---------------------------------------------
+
+The tolerances of integ1_settle and integ1_offset were varied at tt on one
+netlist, each against a run with reltol, vntol, chgtol and the step limit
+halved. The offset runs used mismatch sample 10001. The kept settings are
+the cheapest whose figure moved by under 5 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Setting
+     - Figure
+     - Move
+     - Seconds
+   * - integ1_settle
+     - halved: gear, reltol 5e-7, vntol 0.5 nV, chgtol 5e-21, step 0.1 ns
+     - 7.981e-5 %
+     - reference
+     - 149
+   * - integ1_settle
+     - before: reltol 1e-6, vntol 1 nV, chgtol 1e-20, step 0.2 ns
+     - 7.967e-5 %
+     - -0.18 %
+     - 112
+   * - integ1_settle
+     - reltol 1e-5 only
+     - 8.018e-5 %
+     - +0.47 %
+     - 78
+   * - integ1_settle
+     - trap only
+     - 7.981e-5 %
+     - -0.01 %
+     - 77
+   * - integ1_settle
+     - kept: reltol 1e-5, chgtol 1e-16, step 2 ns
+     - 8.067e-5 %
+     - +1.1 %
+     - 27
+   * - integ1_settle
+     - reltol 2e-5, chgtol 1e-16, step 1 ns
+     - 7.780e-5 %
+     - -2.5 %
+     - 25
+   * - integ1_settle
+     - reltol 1e-4
+     - 6.652e-5 %
+     - -16.7 %
+     - 57
+   * - integ1_offset
+     - halved: trap, reltol 5e-7, vntol 0.5 nV, chgtol 5e-21, step 1 ns
+     - 0.345324 mV
+     - reference
+     - 787
+   * - integ1_offset
+     - before: reltol 1e-6, vntol 1 nV, chgtol 1e-20, step 2 ns
+     - 0.345327 mV
+     - +0.001 %
+     - 674
+   * - integ1_offset
+     - trap, reltol 1e-5, chgtol 1e-16, step 4 ns
+     - 0.345373 mV
+     - +0.014 %
+     - 242
+   * - integ1_offset
+     - kept: trap, reltol 1e-4, chgtol 1e-16, step 4 ns
+     - 0.345518 mV
+     - +0.056 %
+     - 142
+   * - integ1_offset
+     - reltol 1e-3
+     - 0.423924 mV
+     - +22.8 %
+     - 51
+
+On the later netlist the kept settling setting gave 0.0039248 % against
+0.0039179 % halved (+0.18 %). The offset drift is not linear over the 32
+drift clocks (0.46 mV from the first eight, 0.32 mV from the last eight), so
+fewer clocks would move the figure by about 17 % and the count was kept.
+Thirty samples at the kept setting, on the unit-capacitor sc1 without its
+estimated wire loads and with the shared drive, gave a mean of 0.639 mV and
+3 sigma of 1.757 mV (0.51 and 1.23 mV before). The tolerance change accounts
+for under 0.1 % of that move; the rest follows the netlist and the drive.
+That run predates the output-short reset and the extracted views, whose own
+figure is the CI run's.
+
+Time step collapse with the extracted first integrator
+------------------------------------------------------
+
+With ota1 and sc1 extracted, modulator_dc_neg at slow_cold stopped with
+"timestep too small" on vrefp at 16.9 us, 3.5 to 5 ns after a falling clk
+edge, under gear at reltol 1e-4. The same deck with the schematic ota1 and
+sc1 ran through (80-clock runs of each). Trapezoidal integration ran through
+at slow_cold but stopped at 54.2 us at tt. A 2 ns step limit ran through at
+6.9 s a clock. Fix: the modulator benches keep gear at reltol 1e-4 and set
+abstol to 100 pA, which ran the slow_cold case through at about 6 s a clock.
+The extracted netlist couples vrefp by a few femtofarads to the phase lines
+and the left plates, which the schematic lacks.
+
+Settling error and the reference decoupling
+-------------------------------------------
+
+At tt the 20 pF of reference decoupling in the shared drive took
+integ1_settle from 0.00024 % to 0.0039 % on the unit-capacitor sc1, still
+with the output reset to vcm. The run with decoupling is kept as the
+conservative one. After the output-short reset and with the extracted first
+integrator, the figure is 0.00027 % at tt, 0.0017 % at slow_cold and
+0.00038 % at fast_hot (signoff sim runs of integ1_settle).
+
+Layout
+------
+
+The layout scripts met these failures, each seen in the cell's own signoff
+run (DRC and LVS) unless stated.
+
+* Helper procedures named units and grid replaced Magic commands of the same
+  names, which the kit's device generators call, and every generated device
+  failed. They were renamed.
+* Magic writes rppd without the EXTBlock layer (111/0), so LVS found no
+  resistors. The ota1 script adds it over the poly heads and the body, grown
+  by 0.18 um, after writing the GDS, and integ1 reads its cells with
+  gds readonly so that the layer survives.
+* cap_cmim asked for 36.5 um came out 30 um, the generator's default wmax and
+  lmax. The call now passes wmax and lmax of 40 um.
+* The 0.3 um NMOS of sc1's reset inverter drew its gate and diffusion
+  contacts too close together (V1.b, M1.b, M2.b). The inverter is now 1/2 um,
+  which only drives the static reset.
+* With the bottom gate contact turned off, the generator drew the guard ring
+  too close to the gate end (pSD.i, pSD.j). The default contact is kept and
+  its Metal2 pad enlarged for M2.d.
+* TopVia1 as wide as its 1.64 um TopMetal1 strap gave 480 TV1.d errors. It is
+  a 0.8 um square inside the strap.
+* Adjacent Metal4 tracks in sc1 coupled about 0.13 fF/um (193 fF from lp to
+  sn, read from the extracted netlist). Shield tracks on vss and empty slots
+  beside sp and sn took sp's wiring from 525 to 252 fF.
+* Unequal summing-node loads (224 fF on rn, 159 fF on rp) gave the
+  assembled first integrator a slow settling tail at slow_cold (1.0e-3 %
+  against 6.6e-5 % on the schematic, integ1_block). Mirrored track orders
+  and alternating devices of the two sides brought it to 3.6e-4 %.

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design by reviewers who were given only the
 requirements and the plan. Each finding below was shown by hand calculation or
 by short runs of the ideal loop equations. A second set of cases (C1 to C3)
-came from a later reading of the plan and the limits. The last column names the
+came from a later reading of the plan and the limits, and a third (D1 to D5)
+from a review of the first transistor-level landing and its clean-clone run. The last column names the
 test or run that now covers the case, or says plainly that nothing covers it
 yet.
 
@@ -35,9 +36,10 @@ yet.
      - integ1_settle and integ1_offset run with reltol 1e-6, vntol 1 nV,
        chgtol 1e-20 and a bounded step. The settling measurement is tested on
        an RC step with a known exp(-10.8) error.
-     - Deck options of integ1_settle and integ1_offset, and the tcltest
-       cases of the settling measurement. The check that halving the
-       tolerances moves each figure by under 5 % has not been run.
+     - Deck options of integ1_settle and integ1_offset, the tcltest cases of
+       the settling measurement, and the tolerance table in the design notes
+       (tt, one mismatch sample for the offset): the kept settings move each
+       figure by under 2 % against the halved run.
    * - R3
      - A transistor-level sine long enough for an SNDR reading takes hours,
        far beyond the CI time.
@@ -53,8 +55,9 @@ yet.
      - vcm_ota near 0.22 vdd, the input pair in its own n-well tied to its
        source, a tail with 0.1 V of saturation voltage.
      - ota1_ac prints gain and GBW at vcm_ota - 0.1 V and + 0.1 V at every
-       corner. The settling run with 0.1 V of common-mode offset at
-       slow_cold has not been run.
+       corner. integ1_settle_cm at slow_cold with the first integrator's
+       vcmota moved by -0.1 V and +0.1 V gave 0.0025 % and 0.00097 % on the
+       extracted first integrator (crossing table).
    * - R5
      - The 256-sample mean of the ideal loop errs by up to 0.0115, so the
        planned circuit share could push the half-scale rows out.
@@ -119,3 +122,48 @@ yet.
      - settling_error_pct is the magnitude of the error.
      - settling_error row, and tcltest cases with an overshooting and an
        undershooting second-order step.
+   * - D1
+     - ota2 gave 56.2 to 59.0 dB of DC gain, under the 60 dB that the OTA
+       gain row asks of both integrator OTAs.
+     - high
+     - Cascoded first-stage loads, 2 Mohm common-mode sense resistors, a
+       longer pair and second stage, and a cascode bias that keeps the loads
+       saturated at ff, 1.08 V and 125 C.
+     - ota2_dc_gain row at every corner (62.3 dB or more at every crossing
+       of the crossing table).
+   * - D2
+     - The first integrator's settling error at fast_hot was 0.0169 %, 85 %
+       of the limit, from a slow tail that was not traced.
+     - high
+     - Traced to the output reset switches tying the OTA outputs to vcm
+       against the common-mode loop, which pulled the vcm and vcmota lines
+       away while rst was high. The reset now shorts outp to outn.
+     - settling_error row at every corner on the extracted first integrator,
+       and the ff, 1.08 V, 125 C crossing.
+   * - D3
+     - ota1's in-band noise, 11 to 14 uV white by the plan's formula, was over
+       its 7.6 uV budget, which left the 78 dB SNDR row about 1.5 dB of
+       margin before the model's other errors.
+     - high
+     - ota1_ac now prints the in-band noise with flicker and a project row
+       holds it at 13.4 uV. Three sizing attempts failed it (pair flicker
+       against summing-node capacitance, white noise set by the Miller
+       capacitor), so the row stays open with its best figure.
+     - ota1_noise row, open in the pending list (20.4 uV at fast_hot).
+   * - D4
+     - A clean-clone CI run took 62 to 89 of its 120 minutes, and the
+       tolerance check of R2 had not been run.
+     - medium
+     - Tolerance study at tt, cheaper settings for integ1_settle and
+       integ1_offset kept where the figure moved by under 5 % against the
+       halved run, and the two modulator halves run side by side.
+     - The tolerance table in the design notes, and the CI time in the
+       README.
+   * - D5
+     - The modulator benches reached their operating point only through
+       ngspice's transient fallback, so a latch could start wherever that
+       left it.
+     - medium
+     - Every modulator bench ramps its supply, reference and clock up from
+       zero under rst and starts with uic.
+     - modulator_dc, modulator_dc_neg and modulator_levels.
