@@ -5,9 +5,11 @@ Each block's shortest bench was run once outside CI at the crossings that
 the supply and temperature ranges allow, with process and passives set
 against each other. The corners are defined in the crossing configuration
 beside the benches and run with ``make crossings``. The figures below come
-from ``signoff sim`` runs of that configuration on commit f44fdd6 (ota1 and
-sc1 extracted, every other block on its schematic), except ota2, whose rows
-come from the same runs on commit 4b1e5f8 after it was mended.
+from ``signoff sim`` runs of that configuration, with ota1 and sc1 extracted
+and every other block on its schematic. The OTA, bias, comparator and sc1
+benches ran on the circuits of commit f44fdd6, ota2 again on those of commit
+a23f091 after it was mended, and clkgen_gap and the settling runs on those of
+commit 044159d.
 
 .. list-table:: Crossing corners
    :header-rows: 1
