@@ -36,50 +36,124 @@ integrator uses the same scheme.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads. Nothing is
-drawn or extracted yet, and the real-number model is not built. The figures
-come from the `signoff run` inside `.ci/run` on a clean clone of commit
-bdeabf8 (2026-12-23), except ota2_ac, the noise densities, the GBW and the slew
-rates, which are printed by `signoff sim signoff/vigrel.toml BENCH --corner
-CORNER` runs of the same circuits while designing. The limit column holds the
+The first integrator (ota1, sc1 and their assembly integ1) is drawn and
+extracted. Every row of the modulator configuration that uses ota1 or sc1
+simulates their extracted netlists (capacitance only); every other block is
+its schematic with estimated wire loads. The real-number model, the offset
+counter and its flow are not built yet and stand in signoff/pending.
+
+Extracted figures come from the `signoff run` inside `.ci/run` on a clean
+clone of commit 044159d (2026-12-23) with an empty HOME. Schematic figures
+come from `signoff sim signoff/vigrel.toml ota1_ac ota1_loop integ1_settle
+--schematic` on the same circuits. The limit column holds the
 specification's limit or, for the project's own rows, the design target.
+
+### First integrator, schematic against extracted
 
 | figure | bench | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|
-| conversion at -0.75, -0.25, 0, 0.25, 0.75 of full scale, abs(mean - level) | modulator_levels | 0, 0, 0, 0, 0 | not run | not run | 0.02, tt only |
+| settling error, schematic | integ1_settle | 6.7e-7 % | 0.0027 % | 0.00031 % | 0.02 % |
+| settling error, extracted | integ1_settle | 0.00027 % | 0.0017 % | 0.00038 % | 0.02 % |
+| ota1 DC gain, schematic | ota1_ac | 69.6 dB | 70.8 dB | 64.8 dB | 60 dB |
+| ota1 DC gain, extracted | ota1_ac | 69.6 dB | 70.8 dB | 64.8 dB | 60 dB |
+| ota1 phase margin, schematic | ota1_loop | 92.5 deg | 94.9 deg | 86.1 deg | 60 deg |
+| ota1 phase margin, extracted | ota1_loop | 89.4 deg | 92.3 deg | 82.6 deg | 60 deg |
+| ota1 common-mode phase margin, schematic | ota1_loop | 65.5 deg | 71.3 deg | 59.0 deg | 45 deg |
+| ota1 common-mode phase margin, extracted | ota1_loop | 66.4 deg | 70.8 deg | 61.1 deg | 45 deg |
+| ota1 loop crossover, schematic | ota1_loop | 15.0 MHz | 11.0 MHz | 19.1 MHz | |
+| ota1 loop crossover, extracted | ota1_loop | 14.8 MHz | 10.9 MHz | 18.6 MHz | |
+| ota1 slew rate, extracted | ota1_loop | 12.3 V/us | 8.9 V/us | 27.1 V/us | |
+| ota1 in-band noise (.noise estimate), schematic | ota1_ac | 17.1 uV | 14.6 uV | 20.4 uV | 13.4 uV, open |
+| ota1 in-band noise (.noise estimate), extracted | ota1_ac | 17.0 uV | 14.5 uV | 20.2 uV | 13.4 uV, open |
+
+The half-scale and offset rows were not rerun on the schematic of the final
+circuits. On the schematic before the output-short reset, modulator_dc gave
+0.508 and modulator_dc_neg -0.500 at tt, and 30 offset samples gave a mean of
+0.64 mV with 3 sigma of 1.76 mV.
+
+### Whole modulator, first integrator extracted
+
+| figure | bench | tt | slow_cold | fast_hot | limit |
+|---|---|---|---|---|---|
+| conversion at -0.75, -0.25, 0, 0.25, 0.75 of full scale, abs(mean - level) | modulator_levels | 0, 0.0078, 0, 0, 0 (in level order) | not run | not run | 0.02, tt only |
 | mean at +0.3 V | modulator_dc | 0.500 | 0.500 | 0.500 | 0.48 to 0.52 |
-| mean at -0.3 V | modulator_dc | -0.500 | -0.500 | -0.500 | -0.52 to -0.48 |
-| supply power | modulator_dc | 274.8 uW | 150.3 uW | 510.7 uW | 360 uW at tt |
-| first-integrator settling error | integ1_settle | 8.0e-5 % | 0.0030 % | 0.0169 % | 0.02 % |
-| offset, mean and 3 sigma of 30 mismatch samples | integ1_offset | 0.51 mV, 1.23 mV (-0.72 to 1.74 mV) | | | 3 mV |
-| ota1 DC gain | ota1_ac | 69.6 dB | 70.8 dB | 64.8 dB | 60 dB |
-| ota1 GBW | ota1_ac | 29.2 MHz | 19.6 MHz | 37.3 MHz | |
-| ota1 input noise at 1 kHz, 1 MHz (.noise estimate) | ota1_ac | 110, 16.9 nV/rtHz | 97, 16.3 | 128, 18.0 | |
-| ota1 phase margin, phi2 loop | ota1_loop | 92.5 deg | 94.9 deg | 86.1 deg | 60 deg |
-| ota1 common-mode loop phase margin | ota1_loop | 65.5 deg | 71.3 deg | 59.0 deg | 45 deg |
-| ota1 loop crossover | ota1_loop | 15.0 MHz | 11.0 MHz | 19.1 MHz | |
-| ota1 slew rate | ota1_loop | 12.3 V/us | 9.6 V/us | 26.2 V/us | |
-| ota2 DC gain | ota2_ac | 58.1 dB | 59.0 dB | 56.2 dB | |
-| ota2 phase margin | ota2_loop | 84.0 deg | 87.1 deg | 80.2 deg | 60 deg |
-| ota2 common-mode loop phase margin | ota2_loop | 77.3 deg | 79.9 deg | 74.3 deg | 45 deg |
-| bias start-up | bias_startup | 0.25 us | 0.42 us | 0.22 us | 10 us |
+| mean at -0.3 V | modulator_dc_neg | -0.492 | -0.500 | -0.508 | -0.52 to -0.48 |
+| supply power | modulator_dc | 277.0 uW | 151.0 uW | 515.8 uW | 360 uW at tt |
+| offset, mean and 3 sigma of 30 mismatch samples | integ1_offset | -0.07 mV, 1.89 mV (-1.96 to 1.83 mV) | | | 3 mV |
+
+### Other blocks, schematic, from the same clean-clone run
+
+| figure | bench | tt | slow_cold | fast_hot | limit |
+|---|---|---|---|---|---|
+| ota2 DC gain | ota2_ac | 73.0 dB | 73.5 dB | 64.8 dB | 60 dB |
+| ota2 phase margin | ota2_loop | 84.7 deg | 89.5 deg | 77.9 deg | 60 deg |
+| ota2 common-mode loop phase margin | ota2_loop | 70.7 deg | 69.9 deg | 68.9 deg | 45 deg |
+| ota2 slew rate | ota2_loop | 6.4 V/us | 4.1 V/us | 11.4 V/us | |
+| bias start-up | bias_startup | 0.25 us | 0.43 us | 0.23 us | 10 us |
 | non-overlap gap | clkgen_gap | 3.36 ns | 4.65 ns | 2.71 ns | 1 ns |
 | comparator decision for 0.5 mV | comparator_decide | 1.28 ns | 1.97 ns | 0.99 ns | 20 ns |
 
-The whole circuit simulates at about 3.2 s a clock on one ngspice thread at tt
-(30 clocks in 96 s, reltol 1e-4), so a 288-clock run takes about 16 minutes,
-and `.ci/run` took 89 minutes on 8 cores (signoff 86 minutes), far longer than the 30 minutes
-aimed at. The 30 offset samples and the three 580-clock modulator_dc runs take
-most of it. The first
-integrator at the tolerances of the settling and offset benches takes about
-20 s a clock. The transistor-level spectrum (`make spectrum`, 8192 coherent
-clocks at -6 dBFS and 2 kHz) has not been run: it needs about 8 hours on one
-thread.
+Every block's shortest bench was also run at seven crossings of process,
+supply, temperature and passives; the table is in doc/crossings.rst. The
+tolerance study of the settling and offset benches is in the design notes.
 
-ota1's slew rate is below the 20 V/us that the plan asked for at slow_cold,
-because the constant-gm bias gives 6 uA there instead of 10 uA. The settling
-row is met at slow_cold all the same (0.0030 %). The rows that are not built
-yet, and every figure not yet met, stand in signoff/pending.
+### Noise
+
+ota1's in-band noise referred to the modulator input is 17.0 uV at tt and
+20.2 uV at fast_hot (extracted, .noise estimate), against the 13.4 uV that
+quantization and kT/C leave for 80 dB at -6 dBFS. About 88 % of its noise
+power at 1 kHz is flicker of the PMOS input pair. Three attempts at sizing
+(wider pair, larger Miller capacitors with more current, more load
+degeneration) did not meet the target within the power row, so the row
+stays open with its best figure. Chopping the first stage is the remaining
+remedy.
+
+### CI time
+
+`.ci/run` on a clean clone of commit 044159d took 63 minutes on 8 cores
+(3786 s), of which the modulator configuration's benches took 61 minutes and
+the three drawn cells' configurations about 2 minutes. This is over the 60
+minutes aimed at for this stage and half of the 120-minute limit. The
+eleven whole-modulator runs dominate: each took about 35 minutes there
+(7.2 s a clock at tt and 7.1 s at slow_cold with eight runs sharing the
+machine), against 3.26 and 3.37 s a clock measured before on the schematic
+with one 30-clock run at a time. The extracted first integrator costs about
+1.6 times the schematic's time a clock on its own. The cheaper tolerances of
+integ1_settle and integ1_offset cut those two benches by about 4 and 4.6
+times (tolerance table in the design notes). On a 2-core machine the same
+check would take several hours.
+
+## Layout
+
+Each drawn cell is one Magic Tcl script under layout/, run by `make` with
+the kit's device generators. `make plots` draws the pictures in doc/ from
+the GDS with KLayout.
+
+| cell | size | area | DRC | LVS |
+|---|---|---|---|---|
+| ota1 | 166.8 x 182.1 um | 30,384 um2 | clean | match |
+| sc1 | 139.3 x 350.9 um | 48,876 um2 | clean | match |
+| integ1 | 319.9 x 401.0 um | 128,373 um2 | clean | match |
+
+ota1 has its input pair interdigitated common-centroid (ABBA ABBA ABBA of
+two-finger units) with a dummy at each end, in its own n-well tied to the
+tail inside an n-tap ring and a p-tap ring. The first-stage loads and their
+cascodes are drawn ABBA with dummies, and every device row has its own tap
+ring. sc1 places the 48 units of Cs1 and Ci1 (250 fF each, 12.86 um square)
+of both sides point-symmetric in an 8 x 10 array, inside a ring of 32 dummy
+units with both plates on vss, with the top plates on the summing-node side.
+Its switches sit in one guarded row below the array, and shield tracks on
+vss run beside the summing-node tracks. integ1 mirrors ota1 so that its
+inputs face the summing-node tracks of sc1.
+
+Each drawn cell has its own configuration of kind analog, with one row that
+its layout can move: ota1's phase margin alone between Cs1 and Ci1 with an
+ideal bias (at least 60 deg), sc1's input sampling settling (at most
+118 ns) and integ1's own settling error with ideal phases (at most 0.02 %).
+In the clean-clone run their worst extracted figures over tt, slow_cold and fast_hot were 69.7 deg, 49.0 ns and 0.00074 %, with 1,234 fF, 1,959 fF and 3,243 fF of extracted wiring. The planted layout fault types one Ci1 unit of the array as a Cs1
+unit, and sc1's LVS catches it.
+
+![ota1](doc/ota1_layout.png) ![sc1](doc/sc1_layout.png) ![integ1](doc/integ1_layout.png)
 
 ## Blocks
 
@@ -87,21 +161,23 @@ yet, and every figure not yet met, stand in signoff/pending.
 |---|---|---|
 | bias | xschem | constant-gm reference (K = 4, rppd), start-up inverter and kick device, NMOS mirrors for ota1 (10 µA) and ota2 (5 µA), one rppd string for vcm and vcmota with 29 pF of cap_cmim on each |
 | clkgen | xschem | cross-coupled NOR non-overlap generator with rppd/cap_cmim delays, delayed bottom-plate phases and complements, strobe, DAC steering and test gating, reset latch that releases only while clk is high |
-| ota1 | xschem | two-stage Miller, PMOS pair 60/2 µm in its own n-well, cascoded and degenerated NMOS loads, Rz-Cc (5.7 kΩ, 2 pF), resistive CMFB acting on part of the tail |
-| sc1 | xschem | Cs1 1.5 pF, Ci1 4.5 pF a side, CMOS input, test and reference switches, NMOS right-plate switches, reset switches |
-| ota2 | xschem | ota1's topology without the cascodes, about a third of its current |
+| ota1 | xschem, drawn | two-stage Miller, PMOS pair 60/2 µm in its own n-well, cascoded and degenerated NMOS loads, Rz-Cc (5.7 kΩ, 2 pF), resistive CMFB acting on part of the tail |
+| sc1 | xschem, drawn | Cs1 6 and Ci1 18 units of 250 fF a side, CMOS input, test and reference switches, NMOS right-plate switches, reset switches |
+| integ1 | SPICE, drawn | sc1 and ota1 |
+| ota2 | xschem | ota1's topology at about a third of its current, 40/2 µm pair, cascoded loads, 2 MΩ common-mode sense |
 | sc2 | xschem | Cs2 0.3 pF, Cr2 0.2 pF, Ci2 1.2 pF a side |
 | comparator | xschem | NMOS-input StrongARM latch, matched buffers, NAND set-reset latch that rst forces low |
-| integ1, integ2, vigrel | SPICE | the levels above, with estimated wire loads |
+| integ2, vigrel | SPICE | the levels above; vigrel adds the top-level wire loads |
 
 Departures from the plan: ota1's common-mode feedback acts on a share of the
 tail rather than on the loads, because that gives the common-mode loop the
 bandwidth that settling at slow_cold needs, and its loads are cascoded, because
-without them the gain at fast_hot was 57 to 61 dB. Both integrators reset
-their summing nodes to vcmota and their outputs to vcm while rst is high, so
-every run and every mismatch sample starts from a defined zero state. The
-integrators invert, so each exports its OTA's negative output as the positive
-state.
+without them the gain at fast_hot was 57 to 61 dB. While rst is high both
+integrators hold their summing nodes at vcmota and short their outputs
+together, so every run and every mismatch sample starts from a defined zero
+state. Tying the outputs to vcm instead loaded the vcm line against the OTA's
+common-mode loop and left a microsecond tail after reset. The integrators
+invert, so each exports its OTA's negative output as the positive state.
 
 ## Ports
 
@@ -111,23 +187,27 @@ state.
 | vinp, vinn | analog input | ±0.6 V differential full scale, common mode vdd/2 |
 | vrefp, vrefn | analog input | 0.6 V differential reference, common mode vdd/2 |
 | clk | input | 2.048 MHz master clock, 50 % duty |
-| rst | input | high holds y low, the phases idle (phi1 on) and both integrators at zero |
+| rst | input | high holds y low, the phases idle (phi1 on) and both integrators at zero (outputs shorted, summing nodes at vcmota) |
 | test | input | high: Cs1 samples vcm on both sides |
 | bit | output | 1 when v2 > 0, valid from 20 ns after the rising edge of phi1 until the next one |
 
 ## Use
 
 ```
-make          # netlists every xschem cell into build/
-make check    # measurement tests, then signoff run on every configuration in signoff/
-make sim      # the whole modulator at tt: five-level transfer and power
+make            # netlists every xschem cell and draws ota1, sc1 and integ1 into build/
+make check      # measurement tests, then signoff run on every configuration in signoff/
+make sim        # the whole modulator at tt: five-level transfer and power
+make plots      # layout pictures in doc/
+make crossings  # each block's shortest bench at the crossings, outside CI
+make spectrum   # transistor-level spectrum, 8192 clocks, hours on one thread
 ```
 
 CI runs `bash .ci/run`, which calls `make check`.
 
-The tools needed are ngspice 45 with the kit's OSDI models, xschem 3.4, Tcl 8.6
-with tcltest, GNU make, the IHP SG13G2 kit under $PDK_ROOT, and signoff, the
-project's sign-off command. Only a last line of SIGNOFF PASS from signoff is
+The tools needed are ngspice 45 with the kit's OSDI models, xschem 3.4, Magic
+8.3 with the kit's technology, Netgen, KLayout with its Python module
+($PYTHON_EXE), Tcl 8.6 with tcltest, GNU make, the IHP SG13G2 kit under
+$PDK_ROOT, and signoff, the project's sign-off command. Only a last line of SIGNOFF PASS from signoff is
 signed off: SIGNOFF OPEN means that every failing item stands in
 signoff/pending. Every package the project uses was served.
 
@@ -137,8 +217,9 @@ signoff/pending. Every package the project uses was served.
 |---|---|
 | cells | xschem schematics and symbols of the leaf cells |
 | spice | hand-written levels: integ1, integ2 and the vigrel top |
+| layout | Magic Tcl scripts of ota1, sc1 and integ1, and the picture script |
 | benches | ngspice testbenches, one for each figure that signoff judges |
 | measure | Tcl measurement code run after the benches |
 | signoff | configuration, the copy of the locked limits, the pending list |
 | tests | tcltest cases, planted faults |
-| doc | design notes and the design review table |
+| doc | design notes, the design review table, the crossing table and the layout pictures |
