@@ -349,3 +349,19 @@ run (DRC and LVS) unless stated.
   assembled first integrator a slow settling tail at slow_cold (1.0e-3 %
   against 6.6e-5 % on the schematic, integ1_block). Mirrored track orders
   and alternating devices of the two sides brought it to 3.6e-4 %.
+
+Wiring that the modulator configuration does not see
+----------------------------------------------------
+
+The estimated wire loads of integ1 were removed when ota1 and sc1 were
+drawn, and the modulator configuration extracts those two cells alone. Two
+pieces of wiring are therefore in no simulated netlist of the modulator
+rows: the assembly wiring of integ1 between its two cells (integ1's own
+extraction holds 3,243 fF against 1,960 fF in sc1 and 1,234 fF in ota1, so
+about 50 fF), and the route of v1 from the first integrator to the second,
+which the old estimate put at about 30 fF a side. Both are small against
+Ci1 and the second integrator's sampling capacitors, and integ1's own
+configuration judges its settling with the assembly wiring (0.00074 % at
+worst). They should go back into the top-level wires subcircuit, which
+changes every integrator and modulator figure and needs the whole check
+again, so it was not done in this change.

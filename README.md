@@ -127,7 +127,7 @@ check would take several hours.
 
 Each drawn cell is one Magic Tcl script under layout/, run by `make` with
 the kit's device generators. `make plots` draws the pictures in doc/ from
-the GDS with KLayout.
+the GDS with KLayout. Areas and check results are from the clean-clone run.
 
 | cell | size | area | DRC | LVS |
 |---|---|---|---|---|
