@@ -12,8 +12,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all layout plots sim check test signoff spectrum crossings clean
+.SECONDARY: build/extracted/ota1.spice
 
-all: $(NETLISTS) build/integ1.spice layout
+all: $(NETLISTS) build/integ1.spice layout build/reduced/ota1.spice
 
 layout: $(GDS)
 
@@ -24,6 +25,17 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
 build/layout/integ1.gds: build/layout/ota1.gds build/layout/sc1.gds
+
+# magic's extraction of a drawn cell, matched against its schematic
+build/extracted/%.spice: build/layout/%.gds build/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $*
+	@test -s $@
+
+# parallel fingers merged and shorted dummies dropped, every parasitic kept,
+# for the whole-modulator runs, where each finger cost a full device evaluation
+build/reduced/%.spice: build/extracted/%.spice layout/reduce.tcl
+	@mkdir -p build/reduced
+	tclsh layout/reduce.tcl $< $@
 
 # layout pictures committed in doc/
 plots: layout

@@ -22,7 +22,7 @@ ry y_source y 1k
 xbias vdd 0 ib1 ib2 vcm vcmota bias
 xclk clk rst test y p1 p1b p1d p1db p2 p2b p2d p2db sin sinb scm scmb dp dpb dn dnb strobe vdd 0 clkgen
 xint1 vinp vinn vrefp vrefn vcm vcmota v1p v1n p1 p2 sin sinb scm scmb dp dpb dn dnb rst ib1 vdd 0 integ1
-xwires p1 p1d p1db p2 p2d p2db dp dpb dn dnb sin sinb scm scmb ib1 ib2 vcm vcmota y 0 wires
+xwires p1 p1d p1db p2 p2d p2db dp dpb dn dnb sin sinb scm scmb ib1 ib2 vcm vcmota v1p v1n y 0 wires
 
 * the second integrator's sampling network as the load, its summing node held at vcmota
 .subckt sample_load v1 vcm vcmota p1 p1d p1db p2 p2d p2db vdd vss

@@ -26,7 +26,7 @@ vshift vcmota1 vcmota {dvcmota}
 xclk clk rst test y p1 p1b p1d p1db p2 p2b p2d p2db sin sinb scm scmb dp dpb dn dnb strobe vdd 0 clkgen
 xint1 vinp vinn vrefp vrefn vcm vcmota1 v1p v1n p1 p2 sin sinb scm scmb dp dpb dn dnb rst ib1 vdd 0 integ1
 xint2 v1p v1n vrefp vrefn vcm vcmota v2p v2n p1 p1d p1db p2 p2d p2db dp dpb dn dnb rst ib2 vdd 0 integ2
-xwires p1 p1d p1db p2 p2d p2db dp dpb dn dnb sin sinb scm scmb ib1 ib2 vcm vcmota y 0 wires
+xwires p1 p1d p1db p2 p2d p2db dp dpb dn dnb sin sinb scm scmb ib1 ib2 vcm vcmota v1p v1n y 0 wires
 * comparator input as the second integrator's load
 ccmpp v2p 0 20f
 ccmpn v2n 0 20f

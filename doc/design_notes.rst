@@ -350,18 +350,40 @@ run (DRC and LVS) unless stated.
   against 6.6e-5 % on the schematic, integ1_block). Mirrored track orders
   and alternating devices of the two sides brought it to 3.6e-4 %.
 
-Wiring that the modulator configuration does not see
-----------------------------------------------------
+Wiring that the modulator configuration did not see
+---------------------------------------------------
 
 The estimated wire loads of integ1 were removed when ota1 and sc1 were
 drawn, and the modulator configuration extracts those two cells alone. Two
-pieces of wiring are therefore in no simulated netlist of the modulator
-rows: the assembly wiring of integ1 between its two cells (integ1's own
-extraction holds 3,243 fF against 1,960 fF in sc1 and 1,234 fF in ota1, so
-about 50 fF), and the route of v1 from the first integrator to the second,
-which the old estimate put at about 30 fF a side. Both are small against
-Ci1 and the second integrator's sampling capacitors, and integ1's own
-configuration judges its settling with the assembly wiring (0.00074 % at
-worst). They should go back into the top-level wires subcircuit, which
-changes every integrator and modulator figure and needs the whole check
-again, so it was not done in this change.
+pieces of wiring were therefore in no simulated netlist of the modulator
+rows: the assembly wiring of integ1 between its two cells, and the route of
+v1 from the first integrator to the second. Summing each net's capacitance
+in the extractions of integ1, ota1 and sc1 gives the assembly's share: 24 and
+26 fF on the two outputs, 5 fF on vcm and 1.5 fF on each summing node. Fix:
+the top-level wires subcircuit carries 55 fF on each of v1p and v1n (the
+assembly's 25 fF and about 250 um of route) and 5 fF more on vcm, and the
+integrator benches that instantiate it take the two new ports. The 1.5 fF
+on each summing node, under 1 % of its 286 fF, is not modelled. integ1_settle
+at tt went from 0.00027 % to 0.00024 %.
+
+Extracted fingers and the run time
+----------------------------------
+
+Magic writes each finger of a drawn transistor as a device of its own, so
+the extracted ota1 holds 121 transistors against the schematic's 24, dummies
+included. Device evaluation is about 88 % of a modulator run's time
+(ngspice's rusage on a 40-clock modulator_dc run at tt), and the extracted
+ota1 made that run 1.38 times as long as on the schematic (233 against 169
+s). The whole-modulator configuration therefore simulates ota1 through
+layout/reduce.tcl, which folds identical parallel fingers into one instance
+with m and drops dummies whose four terminals share one net. Every
+parasitic capacitor and resistor is kept, and signoff matches the result
+against the schematic as it does Magic's own netlist. Folding with ng
+instead of m was tried first and is not exact: PSP gives a 12-finger device
+18 % less drain capacitance than twelve separate fingers, which moved
+ota1_loop at tt by 0.8 deg of phase margin. With m, ota1_loop at tt gives the
+same figures as on Magic's netlist to the printed digits (89.39647 deg and
+66.4123 deg), and the 40-clock run gave the same 37 bits and a power within
+1 nW of that on Magic's netlist, in 307 s against 365 s with twelve runs
+sharing the machine (172 s against 230 s for the ng version with two). The analog configurations of ota1, sc1 and
+integ1 still simulate Magic's netlist as extracted.

@@ -4,7 +4,7 @@
 .include integ2.spice
 
 * estimated wire loads of the top level, shared with the integrator benches
-.subckt wires p1 p1d p1db p2 p2d p2db dp dpb dn dnb sin sinb scm scmb ib1 ib2 vcm vcmota bit vss
+.subckt wires p1 p1d p1db p2 p2d p2db dp dpb dn dnb sin sinb scm scmb ib1 ib2 vcm vcmota v1p v1n bit vss
 * phase lines from the clock generator across both integrators, about 300 um each
 cwp1 p1 vss 40f
 cwp2 p2 vss 40f
@@ -21,11 +21,15 @@ cwsin sin vss 20f
 cwsinb sinb vss 20f
 cwscm scm vss 20f
 cwscmb scmb vss 20f
-* bias and common-mode lines, about 300 um
+* bias and common-mode lines, about 300 um, with 5 fF more on vcm inside integ1
 cwib1 ib1 vss 40f
 cwib2 ib2 vss 40f
-cwvcm vcm vss 40f
+cwvcm vcm vss 45f
 cwvcmota vcmota vss 40f
+* first integrator outputs: 25 fF of integ1's own assembly, read from its
+* extraction, and about 250 um across to the second integrator
+cwv1p v1p vss 55f
+cwv1n v1n vss 55f
 * decision back to the clock generator, about 200 um
 cwy bit vss 25f
 .ends wires
@@ -36,5 +40,5 @@ xclk clk rst test bit p1 p1b p1d p1db p2 p2b p2d p2db sin sinb scm scmb dp dpb d
 xint1 vinp vinn vrefp vrefn vcm vcmota v1p v1n p1 p2 sin sinb scm scmb dp dpb dn dnb rst ib1 vdd vss integ1
 xint2 v1p v1n vrefp vrefn vcm vcmota v2p v2n p1 p1d p1db p2 p2d p2db dp dpb dn dnb rst ib2 vdd vss integ2
 xcmp v2p v2n strobe rst bit yb vdd vss comparator
-xwires p1 p1d p1db p2 p2d p2db dp dpb dn dnb sin sinb scm scmb ib1 ib2 vcm vcmota bit vss wires
+xwires p1 p1d p1db p2 p2d p2db dp dpb dn dnb sin sinb scm scmb ib1 ib2 vcm vcmota v1p v1n bit vss wires
 .ends vigrel
