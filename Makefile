@@ -31,8 +31,9 @@ build/extracted/%.spice: build/layout/%.gds build/%.spice signoff/%.toml
 	signoff extract signoff/$*.toml $*
 	@test -s $@
 
-# parallel fingers merged and shorted dummies dropped, every parasitic kept,
-# for the whole-modulator runs, where each finger cost a full device evaluation
+# identical parallel fingers folded into one instance with m and shorted
+# dummies dropped, every parasitic kept: in the whole-modulator runs each
+# finger cost a full device evaluation
 build/reduced/%.spice: build/extracted/%.spice layout/reduce.tcl
 	@mkdir -p build/reduced
 	tclsh layout/reduce.tcl $< $@

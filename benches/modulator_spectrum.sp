@@ -28,10 +28,10 @@ cbit bit 0 30f
 
 * a 1 Tohm and 0.1 fF shunt on every node gives the thermal nodes of the kit's
 * resistors a defined path; both lie far below any real leakage or wire load
-* abstol 100 pA: with the extracted first integrator the time step collapsed
-* on vrefp a few ns after a falling clk edge (gear at slow_cold, trap at tt),
-* and the bit decisions do not depend on currents of that size
-.options method=gear reltol=1e-4 abstol=1e-10 rshunt=1e12 cshunt=1e-16
+* abstol 1 nA: with the extracted first integrator, Newton iteration failed at
+* every step size a few ns after some clk edges at slow_cold, at the default
+* and at 100 pA; the bit decisions do not depend on currents of that size
+.options method=gear reltol=1e-4 abstol=1e-9 rshunt=1e12 cshunt=1e-16
 .csparam tstop = {(points + 35.5)*tclk}
 .control
 set wr_singlescale

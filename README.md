@@ -39,7 +39,10 @@ integrator uses the same scheme.
 The first integrator (ota1, sc1 and their assembly integ1) is drawn and
 extracted. Every row of the modulator configuration that uses ota1 or sc1
 simulates their extracted netlists (capacitance only); every other block is
-its schematic with estimated wire loads. The real-number model, the offset
+its schematic with estimated wire loads. ota1's netlist there is Magic's
+with its identical parallel fingers folded into one instance with m and its
+shorted dummies dropped (layout/reduce.tcl), which gives the same figures in
+about three quarters of the time; the design notes give the comparison. The real-number model, the offset
 counter and its flow are not built yet and stand in signoff/pending.
 
 Extracted figures come from the `signoff run` inside `.ci/run` on a clean
@@ -217,9 +220,9 @@ signoff/pending. Every package the project uses was served.
 |---|---|
 | cells | xschem schematics and symbols of the leaf cells |
 | spice | hand-written levels: integ1, integ2 and the vigrel top |
-| layout | Magic Tcl scripts of ota1, sc1 and integ1, and the picture script |
+| layout | Magic Tcl scripts of ota1, sc1 and integ1, the finger folding of extracted netlists, and the picture script |
 | benches | ngspice testbenches, one for each figure that signoff judges |
 | measure | Tcl measurement code run after the benches |
 | signoff | configuration, the copy of the locked limits, the pending list |
-| tests | tcltest cases, planted faults |
+| tests | tcltest cases of the measurements and the finger folding, planted faults |
 | doc | design notes, the design review table, the crossing table and the layout pictures |
