@@ -309,6 +309,25 @@ abstol to 100 pA, which ran the slow_cold case through at about 6 s a clock.
 The extracted netlist couples vrefp by a few femtofarads to the phase lines
 and the left plates, which the schematic lacks.
 
+After the v1 wiring was added and ota1's fingers were folded, the clean-clone
+run of b045a52 stopped again at slow_cold: modulator_dc at 125.99 us
+("trouble with node vrefp", 14.6 ns after a rising clk edge) and
+modulator_dc_neg at 74.47 us ("trouble with node rst", 5 ns after a falling
+edge), each with a step of 2.5e-20 s. Both repeat exactly from their decks.
+A rerun that saved every node from 74.40 us showed ordinary steps of 0.3 to
+0.8 ns up to the failure, with the clock generator's phase1 starting to fall
+(gap1 through the inverter threshold), and r3_cmc warned that an internal
+node of the rppd in the phase1 delay went beyond its vmax of 9.9e9 V during
+the failing iterations. Newton iteration therefore diverged at every step size
+from a converged state, which fits a kink in a device model rather than the
+step control. Whole reruns of both decks: itl4 of 50 and
+gmin of 1e-11 stopped at the same instant; a 5 ns step limit and an abstol of
+1 nA both ran through with the same figures (0.5, -0.5 and 151.0 uW), the
+step limit at about 8 % more time. Fix: the modulator benches set abstol to
+1 nA, a residual that moves a node's charge by at most 2e-17 C in the
+longest step of 20 ns, against the 0.9 pC that Cs1 takes from the reference
+each clock. The kinked model term was not found.
+
 Settling error and the reference decoupling
 -------------------------------------------
 
@@ -364,7 +383,8 @@ the top-level wires subcircuit carries 55 fF on each of v1p and v1n (the
 assembly's 25 fF and about 250 um of route) and 5 fF more on vcm, and the
 integrator benches that instantiate it take the two new ports. The 1.5 fF
 on each summing node, under 1 % of its 286 fF, is not modelled. integ1_settle
-at tt went from 0.00027 % to 0.00024 %.
+on the extracted netlist at tt was 0.00028 % in the clean-clone run of
+16c264d, against 0.00027 % before.
 
 Extracted fingers and the run time
 ----------------------------------
@@ -385,5 +405,18 @@ ota1_loop at tt by 0.8 deg of phase margin. With m, ota1_loop at tt gives the
 same figures as on Magic's netlist to the printed digits (89.39647 deg and
 66.4123 deg), and the 40-clock run gave the same 37 bits and a power within
 1 nW of that on Magic's netlist, in 307 s against 365 s with twelve runs
-sharing the machine (172 s against 230 s for the ng version with two). The analog configurations of ota1, sc1 and
-integ1 still simulate Magic's netlist as extracted.
+sharing the machine (172 s against 230 s for the ng version with two). The
+analog configurations of ota1, sc1 and integ1 still simulate Magic's
+netlist as extracted.
+
+The folding is not neutral under mismatch. With the same 30 seeds at tt,
+integ1_offset gave a mean of -0.02 mV and 3 sigma of 1.04 mV on the folded
+netlist (clean-clone run of 16c264d) and -0.07 mV and 1.89 mV on Magic's
+netlist (`signoff sim` of integ1_offset with 30 samples on the same commit,
+outside CI). The sigmas, 0.35 and 0.63 mV, differ by more than thirty
+samples explain. A check on one device does not account for it: 40 seeds of
+a 5/2 um PMOS with m=12, of twelve separate fingers and of one 60/2 um
+device with ng=12 gave 0.20 %, 0.16 % and 0.19 % sigma of drain current, so
+folding with m, which applies one width and length draw to every finger of
+a group, should give the same or a larger offset. The cause was not found.
+Both figures meet the 3 mV row, and the README gives both.

@@ -156,7 +156,10 @@ yet.
      - medium
      - Tolerance study at tt, cheaper settings for integ1_settle and
        integ1_offset kept where the figure moved by under 5 % against the
-       halved run, and the two modulator halves run side by side.
+       halved run, and the two modulator halves run side by side. The
+       modulator configuration simulates ota1's extraction with its
+       identical fingers folded into instances with m, which gives the same
+       figures with about a quarter fewer device evaluations.
      - The tolerance table in the design notes, and the CI time in the
        README.
    * - D5

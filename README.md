@@ -41,14 +41,19 @@ extracted. Every row of the modulator configuration that uses ota1 or sc1
 simulates their extracted netlists (capacitance only); every other block is
 its schematic with estimated wire loads. ota1's netlist there is Magic's
 with its identical parallel fingers folded into one instance with m and its
-shorted dummies dropped (layout/reduce.tcl), which gives the same figures in
-about three quarters of the time; the design notes give the comparison. The real-number model, the offset
-counter and its flow are not built yet and stand in signoff/pending.
+shorted dummies dropped (layout/reduce.tcl). That gives the same nominal
+figures with about a quarter fewer device evaluations, but a smaller offset
+spread under mismatch than Magic's netlist, for a reason not yet found; the
+offset table gives both, and the design notes give the comparison. The
+real-number model, the offset counter and its flow are not built yet and
+stand in signoff/pending.
 
 Extracted figures come from the `signoff run` inside `.ci/run` on a clean
-clone of commit 044159d (2026-12-23) with an empty HOME. Schematic figures
+clone of commit 16c264d (2026-12-23) with an empty HOME. Schematic figures
 come from `signoff sim signoff/vigrel.toml ota1_ac ota1_loop integ1_settle
---schematic` on the same circuits. The limit column holds the
+--schematic` on the circuits of commit 044159d, which lacked the 55 fF of v1
+wiring a side that the top level now carries (integ1_settle on the extracted
+netlist moved from 0.00027 % to 0.00028 % at tt with it). The limit column holds the
 specification's limit or, for the project's own rows, the design target.
 
 ### First integrator, schematic against extracted
@@ -56,7 +61,7 @@ specification's limit or, for the project's own rows, the design target.
 | figure | bench | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|
 | settling error, schematic | integ1_settle | 6.7e-7 % | 0.0027 % | 0.00031 % | 0.02 % |
-| settling error, extracted | integ1_settle | 0.00027 % | 0.0017 % | 0.00038 % | 0.02 % |
+| settling error, extracted | integ1_settle | 0.00028 % | 0.0020 % | 0.00037 % | 0.02 % |
 | ota1 DC gain, schematic | ota1_ac | 69.6 dB | 70.8 dB | 64.8 dB | 60 dB |
 | ota1 DC gain, extracted | ota1_ac | 69.6 dB | 70.8 dB | 64.8 dB | 60 dB |
 | ota1 phase margin, schematic | ota1_loop | 92.5 deg | 94.9 deg | 86.1 deg | 60 deg |
@@ -78,11 +83,12 @@ circuits. On the schematic before the output-short reset, modulator_dc gave
 
 | figure | bench | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|
-| conversion at -0.75, -0.25, 0, 0.25, 0.75 of full scale, abs(mean - level) | modulator_levels | 0, 0.0078, 0, 0, 0 (in level order) | not run | not run | 0.02, tt only |
-| mean at +0.3 V | modulator_dc | 0.500 | 0.500 | 0.500 | 0.48 to 0.52 |
+| conversion at -0.75, -0.25, 0, 0.25, 0.75 of full scale, abs(mean - level) | modulator_levels | 0.0078, 0.0078, 0, 0.0078, 0 (in level order) | not run | not run | 0.02, tt only |
+| mean at +0.3 V | modulator_dc | 0.508 | 0.500 | 0.508 | 0.48 to 0.52 |
 | mean at -0.3 V | modulator_dc_neg | -0.492 | -0.500 | -0.508 | -0.52 to -0.48 |
 | supply power | modulator_dc | 277.0 uW | 151.0 uW | 515.8 uW | 360 uW at tt |
-| offset, mean and 3 sigma of 30 mismatch samples | integ1_offset | -0.07 mV, 1.89 mV (-1.96 to 1.83 mV) | | | 3 mV |
+| offset, mean and 3 sigma of 30 mismatch samples, folded ota1 (signed off) | integ1_offset | -0.02 mV, 1.04 mV (-1.05 to 1.02 mV) | | | 3 mV |
+| offset, the same on Magic's unfolded ota1 (`signoff sim`, outside CI) | integ1_offset | -0.07 mV, 1.89 mV (-1.96 to 1.83 mV) | | | 3 mV |
 
 ### Other blocks, schematic, from the same clean-clone run
 
@@ -113,18 +119,24 @@ remedy.
 
 ### CI time
 
-`.ci/run` on a clean clone of commit 044159d took 63 minutes on 8 cores
-(3786 s), of which the modulator configuration's benches took 61 minutes and
-the three drawn cells' configurations about 2 minutes. This is over the 60
-minutes aimed at for this stage and half of the 120-minute limit. The
-eleven whole-modulator runs dominate: each took about 35 minutes there
-(7.2 s a clock at tt and 7.1 s at slow_cold with eight runs sharing the
-machine), against 3.26 and 3.37 s a clock measured before on the schematic
-with one 30-clock run at a time. The extracted first integrator costs about
-1.6 times the schematic's time a clock on its own. The cheaper tolerances of
-integ1_settle and integ1_offset cut those two benches by about 4 and 4.6
-times (tolerance table in the design notes). On a 2-core machine the same
-check would take several hours.
+`.ci/run` on a clean clone of commit 16c264d took 37 minutes on 8 cores
+(2216 s) with an empty HOME, against 63 minutes (3786 s) for commit 044159d.
+The three drawn cells' configurations take about a minute and the modulator
+configuration the rest. Its eleven whole-modulator runs set the time: the
+three modulator_dc runs took 17 to 18 minutes each with eight runs sharing
+the machine, and the three modulator_dc_neg runs wait for them. In the run
+of 044159d each took about 35 minutes. Two changes came between: ota1's
+extracted fingers are folded, and the modulator benches set abstol to 1 nA
+(both in the design notes). The share of the tolerance was not measured
+apart. For the folding, a 40-clock modulator_dc
+run at tt took 365 s on Magic's netlist and 307 s on the folded one with
+twelve runs sharing the machine, and 230 s against 172 s (5.8 against 4.3 s
+a clock) with two runs and a first version of the folding that used ng. The
+design notes give these runs. The cheaper tolerances of integ1_settle and
+integ1_offset cut those two benches by about 4 and 4.6 times (tolerance
+table in the design notes). About 270 core-minutes of simulation went into
+this run, so a 2-core machine would need two to two and a half hours; that was
+estimated from these run times, not run.
 
 ## Layout
 
