@@ -159,7 +159,8 @@ yet.
        halved run, and the two modulator halves run side by side. The
        modulator configuration simulates ota1's extraction with its
        identical fingers folded into instances with m, which gives the same
-       figures with about a quarter fewer device evaluations.
+       nominal figures with about a quarter fewer device evaluations (its
+       offset spread under mismatch differs, as the design notes record).
      - The tolerance table in the design notes, and the CI time in the
        README.
    * - D5

@@ -53,8 +53,9 @@ clone of commit 16c264d (2026-12-23) with an empty HOME. Schematic figures
 come from `signoff sim signoff/vigrel.toml ota1_ac ota1_loop integ1_settle
 --schematic` on the circuits of commit 044159d, which lacked the 55 fF of v1
 wiring a side that the top level now carries (integ1_settle on the extracted
-netlist moved from 0.00027 % to 0.00028 % at tt with it). The limit column holds the
-specification's limit or, for the project's own rows, the design target.
+netlist moved from 0.00027 % to 0.00028 % at tt with it). The limit column
+holds the specification's limit or, for the project's own rows, the design
+target.
 
 ### First integrator, schematic against extracted
 
@@ -128,15 +129,15 @@ the machine, and the three modulator_dc_neg runs wait for them. In the run
 of 044159d each took about 35 minutes. Two changes came between: ota1's
 extracted fingers are folded, and the modulator benches set abstol to 1 nA
 (both in the design notes). The share of the tolerance was not measured
-apart. For the folding, a 40-clock modulator_dc
-run at tt took 365 s on Magic's netlist and 307 s on the folded one with
-twelve runs sharing the machine, and 230 s against 172 s (5.8 against 4.3 s
-a clock) with two runs and a first version of the folding that used ng. The
-design notes give these runs. The cheaper tolerances of integ1_settle and
-integ1_offset cut those two benches by about 4 and 4.6 times (tolerance
-table in the design notes). About 270 core-minutes of simulation went into
-this run, so a 2-core machine would need two to two and a half hours; that was
-estimated from these run times, not run.
+apart. For the folding, a 40-clock modulator_dc run at tt took 365 s on
+Magic's netlist and 307 s on the folded one with twelve runs sharing the
+machine, and 230 s against 172 s (5.8 against 4.3 s a clock) with two runs
+and a first version of the folding that used ng. The design notes give
+these runs. The cheaper tolerances of integ1_settle and integ1_offset cut
+those two benches by about 4 and 4.6 times (tolerance table in the design
+notes). About 270 core-minutes of simulation went into this run, so a
+2-core machine would need two to two and a half hours; that was estimated
+from these run times, not run.
 
 ## Layout
 
