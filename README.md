@@ -122,6 +122,8 @@ remedy.
 
 `.ci/run` on a clean clone of commit 16c264d took 37 minutes on 8 cores
 (2216 s) with an empty HOME, against 63 minutes (3786 s) for commit 044159d.
+A second clean-clone run, of 44a8288 (documentation changes only since
+16c264d), took 2232 s and gave the same figures.
 The three drawn cells' configurations take about a minute and the modulator
 configuration the rest. Its eleven whole-modulator runs set the time: the
 three modulator_dc runs took 17 to 18 minutes each with eight runs sharing
