@@ -112,10 +112,10 @@ proc spectrum::power {samples kind} {
     return $result
 }
 
-# SNDR in dB over the band. The tone takes its bin +- the main-lobe half
-# width, the DC bins below that width are left out, and a tone of 0 picks
-# the largest in-band bin.
-proc spectrum::sndr_db {samples rate band {tone 0} {kind blackman_harris}} {
+# Signal and the rest of the band as mean-square values of the samples. The
+# tone takes its bin +- the main-lobe half width, the DC bins below that
+# width are left out, and a tone of 0 picks the largest in-band bin.
+proc spectrum::band_powers {samples rate band {tone 0} {kind blackman_harris}} {
     variable windows
     set n [llength $samples]
     if {![is_power_of_two $n]} {
@@ -123,6 +123,9 @@ proc spectrum::sndr_db {samples rate band {tone 0} {kind blackman_harris}} {
     }
     if {$band <= 0 || $band > $rate / 2.0} {
         error "band edge $band outside 0 to fs/2"
+    }
+    if {![dict exists $windows $kind]} {
+        error "unknown window $kind"
     }
     set width [lindex [dict get $windows $kind] 1]
     set power [power $samples $kind]
@@ -164,6 +167,19 @@ proc spectrum::sndr_db {samples rate band {tone 0} {kind blackman_harris}} {
             set rest [expr {$rest + [lindex $power $k]}]
         }
     }
+
+    # one-sided bins to mean square
+    set squares 0.0
+    foreach weight [window $kind $n] {
+        set squares [expr {$squares + $weight * $weight}]
+    }
+    set scale [expr {2.0 / ($n * $squares)}]
+    list [expr {$signal * $scale}] [expr {$rest * $scale}]
+}
+
+# SNDR in dB over the band, with the bins of band_powers.
+proc spectrum::sndr_db {samples rate band {tone 0} {kind blackman_harris}} {
+    lassign [band_powers $samples $rate $band $tone $kind] signal rest
     if {$signal <= 0} {
         error "no signal in band"
     }

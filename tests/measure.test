@@ -603,6 +603,20 @@ test spectrum-9 {command line with a garbled, a cut or a missing file fails} -bo
     return $codes
 } -result {1 1 1}
 
+test spectrum-10 {band powers as mean squares: a unit sine gives 0.5} -body {
+    lassign [spectrum::band_powers [tones 1024 {21 1.0 60 0.01}] 1.0 0.1 [expr {21.0 / 1024}]] signal rest
+    list [near $signal 0.5 0.005] [near $rest 5e-5 0.5e-6]
+} -result {1 1}
+
+test spectrum-11 {band powers do not depend on the window} -body {
+    lassign [spectrum::band_powers [tones 1024 {21 0.5 60 0.02}] 1.0 0.1 [expr {21.0 / 1024}] blackman] signal rest
+    list [near $signal 0.125 0.00125] [near $rest 2e-4 2e-6]
+} -result {1 1}
+
+test spectrum-12 {silent record has no band power} -body {
+    spectrum::band_powers [lrepeat 1024 0.0] 1.0 0.1 [expr {21.0 / 1024}]
+} -result {0.0 0.0}
+
 if {![info exists ::tests_from_runner]} {
     cleanupTests
     file delete -force $scratch
