@@ -64,6 +64,50 @@ etestn testn 0 test 0 -0.5
 cbreakp testp inp 1
 cbreakn testn inn 1
 
+* Noise referral: the drawn switched-capacitor network clocked from ideal
+* phases, its summing nodes held by sources. Only Cs1 and the parasitic of
+* its switched right plate carry summing-node charge from one clock to the
+* next, so the charge a clock for a summing-node step against that for the
+* same input step is (Cs1 + Crp)/Cs1. Copy b moves sp, copy c moves vinp.
+.param tclk = 488.28125n
+.param dstep = 10m
+.csparam tcycle2 = {2*tclk}
+.csparam tcycle3 = {3*tclk}
+.csparam dstep_cs = {dstep}
+vphi1 phi1 0 pulse({vdd} 0 {tclk/2 - 4n} 1n 1n {tclk/2 + 3n} {tclk})
+vphi1d sin1 0 pulse({vdd} 0 {tclk/2 - 2n} 1n 1n {tclk/2 + 1n} {tclk})
+vphi1db sinb1 0 pulse(0 {vdd} {tclk/2 - 2n} 1n 1n {tclk/2 + 1n} {tclk})
+vphi2 phi2 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2 - 4n} {tclk})
+vphi2d dp1 0 pulse(0 {vdd} {tclk/2 + 1n} 1n 1n {tclk/2 - 6n} {tclk})
+vphi2db dpb1 0 pulse({vdd} 0 {tclk/2 + 1n} 1n 1n {tclk/2 - 6n} {tclk})
+vlow low 0 0
+vhigh high 0 {vdd}
+vcmr cmr_source 0 {vdd/2}
+vcmotar cmotar_source 0 {0.22*vdd}
+vinr inr_source 0 {vdd/2 + 0.15}
+vinrc inrc_source 0 {vdd/2 + 0.15 + dstep}
+vinrn inrn_source 0 {vdd/2 - 0.15}
+vspa spa_source 0 {0.22*vdd}
+vspb spb_source 0 {0.22*vdd + dstep}
+vspc spc_source 0 {0.22*vdd}
+vsna sna_source 0 {0.22*vdd}
+vsnb snb_source 0 {0.22*vdd}
+vsnc snc_source 0 {0.22*vdd}
+rcmr cmr_source cmr 50
+rcmotar cmotar_source cmotar 50
+rinr inr_source inr 50
+rinrc inrc_source inrc 50
+rinrn inrn_source inrn 50
+rspa spa_source spa 10
+rspb spb_source spb 10
+rspc spc_source spc 10
+rsna sna_source sna 10
+rsnb snb_source snb 10
+rsnc snc_source snc 10
+xsca inr inrn vrefp vrefn cmr cmotar spa sna cmr cmr phi1 phi2 sin1 sinb1 low high dp1 dpb1 low high low vdd 0 sc1
+xscb inr inrn vrefp vrefn cmr cmotar spb snb cmr cmr phi1 phi2 sin1 sinb1 low high dp1 dpb1 low high low vdd 0 sc1
+xscc inrc inrn vrefp vrefn cmr cmotar spc snc cmr cmr phi1 phi2 sin1 sinb1 low high dp1 dpb1 low high low vdd 0 sc1
+
 .nodeset v(vcmota)={0.22*vdd} v(vcm)={vdd/2} v(inp)={0.22*vdd} v(inn)={0.22*vdd}
 + v(spx)={0.22*vdd} v(snx)={0.22*vdd} v(outp)={vdd/2} v(outn)={vdd/2}
 
@@ -96,10 +140,19 @@ let noise_1m_nv = noise2.inoise_spectrum*1e9
 print noise_1m_nv
 
 
+* in-band noise at the modulator input: flicker from 30 Hz to 8 kHz, and the
+* white density sampled over the loop's noise bandwidth (pi/2) fc and spread
+* to fs/2 (OSR 128); both referred by (Cs1 + Crp)/Cs1
+noise v(outp,outn) vtest dec 20 30 8e3
+let flicker_v2 = inoise_total^2
+let white_v2 = (noise2.noise_1m_nv*1e-9)^2 * (pi/2) * ac1.loop_fc / 128
+set flicker_value = $&flicker_v2
+set white_value = $&white_v2
+
 alterparam dv = -0.1
 reset
 ac dec 20 1 1g
-let gain_db = db(ac2.v(outp) - ac2.v(outn))
+let gain_db = db(v(outp) - v(outn))
 meas ac dc_gain_db_cm_low find gain_db at=1
 meas ac unity_cm_low when gain_db=0
 let gbw_mhz_cm_low = unity_cm_low/1e6
@@ -108,22 +161,27 @@ print dc_gain_db_cm_low gbw_mhz_cm_low
 alterparam dv = 0.1
 reset
 ac dec 20 1 1g
-let gain_db = db(ac3.v(outp) - ac3.v(outn))
+let gain_db = db(v(outp) - v(outn))
 meas ac dc_gain_db_cm_high find gain_db at=1
 meas ac unity_cm_high when gain_db=0
 let gbw_mhz_cm_high = unity_cm_high/1e6
 print dc_gain_db_cm_high gbw_mhz_cm_high
 
-* in-band noise at the modulator input: flicker from 30 Hz to 8 kHz, and the
-* white density sampled over the loop's noise bandwidth (pi/2) fc and spread
-* to fs/2 (OSR 128); both referred by (Cs1 + Cp)/Cs1 = (Ci1/Cs1)(1/beta - 1)
-noise v(outp,outn) vtest dec 20 30 8e3
-let flicker_v2 = inoise_total^2
-let white_v2 = (noise2.noise_1m_nv*1e-9)^2 * (pi/2) * ac1.loop_fc / 128
-let referral = 3 * (1/ac1.beta - 1)
-let noise_inband_uv = sqrt(flicker_v2 + white_v2) * referral * 1e6
-let noise_white_uv = sqrt(white_v2) * referral * 1e6
-let noise_flicker_uv = sqrt(flicker_v2) * referral * 1e6
+
+* charge a clock into each summing-node source, third clock
+option method=gear reltol=1e-5 chgtol=1e-20
+tran 0.1n $&tcycle3 0 1n
+meas tran charge_a integ i(vspa) from=$&tcycle2 to=$&tcycle3
+meas tran charge_b integ i(vspb) from=$&tcycle2 to=$&tcycle3
+meas tran charge_c integ i(vspc) from=$&tcycle2 to=$&tcycle3
+let referral = (charge_b - charge_a)/(charge_c - charge_a)
+let cs1_ff = abs(charge_c - charge_a)/dstep_cs*1e15
+print cs1_ff
+set referral_value = $&referral
+let noise_inband_uv = sqrt($flicker_value + $white_value) * $referral_value * 1e6
+let noise_white_uv = sqrt($white_value) * $referral_value * 1e6
+let noise_flicker_uv = sqrt($flicker_value) * $referral_value * 1e6
+let referral = $referral_value
 print noise_inband_uv noise_white_uv noise_flicker_uv referral
 .endc
 .end
