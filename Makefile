@@ -11,7 +11,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PD
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all layout plots sim check test signoff spectrum crossings clean
+.PHONY: all layout plots layout-plots model-plots sim sim-transistor check test signoff spectrum crossings clean
 .SECONDARY: build/extracted/ota1.spice
 
 all: $(NETLISTS) build/integ1.spice layout build/reduced/ota1.spice
@@ -38,8 +38,10 @@ build/reduced/%.spice: build/extracted/%.spice layout/reduce.tcl
 	@mkdir -p build/reduced
 	tclsh layout/reduce.tcl $< $@
 
+plots: layout-plots model-plots
+
 # layout pictures committed in doc/
-plots: layout
+layout-plots: layout
 	for cell in $(LAYOUTS); do GDS=build/layout/$$cell.gds PNG=doc/$${cell}_layout.png klayout -zz -r layout/plot.py || exit 1; done
 
 # schematic of the assembled first integrator, for its layout's lvs
@@ -51,9 +53,24 @@ build/%.spice: cells/%.sch cells/%.sym xschemrc
 	$(XSCHEM) $<
 	@grep -q '^\.subckt $*' $@
 
+# the model at tt with parameters from that run's block benches, its SNDR
+# and output spectrum in build/sim
 sim: all
+	signoff sim signoff/vigrel.toml model_sndr --corner tt --out build/sim
+	tclsh model/plots.tcl spectra build/sim build/sim/spec/model_sndr/tt
+
+# the whole modulator on transistors at tt: five-level transfer and power
+sim-transistor: all
 	signoff sim signoff/vigrel.toml modulator_levels --corner tt
 	signoff sim signoff/vigrel.toml modulator_dc --corner tt
+
+# model pictures committed in doc/: spectra at tt and fast_hot, and SNDR
+# against input level at the three corners (gnuplot)
+MODEL_RUNS := build/plots/spec/model_sndr
+model-plots: all
+	signoff sim signoff/vigrel.toml model_sndr --corner tt,slow_cold,fast_hot --out build/plots
+	tclsh model/plots.tcl spectra doc $(MODEL_RUNS)/tt $(MODEL_RUNS)/fast_hot
+	tclsh model/plots.tcl sweep doc $(MODEL_RUNS)/tt $(MODEL_RUNS)/slow_cold $(MODEL_RUNS)/fast_hot
 
 test:
 	tclsh tests/all.tcl

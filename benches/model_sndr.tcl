@@ -11,8 +11,9 @@ proc figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-# A block deck with the corner's models and cells, one ngspice at a time.
-# ngspice exits 0 after most failures, so its log is searched as well.
+# A block deck with the corner's models and cells, one ngspice at a time,
+# in its own folder because decks write their tables there. ngspice exits 0
+# after most failures, so its log is searched as well.
 proc run_deck {name header netlist folder} {
     set channel [open [file join $model::root benches $name.sp] r]
     set lines [split [read $channel] \n]
@@ -28,7 +29,10 @@ proc run_deck {name header netlist folder} {
     close $channel
 
     set log [file join $folder run.log]
+    set here [pwd]
+    cd $folder
     set failed [catch {exec ngspice -b $deck > $log 2>@1} message]
+    cd $here
     set channel [open $log r]
     set text [read $channel]
     close $channel
@@ -39,6 +43,18 @@ proc run_deck {name header netlist folder} {
         if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|simulation\(s\) aborted|failed!} $line]} {
             error "$name: $line"
         }
+    }
+    return [model::read_figures $text]
+}
+
+# the bench's post script on the tables that its deck wrote
+proc run_post {name arguments folder} {
+    set saved [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
+    set ::env(SIGNOFF_DIR) [file join $folder $name]
+    set failed [catch {exec [info nameofexecutable] [file join $model::root measure post.tcl] {*}$arguments 2>@1} text]
+    set ::env(SIGNOFF_DIR) $saved
+    if {$failed} {
+        error "$name: post.tcl $arguments failed: $text"
     }
     return [model::read_figures $text]
 }
@@ -88,6 +104,14 @@ proc main {arguments} {
     set figures {}
     foreach name {ota1_ac ota1_loop ota2_ac model_phases} {
         dict set figures $name [run_deck $name $header $netlist $folder]
+    }
+    if {[catch {run_post ota1_loop loop $folder} loop]} {
+        if {[dict get $options --figures] eq ""} {
+            error $loop
+        }
+        puts "note: $loop"
+    } else {
+        dict set figures ota1_loop [dict merge [dict get $figures ota1_loop] $loop]
     }
     if {[dict get $options --figures] ne ""} {
         dict for {bench values} [stand_ins [dict get $options --figures]] {

@@ -293,19 +293,20 @@ proc model::analyse {columns reference tone} {
     return $result
 }
 
-# one-sided spectrum of the bitstream in dBFS, full scale a sine of the
-# reference, for plots
+# Spectrum of the bitstream in dBFS for plots, scaled so that a sine's own
+# bin reads its amplitude against a full-scale sine
 proc model::spectrum_dbfs {bits} {
+    variable rate
     set n [llength $bits]
     set power [spectrum::power $bits blackman_harris]
-    set squares 0.0
+    set gain 0.0
     foreach weight [spectrum::window blackman_harris $n] {
-        set squares [expr {$squares + $weight * $weight}]
+        set gain [expr {$gain + $weight}]
     }
     set result {}
     for {set k 1} {$k < [llength $power]} {incr k} {
-        set mean_square [expr {2.0 * [lindex $power $k] / ($n * $squares)}]
-        lappend result [expr {$k * $model::rate / $n}] [expr {10.0 * log10($mean_square / 0.5 + 1e-30)}]
+        set amplitude [expr {4.0 * [lindex $power $k] / ($gain * $gain)}]
+        lappend result [expr {$k * $rate / $n}] [expr {10.0 * log10($amplitude + 1e-30)}]
     }
     return $result
 }

@@ -88,7 +88,7 @@ module vigrel_model #(
 
   localparam real BOLTZMANN = 1.380649e-23;
   localparam real PI = 3.14159265358979323846;
-  localparam integer POLES = 18;
+  localparam integer POLES = 11;
 
   real v1;
   real v2;
@@ -115,9 +115,13 @@ module vigrel_model #(
   real flicker_alpha[POLES];
   real flicker_beta[POLES];
   real flicker_state[POLES];
-  bit [63:0] stream[4];
+  integer seed_ktc;
+  integer seed_white;
+  integer seed_flicker;
+  integer seed_second;
 
-  // streams: 0 kT/C of Cs1, 1 ota1 white, 2 ota1 flicker, 3 integrator 2
+  // one seed for each source: kT/C of Cs1, ota1 white, ota1 flicker and
+  // integrator 2
   function automatic bit [63:0] splitmix(bit [63:0] value);
     value = value + 64'h9E3779B97F4A7C15;
     value = (value ^ (value >> 30)) * 64'hBF58476D1CE4E5B9;
@@ -125,23 +129,18 @@ module vigrel_model #(
     return value ^ (value >> 31);
   endfunction
 
-  function real uniform(integer source);
-    bit [63:0] state;
-    real value;
-    state = stream[source];
-    state = state ^ (state >> 12);
-    state = state ^ (state << 25);
-    state = state ^ (state >> 27);
-    stream[source] = state;
-    state = (state * 64'h2545F4914F6CDD1D) >> 11;
-    value = state;
-    return (value + 0.5) / 9007199254740992.0;
-  endfunction
-
+  // The standard's $dist_normal runs natively in Icarus and Verilator, and
+  // gives the same sequence in both. A deviation of 2^20 leaves a
+  // resolution of 1e-6 sigma.
   function real gauss(integer source);
-    real radius;
-    radius = $sqrt(-2.0 * $ln(uniform(source)));
-    return radius * $cos(2.0 * PI * uniform(source));
+    integer value;
+    case (source)
+      0: value = $dist_normal(seed_ktc, 0, 1048576);
+      1: value = $dist_normal(seed_white, 0, 1048576);
+      2: value = $dist_normal(seed_flicker, 0, 1048576);
+      default: value = $dist_normal(seed_second, 0, 1048576);
+    endcase
+    return value / 1048576.0;
   endfunction
 
   function automatic bit bad(real value);
@@ -191,21 +190,23 @@ module vigrel_model #(
     ktc1_sigma = $sqrt(4.0 * kt / CS1);
     ktc2_sigma = $sqrt(4.0 * kt * (CS2 + CR2)) / CI2;
     white_sigma = REFERRAL1 * WHITE1 * $sqrt(PI / 2.0 * CROSSOVER1);
-    for (int source = 0; source < 4; source++)
-      stream[source] = splitmix(64'(SEED) * 4 + 64'(source)) | 64'h1;
+    seed_ktc = 32'(splitmix(64'(SEED) * 4));
+    seed_white = 32'(splitmix(64'(SEED) * 4 + 1));
+    seed_flicker = 32'(splitmix(64'(SEED) * 4 + 2));
+    seed_second = 32'(splitmix(64'(SEED) * 4 + 3));
   end
 
-  // The flicker density K/f is a sum of one-pole lowpass processes at three
-  // poles a decade from 1 Hz, each weighted 1/f_k, which stays within a
-  // fraction of a dB of 1/f between a few Hz and 100 kHz. The poles are set
-  // from the first measured clock period.
+  // The flicker density K/f is a sum of one-pole lowpass processes, two
+  // poles a decade from 1 Hz to 100 kHz, each weighted 1/f_k. The sum stays
+  // within 0.15 dB of K/f from 10 Hz to 10 kHz. The poles are set from the
+  // first measured clock period.
   task automatic start_flicker(real clock);
     real share;
     real corner;
     real density;
-    share = 2.0 * $ln(10.0) / 3.0 / PI;
+    share = 2.0 * $ln(10.0) / 2.0 / PI;
     for (int k = 0; k < POLES; k++) begin
-      corner = 10.0 ** (k / 3.0);
+      corner = 10.0 ** (k / 2.0);
       density = share * 1.0e3 * (REFERRAL1 * FLICKER1) ** 2 / corner;
       flicker_alpha[k] = $exp(-2.0 * PI * corner * clock);
       flicker_beta[k] = (1.0 - flicker_alpha[k]) * $sqrt(density / (2.0 * clock));

@@ -111,6 +111,15 @@ test model-noise-2 {kT/C of Cs1 at 125 C: 4kT/Cs1 a sample} -body {
     near [expr {sqrt($sum / 16384) * 1e6}] 121.1 3.0
 } -result 1
 
+test model-noise-3 {flicker density 1 uV/rtHz at 1 kHz: 1e-9/f V2/Hz in band} -body {
+    # bins of 31.25 Hz from 125 Hz to 8 kHz less the tone's nine:
+    # 1e-9 V2 times the sum of 1/k over k = 4 to 256 without 60 to 68, 64.4 uV
+    set parameters [dict merge [ideal] {FLICKER1 1e-6}]
+    set columns [run_model flicker $parameters [tone 65536 64 -6]]
+    set result [model::analyse $columns 0.6 2000.0]
+    near [expr {20 * log10([dict get $result flicker_uv] / 64.4)}] 0.0 1.0
+} -result 1
+
 test model-test-mode-1 {test mode ignores the input and counts the offset} -body {
     # +10 mV of offset: mean bit 0.01/0.6, of the offset's sign
     set parameters [dict merge [ideal] {OFFSET_V 0.01}]
@@ -121,6 +130,21 @@ test model-test-mode-1 {test mode ignores the input and counts the offset} -body
     }
     near [expr {$sum / 4096}] 0.01667 0.002
 } -result 1
+
+test model-spectrum-1 {half-scale sine reads -6 dBFS in its bin} -body {
+    set samples {}
+    for {set i 0} {$i < 4096} {incr i} {
+        lappend samples [expr {0.5 * sin(2.0 * acos(-1.0) * 64 * $i / 4096)}]
+    }
+    set peak -1000.0
+    foreach {frequency dbfs} [model::spectrum_dbfs $samples] {
+        if {$dbfs > $peak} {
+            set peak $dbfs
+            set where $frequency
+        }
+    }
+    list [near $peak -6.02 0.05] [near $where [expr {64 * 2.048e6 / 4096}] 1e-6]
+} -result {1 1}
 
 # parameters and figures
 
