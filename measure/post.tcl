@@ -1,6 +1,7 @@
 set here [file dirname [info script]]
 source [file join $here bitstream.tcl]
 source [file join $here settling.tcl]
+source [file join $here step.tcl]
 
 proc setting {name {default ""}} {
     if {[info exists ::env($name)] && $::env($name) ne ""} {
@@ -33,7 +34,7 @@ proc figure {name value} {
 
 proc main {arguments} {
     if {[llength $arguments] < 1} {
-        error "usage: post.tcl positive|negative|level|settle|offset|spectrum points tone"
+        error "usage: post.tcl positive|negative|level|settle|offset|loop|spectrum points tone"
     }
     switch -- [lindex $arguments 0] {
         positive {
@@ -61,6 +62,20 @@ proc main {arguments} {
             lassign [settling::offset [wrdata::read [run_file offset.txt] 3] $a1] offset drift
             figure offset_mv $offset
             figure drift_uv_per_clock $drift
+        }
+        loop {
+            set small [step::small [wrdata::read [run_file step_small.txt] 3] 1e-2 1e-4]
+            figure decay_tau_ns [expr {[dict get $small tau] * 1e9}]
+            figure decay_intercept [dict get $small intercept]
+            figure decay_fit_residual [dict get $small residual]
+            set large [step::large [wrdata::read [run_file step_large.txt] 3] 1e-2 1e-4]
+            figure slew_v_per_us [expr {[dict get $large slew] / 1e6}]
+            figure kick_share [dict get $large kick_share]
+            figure overshoot_share [dict get $large overshoot]
+            figure overshoot_ns [expr {[dict get $large overshoot_time] * 1e9}]
+            figure slewed_tau_ns [expr {[dict get $large tau] * 1e9}]
+            figure slewed_intercept [dict get $large intercept]
+            figure slewed_fit_residual [dict get $large residual]
         }
         spectrum {
             set vdd [setting SIGNOFF_VDD]
