@@ -3,11 +3,10 @@ ota1 stability and slew in the first integrator's integration-phase loop
 vsup vdd_source 0 {vdd}
 rsup vdd_source vdd 0.5
 
-* Left plates move from the sampled input (+0.3 V a side) to the opposite
-* reference 1 ns after 50 ns, the largest packet. The DC values serve the AC runs.
-vrefa refa_source 0 dc {vdd/2 + vref/2} pwl(0 {vdd/2 + vref/2} 50n {vdd/2 + vref/2} 51n {vdd/2 - vref/2})
+* left plates at the references of the largest packet
+vrefa refa_source 0 {vdd/2 + vref/2}
 rrefa refa_source refa 50
-vrefb refb_source 0 dc {vdd/2 - vref/2} pwl(0 {vdd/2 - vref/2} 50n {vdd/2 - vref/2} 51n {vdd/2 + vref/2})
+vrefb refb_source 0 {vdd/2 - vref/2}
 rrefb refb_source refb 50
 
 xbias vdd 0 ib1 ib2 vcm vcmota bias
@@ -63,6 +62,47 @@ lservon servon_l sn 1g
 .nodeset v(vcmota)={0.22*vdd} v(vcm)={vdd/2} v(sp)={0.22*vdd} v(sn)={0.22*vdd}
 + v(outp)={vdd/2} v(outn)={vdd/2}
 
+* Step responses run on a second copy built around sc1 itself, held in its
+* integration phase with y low. The network above lacks sc1's extracted
+* parasitics (about 0.2 pF from each output to ground and 0.1 pF from each
+* left plate to its output), and without them a full-scale step settles
+* without the first integrator's overshoot.
+* Left plates move from the sampled input (+0.3 V a side) toward the opposite
+* reference 1 ns after 50 ns, by lp_step differential; the full step is the
+* largest packet.
+.param lp_step = {2*vref}
+vstepa stepa_source 0 pwl(0 {vdd/2 + vref/2} 50n {vdd/2 + vref/2} 51n {vdd/2 + vref/2 - lp_step/2})
+rstepa stepa_source stepa 50
+vstepb stepb_source 0 pwl(0 {vdd/2 - vref/2} 50n {vdd/2 - vref/2} 51n {vdd/2 - vref/2 + lp_step/2})
+rstepb stepb_source stepb 50
+vsup_step vdd_step_source 0 {vdd}
+rsup_step vdd_step_source vdd_step 0.5
+vhigh high 0 {vdd}
+
+xbias_step vdd_step 0 ib_step ib2_step vcm_step vcmota_step bias
+xota_step ssp ssn sop son vcm_step ib_step vdd_step 0 ota1
+xsc_step vcm_step vcm_step stepb stepa vcm_step vcmota_step ssp ssn sop son
++ 0 high 0 high 0 high 0 high high 0 0 vdd_step 0 sc1
+
+* v1 wire and the second integrator's open sampling switch
+.subckt v1_load out vdd vss vcm
+xsn out vss vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xsp out vdd vcm vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xcw out vss cap_cmim w=6.06u l=6.06u m=1
+.ends
+xloadp_step sop vdd_step 0 vcm_step v1_load
+xloadn_step son vdd_step 0 vcm_step v1_load
+
+bservop_step sservop 0 v=max(0.05, v(vcmota_step) - 0.5*(v(sop) - v(son)))
+bservon_step sservon 0 v=max(0.05, v(vcmota_step) + 0.5*(v(sop) - v(son)))
+rservop_step sservop sservop_l 1meg
+rservon_step sservon sservon_l 1meg
+lservop_step sservop_l ssp 1g
+lservon_step sservon_l ssn 1g
+
+.nodeset v(vcmota_step)={0.22*vdd} v(vcm_step)={vdd/2} v(ssp)={0.22*vdd} v(ssn)={0.22*vdd}
++ v(sop)={vdd/2} v(son)={vdd/2}
+
 .control
 alter vinjp acmag=1
 alter vinjn acmag=1
@@ -107,19 +147,22 @@ let cm_crossover_mhz = fcm/1e6
 let cm_phase_margin_deg = 180 + phase_fcm
 print cm_crossover_mhz cm_phase_margin_deg
 
-* Slew: slope of the differential output between 20 % and 80 % of its step,
-* from its value before the packet to its value 700 ns after, including the
-* wrong-way kick that the left-plate step couples through Cs1 and Ci1.
-option method=gear reltol=1e-4
+* full-scale and 20 mV steps at the settling bench's tolerances
+option method=gear reltol=1e-5 vntol=1n chgtol=1e-16
+set wr_singlescale
+set wr_vecnames
+save sop son xsc_step.lp xsc_step.ln
 tran 0.1n 800n 0 0.2n
-let vod = v(outp) - v(outn)
-meas tran vod_start find vod at=49n
-meas tran vod_end find vod at=750n
-let level20 = vod_start + 0.2*(vod_end - vod_start)
-let level80 = vod_start + 0.8*(vod_end - vod_start)
-meas tran t20 when vod=$&level20 cross=1 td=51n
-meas tran t80 when vod=$&level80 cross=1 td=51n
-let slew_v_per_us = 0.6*abs(vod_end - vod_start)/(t80 - t20)/1e6
-print slew_v_per_us
+let plates = v(xsc_step.lp) - v(xsc_step.ln)
+let vod = v(sop) - v(son)
+wrdata step_large.txt plates vod
+alterparam lp_step = 0.02
+reset
+option method=gear reltol=1e-5 vntol=1n chgtol=1e-16
+save sop son xsc_step.lp xsc_step.ln
+tran 0.1n 800n 0 0.2n
+let plates = v(xsc_step.lp) - v(xsc_step.ln)
+let vod = v(sop) - v(son)
+wrdata step_small.txt plates vod
 .endc
 .end
