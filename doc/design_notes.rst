@@ -420,3 +420,49 @@ device with ng=12 gave 0.20 %, 0.16 % and 0.19 % sigma of drain current, so
 folding with m, which applies one width and length draw to every finger of
 a group, should give the same or a larger offset. The cause was not found.
 Both figures meet the 3 mV row, and the README gives both.
+
+Overshoot of the first integrator after slewing
+-----------------------------------------------
+
+On the full-scale packet the extracted first integrator passes its final
+value by about 24 mV some 52 ns after the DAC phase rises (tt) and returns
+with a time constant near 15 ns, while a 20 mV step approaches from below.
+Runs of ota1 in its integration-phase network with a full-scale step, saving
+the second stage, the Miller nodes, the tail and the common-mode nodes, gave
+the cause. The second stage is class A: each output falls through its NMOS
+(M5, M6) as fast as the first stage asks, but rises only on the fixed
+45 uA of its PMOS source (M7, M8). The falling output therefore arrives
+within a few nanoseconds and the rising one slews alone, so the output
+common mode dips by about 150 mV and ends the slew 80 mV above vdd/2. The
+common-mode feedback corrects it through the input pair's tail (MT2), and
+while the pair is still unbalanced part of that correction reaches the
+Miller nodes as a differential current, which carries the output past its
+final value.
+
+Two bench-only changes each removed the overshoot, and the error then
+approached from below with a time constant near 20 ns (tt): an ideal 10 mS
+clamp of the output common mode, and M7 and M8 at twice their width. Doubling
+the second-stage current costs 91 uA (109 uW at 1.2 V), more than the 83 uW
+left under the 360 uW power limit at tt, and moving the common-mode control
+to the second stage changes ota1's topology, layout and every ota1 row. ota1
+is therefore kept, and the model takes the response instead: ota1_loop fits
+the full-scale step's error from 1e-2 to 1e-4 of the step (slewed_tau_ns,
+slewed_intercept), and the model gives a packet that share of it in
+proportion to its left-plate step, with the settling law for the rest. At
+tt the fit gives 14.7 ns and -1.63, and model_agreement's three cuts agree
+with the extracted integrator within 5 %.
+
+The step runs of ota1_loop first used the hand-drawn network of the
+stability runs, which lacks sc1's extracted parasitics (about 0.2 pF from
+each output to ground, 54 fF between the outputs and 0.1 pF from each left
+plate to its output). Without them the full-scale step overshot by only
+7 mV and returned within 10 ns, so its figures could not describe the
+integrator. The step runs now use a copy built around sc1 itself, held in
+its integration phase. On that network the stability figures at tt would be
+84.8 deg of phase margin at 13.5 MHz and 63.8 deg for the common-mode loop
+(one run outside the sign-off); the rows keep the hand-drawn network.
+
+The largest slope toward the final value after the kick (slew_v_per_us,
+62 V/us at tt) is that of the falling output in the first nanoseconds, not
+the sustained slew of about 12 V/us that the rising output sets, so the
+settling law alone predicts no slewing on any packet.
