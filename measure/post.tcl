@@ -32,6 +32,14 @@ proc figure {name value} {
     puts [format "%s = %.9g" $name $value]
 }
 
+# exponential through the lower decade of a step's fit window
+proc late_figures {prefix late} {
+    lassign $late tau intercept residual
+    figure ${prefix}_late_tau_ns [expr {$tau * 1e9}]
+    figure ${prefix}_late_intercept $intercept
+    figure ${prefix}_late_fit_residual $residual
+}
+
 proc main {arguments} {
     if {[llength $arguments] < 1} {
         error "usage: post.tcl positive|negative|level|settle|offset|loop|spectrum points tone"
@@ -68,6 +76,7 @@ proc main {arguments} {
             figure decay_tau_ns [expr {[dict get $small tau] * 1e9}]
             figure decay_intercept [dict get $small intercept]
             figure decay_fit_residual [dict get $small residual]
+            late_figures decay [dict get $small late]
             set large [step::large [wrdata::read [run_file step_large.txt] 3] 1e-2 1e-4]
             figure slew_v_per_us [expr {[dict get $large slew] / 1e6}]
             figure kick_share [dict get $large kick_share]
@@ -76,6 +85,7 @@ proc main {arguments} {
             figure slewed_tau_ns [expr {[dict get $large tau] * 1e9}]
             figure slewed_intercept [dict get $large intercept]
             figure slewed_fit_residual [dict get $large residual]
+            late_figures slewed [dict get $large late]
         }
         spectrum {
             set vdd [setting SIGNOFF_VDD]

@@ -75,13 +75,11 @@ proc step::line {xs ys} {
     list [expr {$mean_y - $slope * $mean_x}] $slope
 }
 
-# Exponential through the error from high to low share of the step: the
+# Rows of the error from high to low share of the step, as {open close}: the
 # window opens where the error last leaves the high band and closes where it
 # first falls under the low one. The error must stay under it after, and get
-# there in the first half of the run, whose last row gives the final value. Returns {tau intercept residual}, with the
-# intercept the fit's signed share at time zero and the residual the largest
-# log distance of the error from the fit.
-proc step::decay {times errors high low} {
+# there in the first half of the run, whose last row gives the final value.
+proc step::window {times errors high low} {
     set open -1
     set count [llength $errors]
     for {set i 0} {$i < $count} {incr i} {
@@ -110,14 +108,19 @@ proc step::decay {times errors high low} {
             error "the error returns above $low of the step after falling under it"
         }
     }
+    list $open $close
+}
 
-    set sign [expr {[lindex $errors $open] > 0 ? 1 : -1}]
+# Exponential through rows first to last - 1 of one sign, as {tau intercept},
+# the intercept being the signed share at time zero.
+proc step::exponential {times errors first last} {
+    set sign [expr {[lindex $errors $first] > 0 ? 1 : -1}]
     set xs {}
     set ys {}
-    for {set i $open} {$i < $close} {incr i} {
+    for {set i $first} {$i < $last} {incr i} {
         set error [lindex $errors $i]
         if {$error * $sign <= 0} {
-            error "the error changes sign between $high and $low of the step"
+            error "the error changes sign inside the fit"
         }
         lappend xs [lindex $times $i]
         lappend ys [expr {log(abs($error))}]
@@ -126,11 +129,52 @@ proc step::decay {times errors high low} {
     if {$slope >= 0} {
         error "the error does not decay"
     }
-    set residual 0.0
-    foreach x $xs y $ys {
-        set residual [expr {max($residual, abs($y - $constant - $slope * $x))}]
+    list [expr {-1.0 / $slope}] [expr {$sign * exp($constant)}]
+}
+
+# Largest distance in log of the error from a sum of exponentials
+# {tau intercept ...} over rows first to last - 1.
+proc step::residual {times errors first last terms} {
+    set worst 0.0
+    for {set i $first} {$i < $last} {incr i} {
+        set time [lindex $times $i]
+        set sum 0.0
+        foreach {tau intercept} $terms {
+            set sum [expr {$sum + $intercept * exp(-$time / $tau)}]
+        }
+        set error [lindex $errors $i]
+        if {$sum * $error <= 0} {
+            return inf
+        }
+        set worst [expr {max($worst, abs(log($error / $sum)))}]
     }
-    list [expr {-1.0 / $slope}] [expr {$sign * exp($constant)}] $residual
+    return $worst
+}
+
+# One exponential through the window, as {tau intercept residual}.
+proc step::decay {times errors high low} {
+    lassign [window $times $errors $high $low] open close
+    lassign [exponential $times $errors $open $close] tau intercept
+    list $tau $intercept [residual $times $errors $open $close [list $tau $intercept]]
+}
+
+# One exponential through the lower decade of the window alone, where the
+# whole window is not straight, as {tau intercept residual}.
+proc step::late_decay {times errors high low} {
+    lassign [window $times $errors $high $low] open close
+    set middle [expr {sqrt($high * $low)}]
+    set split -1
+    for {set i $open} {$i < $close} {incr i} {
+        if {abs([lindex $errors $i]) < $middle} {
+            set split $i
+            break
+        }
+    }
+    if {$split < 0} {
+        error "the error never falls under $middle of the step"
+    }
+    lassign [exponential $times $errors $split $close] tau intercept
+    list $tau $intercept [residual $times $errors $split $close [list $tau $intercept]]
 }
 
 # Wrong-way kick: largest share beyond the start, away from the final value,
@@ -212,8 +256,11 @@ proc step::figures {columns {spacing 0.1e-9}} {
 
 proc step::small {columns high low} {
     set run [figures $columns]
-    lassign [decay [dict get $run times] [dict get $run errors] $high $low] tau intercept residual
-    dict create tau $tau intercept $intercept residual $residual output_step [dict get $run output_step]
+    set times [dict get $run times]
+    set errors [dict get $run errors]
+    lassign [decay $times $errors $high $low] tau intercept residual
+    dict create tau $tau intercept $intercept residual $residual output_step [dict get $run output_step] \
+        late [late_decay $times $errors $high $low]
 }
 
 proc step::large {columns high low} {
@@ -228,7 +275,7 @@ proc step::large {columns high low} {
     lassign [overshoot $errors $turn] over where
     lassign [decay $times $errors $high $low] tau intercept residual
     dict create output_step $output_step \
-        tau $tau intercept $intercept residual $residual \
+        tau $tau intercept $intercept residual $residual late [late_decay $times $errors $high $low] \
         kick_share [expr {$kick * abs($output_step / [dict get $run plate_step])}] \
         turn_time [lindex $times $turn] slew $slew \
         overshoot $over overshoot_time [lindex $times $where] \

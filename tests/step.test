@@ -175,6 +175,23 @@ test step-7 {largest overshoot found whether it comes first or last} -body {
     list [step::overshoot {1.0 0.5 -0.02 0.01 -0.05 0.0} 0] [step::overshoot {1.0 0.5 -0.05 0.01 -0.02 0.0} 0]
 } -result {{0.05 4} {0.05 2}}
 
+# two decays: 0.3 with 15 ns and 2 with 6 ns
+proc two_decaying {time} {
+    if {$time < $::packet} {
+        return 0.0
+    }
+    set x [expr {$time - $::packet}]
+    expr {-0.0066667 + 0.0066667 * (0.3 * exp(-$x / 15e-9) + 2.0 * exp(-$x / 6e-9))}
+}
+
+test step-11 {lower decade fit finds the slow decay under a fast one} -body {
+    set dir [scratch_dir step11]
+    set small [step::small [wrdata::read [step_file [file join $dir step_small.txt] two_decaying] 3] 1e-2 1e-4]
+    lassign [dict get $small late] tau intercept residual
+    list [near $tau 15e-9 1e-3] [near $intercept 0.3 5e-3] [expr {$residual < 1e-3}] \
+        [expr {[dict get $small residual] > 10 * $residual}]
+} -result {1 1 1 1}
+
 test step-8 {an error that crosses zero after the window fails} -body {
     set dir [scratch_dir step8]
     set columns [wrdata::read [small_file $dir] 3]
@@ -206,8 +223,9 @@ test post-loop-1 {loop kind prints the known figures} -body {
     lassign [run_post $dir] status output
     list $status [near [printed $output decay_tau_ns] 15.0 1e-3] [near [printed $output decay_intercept] 0.3 1e-3] \
         [near [printed $output slew_v_per_us] 20.0 1e-3] [near [printed $output kick_share] 0.25 1e-3] \
-        [near [printed $output slewed_tau_ns] 10.0 1e-3]
-} -result {0 1 1 1 1 1}
+        [near [printed $output slewed_tau_ns] 10.0 1e-3] [near [printed $output decay_late_tau_ns] 15.0 1e-3] \
+        [near [printed $output slewed_late_tau_ns] 10.0 1e-3]
+} -result {0 1 1 1 1 1 1 1}
 
 test post-loop-2 {missing small step fails} -body {
     set dir [scratch_dir postloop2]
