@@ -13,8 +13,8 @@ package vigrel_settling;
   // the kick of a small step. A slewing output starts from the kicked value,
   // kick * lp_step the wrong way, and slews at slew (V/s) until its linear
   // slope falls below the slew rate. tau = 0 settles at once.
-  function automatic real integ1_error(real step, real lp_step, real t, real tau,
-                                       real intercept, real slew, real kick);
+  function automatic real integ1_law(real step, real lp_step, real t, real tau,
+                                     real intercept, real slew, real kick);
     real start;
     real size;
     real sign;
@@ -37,6 +37,29 @@ package vigrel_settling;
 
     // partial slewing
     return sign * knee * $exp(size / knee - 1.0 - t / tau);
+  endfunction
+
+  // After slewing, ota1's output overshoots: the common mode that the
+  // single-sided slew pulls away returns through the tail of the input pair
+  // and moves the differential output. ota1_loop fits that response on a
+  // full-scale packet (left-plate step full_lp_step) as
+  // slewed_intercept * step * exp(-t / slewed_tau). A packet takes it in
+  // proportion to its left-plate step and the law for the rest.
+  // slewed_tau = 0 leaves the law alone.
+  function automatic real integ1_error(real step, real lp_step, real t, real tau,
+                                       real intercept, real slew, real kick,
+                                       real slewed_tau = 0.0, real slewed_intercept = 0.0,
+                                       real full_lp_step = 1.2);
+    real law;
+    real share;
+
+    law = integ1_law(step, lp_step, t, tau, intercept, slew, kick);
+    if (slewed_tau <= 0.0 || full_lp_step <= 0.0)
+      return law;
+    share = (lp_step < 0.0 ? -lp_step : lp_step) / full_lp_step;
+    if (share > 1.0)
+      share = 1.0;
+    return (1.0 - share) * law + share * slewed_intercept * step * $exp(-t / slewed_tau);
   endfunction
 
 endpackage
