@@ -1,6 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root measure settling.tcl]
-source [file join $root measure step.tcl]
+source [file join $root measure agreement.tcl]
 
 # shares of the step that the cuts aim at, and the drift margin
 set aims {5e-3 1e-3 2e-4}
@@ -136,61 +135,9 @@ proc integ1_runs {folder lows} {
     run_deck $folder "first integrator with its integration phase cut short" "[integ1_circuit]\n$control"
     set runs {}
     for {set k 0} {$k < [llength $lows]} {incr k} {
-        lappend runs [phase [wrdata::read [file join $folder phase_$k.txt] 6]]
+        lappend runs [agreement::phase [wrdata::read [file join $folder phase_$k.txt] 6]]
     }
     return $runs
-}
-
-# Edges and values of the packet: the last p2 pulse, the DAC phase rising
-# inside it, v1 at both p2 edges, and the clock edges around it.
-proc phase {columns} {
-    lassign $columns times clk p2 dn dp v1
-    lassign [settling::last_pulse $times $p2] rise fall
-    set dac ""
-    foreach line [list $dn $dp] {
-        set high [wrdata::maximum $line]
-        if {$high <= 0} {
-            continue
-        }
-        foreach edge [wrdata::crossings $times $line [expr {$high / 2.0}] rise] {
-            if {[lindex $edge 0] > [lindex $rise 0] && [lindex $edge 0] < [lindex $fall 0]} {
-                set dac [lindex $edge 0]
-            }
-        }
-    }
-    if {$dac eq ""} {
-        error "neither dn nor dp rises inside the packet"
-    }
-    set level [expr {[wrdata::maximum $clk] / 2.0}]
-    set clock_fall ""
-    foreach edge [wrdata::crossings $times $clk $level fall] {
-        if {[lindex $edge 0] < $dac} {
-            set clock_fall [lindex $edge 0]
-        }
-    }
-    set clock_rise ""
-    foreach edge [wrdata::crossings $times $clk $level rise] {
-        if {[lindex $edge 0] < [lindex $fall 0] + 20e-9} {
-            set clock_rise [lindex $edge 0]
-        }
-    }
-    if {$clock_fall eq "" || $clock_rise eq ""} {
-        error "no clock edges around the packet"
-    }
-    dict create dac $dac fall [lindex $fall 0] clock_fall $clock_fall clock_rise $clock_rise \
-        start [wrdata::at $times $v1 [lindex $rise 1] [lindex $rise 0]] \
-        end [wrdata::at $times $v1 [lindex $fall 1] [lindex $fall 0]] \
-        times $times v1 $v1
-}
-
-# v1 at a time inside the run
-proc value_at {run time} {
-    set times [dict get $run times]
-    set index [lsearch -real -sorted -bisect $times $time]
-    if {$index < 0 || $index >= [llength $times] - 1} {
-        error "no row at $time"
-    }
-    wrdata::at $times [dict get $run v1] [expr {$index + 1}] $time
 }
 
 # the model's error share at each time, from its own function in Icarus
@@ -248,8 +195,8 @@ proc main {} {
         error "the packet steps v1 by only $step V"
     }
     set dac [dict get $long dac]
-    set settled [value_at $long [expr {[dict get $long fall] - 5e-9}]]
-    set drift [expr {abs($settled - [value_at $long [expr {$dac + 0.5e-6}]]) / abs($step)}]
+    set settled [agreement::value_at $long [expr {[dict get $long fall] - 5e-9}]]
+    set drift [expr {abs($settled - [agreement::value_at $long [expr {$dac + 0.5e-6}]]) / abs($step)}]
     set lead [expr {$dac - [dict get $long clock_fall]}]
     set lag [expr {[dict get $long fall] - [dict get $long clock_rise]}]
     set edge [expr {[dict get $long clock_rise] - [dict get $long clock_fall] - $long_low}]
@@ -269,16 +216,7 @@ proc main {} {
     set predicted [model_shares [file join $folder model] $parameters $grid]
     set lows {}
     foreach aim $::aims {
-        set cut ""
-        foreach time $grid share $predicted {
-            if {abs($share) >= $aim} {
-                set cut $time
-            }
-        }
-        if {$cut eq "" || $cut >= [lindex $grid end]} {
-            error "the model's error never settles through $aim of the step"
-        }
-        lappend lows [expr {$cut + $lead - $lag - $edge}]
+        lappend lows [expr {[agreement::cut_time $grid $predicted $aim] + $lead - $lag - $edge}]
     }
 
     # cut runs, then the model at each run's own integration time
@@ -292,23 +230,24 @@ proc main {} {
 
     figure step_v $step
     figure long_drift $drift
-    set worst ""
+    set points {}
+    foreach run $runs model [lrange $shares 0 end-1] {
+        lappend points [list [expr {($final - [dict get $run end]) / $step}] $model]
+    }
+    lassign [agreement::compare $points $drift $::drift_margin] verdicts worst
     set k 0
-    foreach run $runs time $times model [lrange $shares 0 end-1] aim $::aims {
+    foreach point $points time $times verdict $verdicts {
         incr k
-        set extracted [expr {($final - [dict get $run end]) / $step}]
+        lassign $point extracted model
+        lassign $verdict disagreement counted
         figure cut${k}_ns [expr {$time * 1e9}]
         figure cut${k}_extracted $extracted
         figure cut${k}_model $model
-        if {abs($extracted) <= $::drift_margin * $drift} {
+        if {$counted} {
+            figure cut${k}_disagreement_pct $disagreement
+        } else {
             puts [format "note: cut %d left out, its extracted error %.3g is within %g times the long-phase drift %.3g" \
                 $k $extracted $::drift_margin $drift]
-            continue
-        }
-        set disagreement [expr {100.0 * abs($model - $extracted) / abs($extracted)}]
-        figure cut${k}_disagreement_pct $disagreement
-        if {$worst eq "" || $disagreement > $worst} {
-            set worst $disagreement
         }
     }
     figure full_ns [expr {$nominal * 1e9}]
