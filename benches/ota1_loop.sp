@@ -67,9 +67,9 @@ lservon servon_l sn 1g
 * parasitics (about 0.2 pF from each output to ground and 0.1 pF from each
 * left plate to its output), and without them a full-scale step settles
 * without the first integrator's overshoot.
-* Left plates move from the sampled input (+0.3 V a side) toward the opposite
-* reference 1 ns after 50 ns, by lp_step differential; the full step is the
-* largest packet.
+* The left plates move by lp_step differential, from the sampled input
+* (+0.3 V a side) toward the opposite reference, 1 ns after 50 ns. The full
+* step is the largest packet.
 .param lp_step = {2*vref}
 vstepa stepa_source 0 pwl(0 {vdd/2 + vref/2} 50n {vdd/2 + vref/2} 51n {vdd/2 + vref/2 - lp_step/2})
 rstepa stepa_source stepa 50
@@ -93,6 +93,7 @@ xcw out vss cap_cmim w=6.06u l=6.06u m=1
 xloadp_step sop vdd_step 0 vcm_step v1_load
 xloadn_step son vdd_step 0 vcm_step v1_load
 
+* bench-only servo of the summing nodes, as above
 bservop_step sservop 0 v=max(0.05, v(vcmota_step) - 0.5*(v(sop) - v(son)))
 bservon_step sservon 0 v=max(0.05, v(vcmota_step) + 0.5*(v(sop) - v(son)))
 rservop_step sservop sservop_l 1meg
