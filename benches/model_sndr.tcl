@@ -59,30 +59,11 @@ proc run_post {name arguments folder} {
     return [model::read_figures $text]
 }
 
-# "bench.name = value" lines standing in for figures that a deck does not
-# print yet; every one taken is printed as a note
-proc stand_ins {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set result {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(#|$)} $line]} {
-            continue
-        }
-        if {![regexp {^\s*(\w+)\.(\w+)\s*=\s*(\S+)\s*$} $line -> bench name value]} {
-            error "$path: not a figure line: $line"
-        }
-        dict set result $bench $name $value
-    }
-    return $result
-}
-
 proc main {arguments} {
-    set options {--clocks 65536 --level -6 --figures ""}
+    set options {--clocks 65536 --level -6}
     foreach {name value} $arguments {
         if {![dict exists $options $name] || $value eq ""} {
-            error "usage: model_sndr.tcl ?--clocks N? ?--level DBFS? ?--figures FILE?"
+            error "usage: model_sndr.tcl ?--clocks N? ?--level DBFS?"
         }
         dict set options $name $value
     }
@@ -105,24 +86,7 @@ proc main {arguments} {
     foreach name {ota1_ac ota1_loop ota2_ac model_phases} {
         dict set figures $name [run_deck $name $header $netlist $folder]
     }
-    if {[catch {run_post ota1_loop loop $folder} loop]} {
-        if {[dict get $options --figures] eq ""} {
-            error $loop
-        }
-        puts "note: $loop"
-    } else {
-        dict set figures ota1_loop [dict merge [dict get $figures ota1_loop] $loop]
-    }
-    if {[dict get $options --figures] ne ""} {
-        dict for {bench values} [stand_ins [dict get $options --figures]] {
-            dict for {name value} $values {
-                if {![dict exists $figures $bench $name]} {
-                    puts "note: $bench.$name = $value taken from [dict get $options --figures], not simulated"
-                    dict set figures $bench $name $value
-                }
-            }
-        }
-    }
+    dict set figures ota1_loop [dict merge [dict get $figures ota1_loop] [run_post ota1_loop loop $folder]]
 
     # capacitors of sc1 and sc2
     lassign [model::cap_constants $header] area perimeter
@@ -162,6 +126,9 @@ proc main {arguments} {
     figure noise_inband_uv [dict get $result noise_uv]
     figure quantization_uv [dict get $alone noise_uv]
     figure quantization_sndr_db [dict get $alone sndr_db]
+    set rest [expr {[dict get $result noise_uv] ** 2 - [dict get $result ktc_uv] ** 2
+        - [dict get $result ota_uv] ** 2 - [dict get $result settling_uv] ** 2}]
+    figure quantization_in_run_uv [expr {sqrt(max($rest, 0.0))}]
     figure ktc_uv [dict get $result ktc_uv]
     figure ota_noise_uv [dict get $result ota_uv]
     figure ota_white_uv [dict get $result white_uv]

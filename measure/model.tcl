@@ -9,7 +9,7 @@ namespace eval model {
     # figures of the block benches that set the model, by bench
     variable needs {
         ota1_ac {dc_gain_db noise_1k_nv noise_1m_nv loop_fc_mhz referral}
-        ota1_loop {decay_tau_ns decay_intercept slew_v_per_us kick_share}
+        ota1_loop {decay_tau_ns decay_intercept slew_v_per_us kick_share slewed_tau_ns slewed_intercept}
         ota2_ac {dc_gain_db}
         model_phases {phase_loss_ns}
     }
@@ -175,6 +175,8 @@ proc model::parameters {figures capacitors temperature} {
         INTERCEPT1 [dict get $ota1_loop decay_intercept] \
         SLEW1 [expr {[dict get $ota1_loop slew_v_per_us] * 1e6}] \
         KICK1 [dict get $ota1_loop kick_share] \
+        SLEWED_TAU1 [expr {[dict get $ota1_loop slewed_tau_ns] * 1e-9}] \
+        SLEWED_INTERCEPT1 [dict get $ota1_loop slewed_intercept] \
         PHASE_LOSS [expr {[dict get $model_phases phase_loss_ns] * 1e-9}] \
         WHITE1 [expr {$white * 1e-9}] \
         FLICKER1 [expr {sqrt($total ** 2 - $white ** 2) * 1e-9}] \
@@ -186,6 +188,7 @@ proc model::parameters {figures capacitors temperature} {
 proc model::quantization_only {parameters} {
     dict set parameters TEMP_C -273.15
     dict set parameters TAU1 0.0
+    dict set parameters SLEWED_TAU1 0.0
     dict set parameters WHITE1 0.0
     dict set parameters FLICKER1 0.0
     return $parameters

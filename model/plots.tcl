@@ -42,7 +42,7 @@ proc spectra {output folders} {
         }
         set png [file join $output model_spectrum_$corner.png]
         gnuplot [string map [list @DATA@ $data @PNG@ $png @CORNER@ $corner @SNDR@ [format %.1f $sndr]] {
-            set terminal pngcairo size 640,400 font ",10"
+            set terminal pngcairo size 640,400 font ",10" noenhanced
             set output "@PNG@"
             set logscale x
             set xrange [30:1.024e6]
@@ -113,7 +113,7 @@ proc sweep {output folders} {
         lappend plots "\"$data\" using 1:2 with linespoints title \"$corner\""
     }
     gnuplot [string map [list @PNG@ $png @PLOTS@ [join $plots ", "]] {
-        set terminal pngcairo size 640,400 font ",10"
+        set terminal pngcairo size 640,400 font ",10" noenhanced
         set output "@PNG@"
         set xrange [-100:0]
         set yrange [-20:90]

@@ -87,6 +87,10 @@ module vigrel_model #(
   parameter real KICK1 = 0.0,
   parameter real PHASE_LOSS = 0.0,
 
+  // post-slew response of a full-scale packet: decay (s) and intercept
+  parameter real SLEWED_TAU1 = 0.0,
+  parameter real SLEWED_INTERCEPT1 = 0.0,
+
   // ota1 input noise: white density (V/sqrt(Hz)), flicker density at
   // 1 kHz (V/sqrt(Hz), white removed), loop crossover (Hz), referral
   parameter real WHITE1 = 0.0,
@@ -186,6 +190,8 @@ module vigrel_model #(
     if (bad(INTERCEPT1) || INTERCEPT1 <= 0.0 || INTERCEPT1 > 10.0) $fatal(1, "INTERCEPT1 = %g is outside 0 to 10", INTERCEPT1);
     if (bad(SLEW1) || SLEW1 < 1.0e5) $fatal(1, "SLEW1 = %g V/s is below 0.1 V/us", SLEW1);
     if (bad(KICK1) || KICK1 < 0.0 || KICK1 > 1.0) $fatal(1, "KICK1 = %g is outside 0 to 1", KICK1);
+    if (bad(SLEWED_TAU1) || SLEWED_TAU1 < 0.0 || SLEWED_TAU1 > 1.0e-6) $fatal(1, "SLEWED_TAU1 = %g s is outside 0 to 1 us", SLEWED_TAU1);
+    if (bad(SLEWED_INTERCEPT1) || SLEWED_INTERCEPT1 < -10.0 || SLEWED_INTERCEPT1 > 10.0) $fatal(1, "SLEWED_INTERCEPT1 = %g is outside +-10", SLEWED_INTERCEPT1);
     if (bad(PHASE_LOSS) || PHASE_LOSS < 0.0 || PHASE_LOSS > 1.0e-7) $fatal(1, "PHASE_LOSS = %g s is outside 0 to 100 ns", PHASE_LOSS);
     if (bad(WHITE1) || WHITE1 < 0.0 || WHITE1 > 1.0e-5) $fatal(1, "WHITE1 = %g V/sqrt(Hz) is not a density", WHITE1);
     if (bad(FLICKER1) || FLICKER1 < 0.0 || FLICKER1 > 1.0e-5) $fatal(1, "FLICKER1 = %g V/sqrt(Hz) is not a density", FLICKER1);
@@ -310,7 +316,8 @@ module vigrel_model #(
 
       lp_step = reference - sample;
       target = leak1 * v1 + gain1 * (sample - reference);
-      error = integ1_error(target - v1, lp_step, window, TAU1, INTERCEPT1, SLEW1, KICK1);
+      error = integ1_error(target - v1, lp_step, window, TAU1, INTERCEPT1, SLEW1, KICK1,
+                           SLEWED_TAU1, SLEWED_INTERCEPT1, 2.0 * (vrefp - vrefn));
       settling_part = -error / gain1;
       v1 = target - error;
     end

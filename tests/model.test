@@ -169,7 +169,7 @@ test model-parameters-3 {missing figure fails} -body {
 test model-parameters-4 {garbled figure fails} -body {
     set figures {
         ota1_ac {dc_gain_db 69.6 noise_1k_nv 110 noise_1m_nv nan loop_fc_mhz 15.3 referral 1.09}
-        ota1_loop {decay_tau_ns 12 decay_intercept 1.2 slew_v_per_us 14 kick_share 0.08}
+        ota1_loop {decay_tau_ns 12 decay_intercept 1.2 slew_v_per_us 14 kick_share 0.08 slewed_tau_ns 20 slewed_intercept -0.1}
         ota2_ac {dc_gain_db 73}
         model_phases {phase_loss_ns 8}
     }
@@ -179,15 +179,16 @@ test model-parameters-4 {garbled figure fails} -body {
 test model-parameters-5 {figures become model parameters in SI units} -body {
     set figures {
         ota1_ac {dc_gain_db 69.6 noise_1k_nv 50 noise_1m_nv 30 loop_fc_mhz 15.3 referral 1.09}
-        ota1_loop {decay_tau_ns 12 decay_intercept 1.2 slew_v_per_us 14 kick_share 0.08}
+        ota1_loop {decay_tau_ns 12 decay_intercept 1.2 slew_v_per_us 14 kick_share 0.08 slewed_tau_ns 20 slewed_intercept -0.1}
         ota2_ac {dc_gain_db 73}
         model_phases {phase_loss_ns 8}
     }
     set parameters [model::parameters $figures {cs1 1.5e-12 ci1 4.5e-12 cs2 3e-13 cr2 2e-13 ci2 1.2e-12} 27]
     list [near [dict get $parameters A1] 0.33333 1e-5] [near [dict get $parameters B] 0.66667 1e-5] \
         [near [dict get $parameters TAU1] 12e-9 1e-15] [near [dict get $parameters SLEW1] 14e6 1] \
-        [near [dict get $parameters FLICKER1] 40e-9 1e-14] [near [dict get $parameters CROSSOVER1] 15.3e6 1]
-} -result {1 1 1 1 1 1}
+        [near [dict get $parameters FLICKER1] 40e-9 1e-14] [near [dict get $parameters CROSSOVER1] 15.3e6 1] \
+        [near [dict get $parameters SLEWED_TAU1] 20e-9 1e-15]
+} -result {1 1 1 1 1 1 1}
 
 test model-figures-1 {log figures, last value wins} -body {
     model::read_figures "dc_gain_db          =  6.9e+01\nnote\nreferral = 1.5\nreferral = 1.09\n"
