@@ -466,3 +466,55 @@ The largest slope toward the final value after the kick (slew_v_per_us,
 62 V/us at tt) is that of the falling output in the first nanoseconds, not
 the sustained slew of about 12 V/us that the rising output sets, so the
 settling law alone predicts no slewing on any packet.
+
+Model parameters lost on the Icarus command line
+------------------------------------------------
+
+The first model runs set the parameters with Icarus's ``-P`` option. A
+value that it cannot read (``-Prun.TAU1=abc``) gives a message but exit code
+0, and the model then runs with its ideal default. Fix: measure/model.tcl
+writes each run's top module with the parameters in the model's instance, so
+a garbled value stops the compile, and it checks every value as a number
+before writing it.
+
+Model noise generator too slow in Icarus
+----------------------------------------
+
+With a Box-Muller generator on a 64-bit xorshift state, one normal draw cost
+about 20 us in Icarus, and a 65536-clock run with eighteen flicker poles took
+29 s. Fix: the model draws with the standard's ``$dist_normal``, which runs
+natively (3 us a draw), and the
+flicker density is built from eleven poles (two a decade), which stays
+within 0.15 dB of 1/f from 10 Hz to 10 kHz. The run takes 5 s.
+
+Tables of a block deck written into the project root
+----------------------------------------------------
+
+ota1_loop writes its step tables with ``wrdata`` into ngspice's working
+folder, and model_sndr first ran its decks from the project's root, so the
+tables landed there and its post script could not find them. Fix: each deck
+of model_sndr runs in its own folder under the bench's run folder, and the
+post script reads it there.
+
+Quantization alone at a coherent tone
+-------------------------------------
+
+Without noise, the loop with a tone of exactly 64 periods in 65536 clocks
+falls into a repeating pattern. The ideal loop then gives 85.5 dB at
+-6 dBFS, and the corner's finite gains move it to between 83.3 and 84.1 dB,
+against the 84.9 dB of the plan's run at a tone near 2 kHz over 131072
+samples. The model's test of the ideal loop therefore uses the plan's
+conditions (2015.6 Hz, 131072 samples, Blackman window), which give
+84.9 dB. model_sndr prints both the quantization of the noiseless run and
+what the noisy run leaves for it.
+
+Model noise frozen in Verilator
+-------------------------------
+
+Built with Verilator 5.046 (``--binary --timing``), the model with noise
+repeated one kT/C and one white draw on every clock, and its bitstream left
+Icarus's from the first clock. A ``$display`` of the seed inside the model
+made the draws move again, and the two simulators then agreed for 14 clocks.
+The standard's generator alone gives the same sequence in both, and the
+ideal loop gives the same bitstream. The cause was not found, so the model's
+benches and tests run Icarus only.
