@@ -518,3 +518,18 @@ made the draws move again, and the two simulators then agreed for 14 clocks.
 The standard's generator alone gives the same sequence in both, and the
 ideal loop gives the same bitstream. The cause was not found, so the model's
 benches and tests run Icarus only.
+
+Planted model fault stops the step fit
+--------------------------------------
+
+The planted circuit fault for the SNDR row was to be the input pair's length
+typed short, which raises its flicker power by the ratio of the lengths. In
+a copy with the pair at 0.2 um, and again at 0.5 um, in the schematic and
+the layout alike, model_sndr at fast_hot stopped in ota1_loop's post script
+before the model ran: the full-scale step's error changed sign inside the
+fit (0.2 um) or rose above 1e-4 of the step after falling under it
+(0.5 um). With the 0.5 um pair, ota1_loop gave a crossover of 39.8 MHz
+against 18.6 MHz and a phase margin of 79.1 deg against 82.6 deg, and
+ota1_ac 220 nV/rtHz at 1 kHz against 128 nV/rtHz. Why the step's error then
+leaves the fit's assumptions was not traced. A stopped bench is no catch, so
+this fault is not planted, and the model fault stays open.
