@@ -131,6 +131,15 @@ meas ac beta find beta_ac at=1e6
 let loop_fc_mhz = loop_fc/1e6
 print loop_fc_mhz beta
 
+* noise bandwidth of the closed phi2 loop, from its own response
+let loop_gain = -(ac1.v(spx) - ac1.v(snx))
+let closed_power = mag(loop_gain/(1 + loop_gain))^2
+let closed_area = integ(closed_power)
+let noise_bw = closed_area[length(closed_area) - 1]/closed_power[0]
+let noise_bw_mhz = noise_bw/1e6
+let noise_bw_ratio = noise_bw/(pi/2*loop_fc)
+print noise_bw_mhz noise_bw_ratio
+
 * .noise is an estimate: ngspice has no periodic noise analysis
 noise v(outp,outn) vtest lin 1 1e3 1e3
 let noise_1k_nv = noise1.inoise_spectrum*1e9
@@ -141,11 +150,11 @@ print noise_1m_nv
 
 
 * in-band noise at the modulator input: flicker from 30 Hz to 8 kHz, and the
-* white density sampled over the loop's noise bandwidth (pi/2) fc and spread
+* white density sampled over the closed loop's noise bandwidth and spread
 * to fs/2 (OSR 128); both referred by (Cs1 + Crp)/Cs1
 noise v(outp,outn) vtest dec 20 30 8e3
 let flicker_v2 = inoise_total^2
-let white_v2 = (noise2.noise_1m_nv*1e-9)^2 * (pi/2) * ac1.loop_fc / 128
+let white_v2 = (noise2.noise_1m_nv*1e-9)^2 * ac1.noise_bw / 128
 set flicker_value = $&flicker_v2
 set white_value = $&white_v2
 
