@@ -40,9 +40,10 @@ xloadn outn vdd 0 vcm phi2_load1
 
 * The loop is broken at the OTA inputs: 1 GH carries the DC of the detached
 * summing nodes, 1 F carries the test signal. The pair's gate capacitance
-* (about 0.8 pF from the operating point) is put back on the detached nodes.
-xcpp spx 0 cap_cmim w=23.1u l=23.1u m=1
-xcpn snx 0 cap_cmim w=23.1u l=23.1u m=1
+* (2.35 pF at 10 MHz at tt, printed as pair_cin_ff) is put back on the
+* detached nodes.
+xcpp spx 0 cap_cmim w=40u l=40u m=1
+xcpn snx 0 cap_cmim w=40u l=40u m=1
 lbreakp spx inp 1g
 lbreakn snx inn 1g
 
@@ -130,6 +131,13 @@ let beta_ac = mag(ac1.v(spx) - ac1.v(snx)) / mag(ac1.v(outn) - ac1.v(outp))
 meas ac beta find beta_ac at=1e6
 let loop_fc_mhz = loop_fc/1e6
 print loop_fc_mhz beta
+
+* input capacitance near the loop crossover, for the stand-in on the detached nodes
+let input_current = (ac1.v(testp) - ac1.v(inp))*j(2*pi*frequency)
+let input_cap = imag(input_current/ac1.v(inp))/(2*pi*frequency)
+meas ac input_cap_10m find input_cap at=1e7
+let pair_cin_ff = input_cap_10m*1e15
+print pair_cin_ff
 
 * noise bandwidth of the closed phi2 loop, from its own response
 let loop_gain = -(ac1.v(spx) - ac1.v(snx))
