@@ -139,9 +139,12 @@ meas ac input_cap_10m find input_cap at=1e7
 let pair_cin_ff = input_cap_10m*1e15
 print pair_cin_ff
 
-* noise bandwidth of the closed phi2 loop, from its own response
+* Noise bandwidth of the closed phi2 loop, from its own response. The
+* charge that carries over is that on Cs1's right plate, which the switch
+* to the summing node filters, so the response is read there.
 let loop_gain = -(ac1.v(spx) - ac1.v(snx))
-let closed_power = mag(loop_gain/(1 + loop_gain))^2
+let plate_gain = -(ac1.v(xnetp.rp) - ac1.v(xnetn.rp))
+let closed_power = mag(plate_gain/(1 + loop_gain))^2
 let closed_area = integ(closed_power)
 let noise_bw = closed_area[length(closed_area) - 1]/closed_power[0]
 let noise_bw_mhz = noise_bw/1e6
