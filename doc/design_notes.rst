@@ -179,34 +179,125 @@ lowers ota2's slew rate at slow_cold from 5.2 to about 4 V/us. The second
 integrator's settling is first-order shaped by the loop and has no row of
 its own, so this was accepted, and the half-scale rows at slow_cold cover it.
 
-OTA1 in-band noise over its budget
-----------------------------------
+OTA1 in-band noise
+------------------
 
-ota1_ac prints the in-band noise of ota1 referred to the modulator input
-(white density over the phi2 loop's noise bandwidth, plus flicker from 30 Hz
-to 8 kHz, both referred by (Cs1 + Cp)/Cs1 from the feedback factor that the
-same run measures). On the schematic it is 17.0 uV at tt and 20.4 uV at
-fast_hot (14.0 uV white, 14.8 uV flicker), against the 13.4 uV that
-quantization and kT/C leave for 80 dB at -6 dBFS. At 1 kHz, 88 % of the
-noise power comes from the flicker of the PMOS input pair. Three attempts
-were run on ota1_ac at fast_hot, each on a netlist copy:
+ota1_ac prints the in-band noise of ota1 referred to the modulator input:
+the white density at 1 MHz over the closed phi2 loop's noise bandwidth,
+spread to fs/2, plus flicker from 30 Hz to 8 kHz. Up to commit 785cf55 both
+parts were referred by (Cs1 + Cp)/Cs1, about 1.55, taken from the feedback
+factor of the same run. On that basis the bench gave 17.0 uV at tt and
+20.2 uV at fast_hot on the extracted ota1, against the 13.4 uV that
+quantization and kT/C leave for 80 dB at -6 dBFS. Three sizings were tried
+on ota1_ac at fast_hot, each on a netlist copy:
 
 #. Pair twice as wide (120/2 um): flicker fell to 10.1 uV and white rose to
    14.0 uV with the bench's fixed 0.8 pF of summing-node capacitance. With
-   the pair's own extra 0.8 pF the referral grows from 1.55 to about 2.1,
-   which brings the total back above 20 uV. Flicker power falls with gate
-   area while the referral grows with it, so sizing cannot meet the row.
+   the pair's own extra 0.8 pF the referral grew from 1.55 to about 2.1,
+   which brought the total back above 20 uV.
 #. Miller capacitors of 3 pF with 1.5 times the first-stage current: white
    13.4 uV, flicker 15.3 uV, total 20.4 uV, and ota1's supply current rose
-   from 281 to 313 uA. Reaching 9 uV of white noise this way needs about 2.4
-   times the Miller capacitance and current, which breaks the 360 uW row.
+   from 281 to 313 uA.
 #. Load degeneration three times larger (3 kohm): total 19.0 uV, but the
-   load current and the loop crossover fall (14.6 MHz at fast_hot), which
-   costs the settling margin at slow_cold.
+   load current and the loop crossover fell (14.6 MHz at fast_hot), which
+   cost settling margin at slow_cold.
 
-The row stays open with 20.4 uV as its best figure. Chopping the first
-stage, which moves the pair's flicker out of band, is the remaining remedy
-and changes ota1, its layout and the clock generator.
+All three were judged with the wrong referral, and the first was rejected
+for a referral that a wider pair does not raise.
+
+Cause. (Cs1 + Cp)/Cs1 belongs to a sampled amplifier output. In the
+integrator only the charge that Cs1 and the parasitic of its switched right
+plate (Crp) take from the summing node at the end of phi2 is carried into
+the next clock, because the right plate is reset to vcmota in phi1. Ci1 and
+the summing node's fixed capacitance (the pair's gates) keep their charge
+through both phases. The referral is (Cs1 + Crp)/Cs1. A run outside CI on
+785cf55 shows it: integ1_offset at tt, mismatch sample 1, with a 1 mV DC
+source in series with ota1's positive input inside integ1. The offset moved
+from +0.457 mV to -0.636 mV, a referral of 1.09 on that bench's scale,
+which divides the drift by the nominal a1 of 1/3.
+
+Fix. ota1_ac measures the referral on the drawn sc1. Three copies of the
+extracted sc1 are clocked from ideal phases with their summing nodes held by
+sources. The charge a clock that flows into a summing-node source for a
+10 mV step of that source, against the charge for a 10 mV step of the
+input, is (Cs1 + Crp)/Cs1. It gave 1.113 at tt, 1.105 at slow_cold and
+1.123 at fast_hot, with Cs1 read as 1509, 1656 and 1363 fF. The figure is a
+little above the series-source run because that run's scale also holds the
+extracted Ci1, whose wiring makes it about 2 % larger than nominal. The
+measurement is tested on an ideal branch of 1.5 pF with 150 fF from the
+right plate to ground and 50 fF to the summing node, which gives 1.1326
+against 1.1333. The schematic sc1 gives 0.998 at fast_hot, where the
+summing-node switch's charge injection, which falls as the summing node
+rises, outweighs the few femtofarads of junction on the right plate.
+
+Noise bandwidth. The white part had taken (pi/2) fc as the noise bandwidth
+of the phi2 loop, the value for a single pole at the crossover fc. ota1_ac
+now integrates the closed loop's own response, read on Cs1's right plate
+behind the summing-node switch, from 1 Hz to 1 GHz. On the ota1 of
+785cf55 the bandwidth was 1.48 times (pi/2) fc at tt: the loop gain falls
+by only about 13 dB a decade above 100 MHz, where the Rz zero and the
+feed-forward through Cc hold it up. The integral is tested on a one-pole
+loop read through a 200 ohm, 1.5 pF plate, whose bandwidth is (pi/2) fc
+fp/(fc + fp): 24.30 MHz against 24.25 MHz, less 0.02 MHz above the sweep.
+
+Fourth attempt, the wider pair again. With the referral and bandwidth
+mended, the ota1 of 785cf55 gives 12.2 uV at tt and 16.3 uV at fast_hot
+(estimated from the runs above; the fast_hot run with both changes was
+not made on that circuit). A pair twice as wide (120/2 um) gave 13.45 uV at
+fast_hot on the extracted ota1, so the pair went to three times the area
+(180/2 um, 15 um fingers in the same common-centroid pattern). The wider
+pair adds capacitance at the first-stage outputs, and ota1's own
+configuration then gave 59.1 deg of block phase margin at fast_hot against
+its 60 deg. Rz at 6.8 and 7.8 kohm raised that margin but lowered the one
+at slow_cold to 56 and 40 deg on the schematic. Miller capacitors of
+2.4 pF (40 um square, the generator's largest) in place of 2.0 pF gave
+66.3 deg on the extracted ota1 and lower the white part, which scales with
+1/Cc. The result, extracted, from `signoff sim` of ota1_ac, ota1_loop and
+integ1_settle on commit d04bd4b:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - in-band noise
+     - 9.68 uV
+     - 7.96 uV
+     - 11.64 uV
+   * - white part
+     - 8.11 uV
+     - 6.39 uV
+     - 9.97 uV
+   * - flicker part
+     - 5.29 uV
+     - 4.76 uV
+     - 6.02 uV
+   * - DC gain
+     - 72.0 dB
+     - 73.5 dB
+     - 66.7 dB
+   * - phase margin in the phi2 loop
+     - 83.4 deg
+     - 88.4 deg
+     - 75.6 deg
+   * - common-mode phase margin
+     - 66.2 deg
+     - 70.9 deg
+     - 60.7 deg
+   * - settling error
+     -
+     - 0.0035 %
+     -
+
+The supply current is unchanged. Slewing is slower (7.1 V/us at slow_cold
+against 8.9 V/us by the 20-80 % measure), and the settling error at
+slow_cold rose from 0.0020 % to 0.0035 %, still under a fifth of the
+0.02 % limit. ota1 grows from 166.8 x 182.1 um to 166.6 x 192.1 um and
+integ1 keeps its outline. The noise row is met at the three corners, so it
+leaves the pending list. The bandwidth integral then read on the right
+plate moved the tt figure from 9.68 to 9.48 uV.
 
 Tolerances of the settling and offset benches
 ---------------------------------------------
