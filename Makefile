@@ -11,7 +11,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PD
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all layout plots sim check test signoff spectrum crossings clean
+.PHONY: all layout plots sim check test signoff spectrum crossings testmode clean
 .SECONDARY: build/extracted/ota1.spice
 
 all: $(NETLISTS) build/integ1.spice layout build/reduced/ota1.spice
@@ -69,6 +69,11 @@ clean:
 # transistor-level spectrum: 8192 coherent clocks at tt, hours on one thread
 spectrum: all
 	signoff sim benches/spectrum.toml modulator_spectrum --corner tt --out build/spectrum
+
+# transistor-level test mode from reset, its bitstream replayed through the
+# offset counter in icarus: 4166 clocks at tt, hours on one thread
+testmode: all
+	signoff sim benches/testmode.toml modulator_testmode --corner tt --out build/testmode
 
 # each block's shortest bench at the crossings of process, supply, temperature
 # and passives, run once outside CI
