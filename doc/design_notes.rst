@@ -420,3 +420,38 @@ device with ng=12 gave 0.20 %, 0.16 % and 0.19 % sigma of drain current, so
 folding with m, which applies one width and length draw to every finger of
 a group, should give the same or a larger offset. The cause was not found.
 Both figures meet the 3 mV row, and the README gives both.
+
+Hold repair of the counter at the buffer limit
+----------------------------------------------
+
+The first stock-flow run of offset_counter stopped in clock tree synthesis
+with RSZ-0060 (maximum buffer count) after 101 hold buffers, at -0.25 ns of
+hold slack. Cause: set_clock_uncertainty of 1 ns without -setup applied to
+hold as well, so every register-to-register path needed 1 ns of data delay.
+Fix: 1 ns of setup uncertainty and 0.05 ns of hold uncertainty. The flow
+then found no hold violation before repair.
+
+Density rules of the kit's DRC deck on the counter
+--------------------------------------------------
+
+The kit's minimal KLayout deck gave 15 errors on the routed counter, all of
+them global density and coverage rules (Activ, GatPoly, Metal1 to Metal5,
+TopMetal1, TopMetal2). The flow's metal fill (USE_FILL) cleared only the two
+top metals. These rules judge the chip after its fill, so counter_flow runs
+the deck with densityRules=false and counts every other rule. The density
+rules are left to the chip and are not met by the block alone.
+
+Icarus and unknown concatenations
+---------------------------------
+
+The counter's testbench first reported 178965 failures, all "unknown
+output" on outputs that were 0. Cause: Icarus 13 returns 1 for $isunknown
+of a concatenation even when every bit is known. Fix: the testbench and the
+reset test call $isunknown on each output or bit alone.
+
+String case in the replay testbench
+-----------------------------------
+
+The test-mode replay (benches/testmode_tb.sv) stopped under vvp with
+"operand width mismatch" on a case statement over the signal name read by
+$fscanf. Fix: an if-else chain of string comparisons, which vvp runs.
