@@ -32,8 +32,8 @@ set results [file join $work results ihp-sg13g2 offset_counter base]
 set gds [file join $results 6_final.gds]
 set odb [file join $results 6_final.odb]
 
-# kit deck on one thread; the chip-level density rules are left to the
-# chip's own fill, because a 120 um block cannot meet a global density alone
+# kit deck on one thread, without its global density rules, which judge
+# the whole chip after its fill
 set drc_log [file join $work drc.log]
 set deck [file join $env(FLOW_HOME) platforms ihp-sg13g2 drc sg13g2_minimal.lydrc]
 if {[catch {exec klayout -zz -rd in_gds=$gds -rd report_file=[file join $work drc.lyrdb] \

@@ -20,10 +20,10 @@ module offset_counter (
     logic [11:0] ticks;
     logic signed [12:0] sum;
 
-    // every register takes the falling clk edge: bit_in changes a few ns
-    // after the rising edge (the comparator strobe) and holds until the next
-    // one, so the falling edge reads each bit once, half a period from
-    // either change
+    // every register takes the falling clk edge, because bit_in changes a
+    // few ns after the rising edge, when the comparator is strobed, and holds
+    // until the next one. The falling edge then reads each bit once, half a
+    // period from either change.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase <= IDLE;
