@@ -73,7 +73,7 @@ case   offset             reference      code (first count)
 =====  =================  =============  ==================
 
 The planted fault (tests/faults/counter_window.patch) types the window as
-4095 samples. On a patched copy of commit f5b36f6 the testbench printed
+4095 samples. On a patched copy of commit b9b8315 the testbench printed
 failures = 729.
 
 Stock flow
@@ -97,7 +97,7 @@ gives 15 errors on the layout of commit f5b36f6, every one a density or
 coverage rule (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2).
 
 Results of `signoff sim signoff/vigrel.toml counter_bench counter_flow
---corner tt` on commit f5b36f6:
+--corner tt` on commit b9b8315:
 
 ================================  ==============  ====================
 figure                            value           limit
@@ -111,7 +111,7 @@ cell area                         2832 um2
 core area (84.0 x 79.4 um)        6668 um2
 die area (119.4 x 119.4 um)       14248 um2
 wall time, counter_bench          9 s
-wall time, counter_flow           90 s
+wall time, counter_flow           82 s
 ================================  ==============  ====================
 
 Setup slack comes from the slow corner and hold slack from the fast one.
