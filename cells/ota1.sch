@@ -142,11 +142,11 @@ T {zero near the second pole} -60 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1040 0 0 {name=RZB w=1e-6 l=22e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1010 0 1 {name=p87 lab=xb}
 C {lab_pin.sym} 0 1070 0 1 {name=p88 lab=zb}
-T {2 pf miller cap, sets sampled noise} 240 930 0 0 0.2 0.2 {}
+T {2.4 pf miller cap, sets sampled noise} 240 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 1040 0 0 {name=CCA model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 1010 0 1 {name=p89 lab=za}
 C {lab_pin.sym} 300 1070 0 1 {name=p90 lab=outp}
-T {2 pf miller cap, sets sampled noise} 540 930 0 0 0.2 0.2 {}
+T {2.4 pf miller cap, sets sampled noise} 540 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 1040 0 0 {name=CCB model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1010 0 1 {name=p91 lab=zb}
 C {lab_pin.sym} 600 1070 0 1 {name=p92 lab=outn}
