@@ -448,9 +448,25 @@ to the second stage changes ota1's topology, layout and every ota1 row. ota1
 is therefore kept, and the model takes the response instead: ota1_loop fits
 the full-scale step's error from 1e-2 to 1e-4 of the step (slewed_tau_ns,
 slewed_intercept), and the model gives a packet that share of it in
-proportion to its left-plate step, with the settling law for the rest. At
-tt the fit gives 14.7 ns and -1.63, and model_agreement's three cuts agree
-with the extracted integrator within 5 %.
+proportion to its left-plate step, with the settling law for the rest.
+
+The fit and the largest disagreement of model_agreement's three cuts with
+the extracted integrator were as follows (`signoff sim` of ota1_loop and
+model_agreement at each corner on commit 7a4a1e2, outside CI).
+
+============  =============  ================  ===================
+corner        slewed_tau_ns  slewed_intercept  largest disagreement
+============  =============  ================  ===================
+tt            14.7           -1.63             4.6 %
+slow_cold     17.1           -8.57             6.7 %
+fast_hot      9.1            -0.74             22.7 %
+============  =============  ================  ===================
+
+At fast_hot the error still rings when it enters the fit window, so one
+exponential misses it by up to a factor of 1.44 (slewed_fit_residual 0.37),
+and the cut at 5e-3 of the step gives the worst point. ota1_loop also prints
+the fit over the lower decade alone (slewed_late_tau_ns, 8.8 ns), which is
+straight within about 5 % there.
 
 The step runs of ota1_loop first used the hand-drawn network of the
 stability runs, which lacks sc1's extracted parasitics (about 0.2 pF from
@@ -463,6 +479,7 @@ its integration phase. On that network the stability figures at tt would be
 (one run outside the sign-off); the rows keep the hand-drawn network.
 
 The largest slope toward the final value after the kick (slew_v_per_us,
-62 V/us at tt) is that of the falling output in the first nanoseconds, not
-the sustained slew of about 12 V/us that the rising output sets, so the
+62 V/us at tt and 30 V/us at slow_cold) is that of the falling output in the
+first nanoseconds. The rising output then sets a sustained slope of about
+10 V/us at tt and 6 V/us at slow_cold on the full-scale step, so the
 settling law alone predicts no slewing on any packet.
