@@ -433,11 +433,11 @@ the cause. The second stage is class A: each output falls through its NMOS
 (M5, M6) as fast as the first stage asks, but rises only on the fixed
 45 uA of its PMOS source (M7, M8). The falling output therefore arrives
 within a few nanoseconds and the rising one slews alone, so the output
-common mode dips by about 150 mV and ends the slew 80 mV above vdd/2. The
-common-mode feedback corrects it through the input pair's tail (MT2), and
-while the pair is still unbalanced part of that correction reaches the
-Miller nodes as a differential current, which carries the output past its
-final value.
+common mode dips by about 140 mV and ends the slew about 80 mV above its
+rest level (integ1 at tt). The common-mode feedback corrects it through the
+input pair's tail (MT2), and while the pair is still unbalanced part of that
+correction reaches the Miller nodes as a differential current, which carries
+the output past its final value.
 
 Two bench-only changes each removed the overshoot, and the error then
 approached from below with a time constant near 20 ns (tt): an ideal 10 mS
@@ -447,8 +447,9 @@ left under the 360 uW power limit at tt, and moving the common-mode control
 to the second stage changes ota1's topology, layout and every ota1 row. ota1
 is therefore kept, and the model takes the response instead: ota1_loop fits
 the full-scale step's error from 1e-2 to 1e-4 of the step (slewed_tau_ns,
-slewed_intercept), and the model gives a packet that share of it in
-proportion to its left-plate step, with the settling law for the rest.
+slewed_intercept). The model gives each packet that response in proportion
+to its left-plate step (all of it at the full-scale 1.2 V) and the settling
+law for the rest.
 
 The fit and the largest disagreement of model_agreement's three cuts with
 the extracted integrator were as follows (`signoff sim` of ota1_loop and
@@ -476,7 +477,8 @@ plate to its output). Without them the full-scale step overshot by only
 integrator. The step runs now use a copy built around sc1 itself, held in
 its integration phase. On that network the stability figures at tt would be
 84.8 deg of phase margin at 13.5 MHz and 63.8 deg for the common-mode loop
-(one run outside the sign-off); the rows keep the hand-drawn network.
+(one run outside the sign-off). The stability rows keep the hand-drawn
+network.
 
 The largest slope toward the final value after the kick (slew_v_per_us,
 62 V/us at tt and 30 V/us at slow_cold) is that of the falling output in the
