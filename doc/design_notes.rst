@@ -469,6 +469,10 @@ and the cut at 5e-3 of the step gives the worst point. ota1_loop also prints
 the fit over the lower decade alone (slewed_late_tau_ns, 8.8 ns), which is
 straight within about 5 % there.
 
+With reltol, vntol and chgtol halved and the step limit at 0.1 ns, the step
+figures of ota1_loop at tt moved by under 0.1 % (decay_tau_ns 15.224 to
+15.226, slewed_intercept -1.6325 to -1.6318, one run outside CI).
+
 The step runs of ota1_loop first used the hand-drawn network of the
 stability runs, which lacks sc1's extracted parasitics (about 0.2 pF from
 each output to ground, 54 fF between the outputs and 0.1 pF from each left
