@@ -32,9 +32,19 @@ proc figure {name value} {
     puts [format "%s = %.9g" $name $value]
 }
 
-# exponential through the lower decade of a step's fit window
-proc late_figures {prefix late} {
-    lassign $late tau intercept residual
+# Exponential fits of a step's error, whole window and lower decade. A
+# response that the fits cannot describe (ringing through zero, no decay)
+# prints a note and no figures, so that the stability figures of the same
+# run are still judged and the model's benches fail on the missing figures.
+proc fit_figures {prefix run} {
+    if {[catch {step::fits $run 1e-2 1e-4} fits]} {
+        puts "note: no ${prefix} figures: $fits"
+        return
+    }
+    figure ${prefix}_tau_ns [expr {[dict get $fits tau] * 1e9}]
+    figure ${prefix}_intercept [dict get $fits intercept]
+    figure ${prefix}_fit_residual [dict get $fits residual]
+    lassign [dict get $fits late] tau intercept residual
     figure ${prefix}_late_tau_ns [expr {$tau * 1e9}]
     figure ${prefix}_late_intercept $intercept
     figure ${prefix}_late_fit_residual $residual
@@ -72,20 +82,18 @@ proc main {arguments} {
             figure drift_uv_per_clock $drift
         }
         loop {
-            set small [step::small [wrdata::read [run_file step_small.txt] 3] 1e-2 1e-4]
-            figure decay_tau_ns [expr {[dict get $small tau] * 1e9}]
-            figure decay_intercept [dict get $small intercept]
-            figure decay_fit_residual [dict get $small residual]
-            late_figures decay [dict get $small late]
-            set large [step::large [wrdata::read [run_file step_large.txt] 3] 1e-2 1e-4]
-            figure slew_v_per_us [expr {[dict get $large slew] / 1e6}]
-            figure kick_share [dict get $large kick_share]
-            figure overshoot_share [dict get $large overshoot]
-            figure overshoot_ns [expr {[dict get $large overshoot_time] * 1e9}]
-            figure slewed_tau_ns [expr {[dict get $large tau] * 1e9}]
-            figure slewed_intercept [dict get $large intercept]
-            figure slewed_fit_residual [dict get $large residual]
-            late_figures slewed [dict get $large late]
+            set small [step::figures [wrdata::read [run_file step_small.txt] 3]]
+            set large [step::figures [wrdata::read [run_file step_large.txt] 3]]
+            fit_figures decay $small
+            if {[catch {step::motion $large} motion]} {
+                puts "note: no slew, kick or overshoot from the full-scale step: $motion"
+            } else {
+                figure slew_v_per_us [expr {[dict get $motion slew] / 1e6}]
+                figure kick_share [dict get $motion kick_share]
+                figure overshoot_share [dict get $motion overshoot]
+                figure overshoot_ns [expr {[dict get $motion overshoot_time] * 1e9}]
+            }
+            fit_figures slewed $large
         }
         spectrum {
             set vdd [setting SIGNOFF_VDD]

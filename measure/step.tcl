@@ -254,30 +254,33 @@ proc step::figures {columns {spacing 0.1e-9}} {
         plate_step $plate_step times $times_after values $values_after errors $errors
 }
 
-proc step::small {columns high low} {
-    set run [figures $columns]
+# Exponential fits of a run's error, whole window and lower decade.
+proc step::fits {run high low} {
     set times [dict get $run times]
     set errors [dict get $run errors]
     lassign [decay $times $errors $high $low] tau intercept residual
-    dict create tau $tau intercept $intercept residual $residual output_step [dict get $run output_step] \
+    dict create tau $tau intercept $intercept residual $residual \
         late [late_decay $times $errors $high $low]
 }
 
-proc step::large {columns high low} {
-    set run [figures $columns]
+# Kick, slew and overshoot of a run.
+proc step::motion {run} {
     set times [dict get $run times]
     set values [dict get $run values]
     set errors [dict get $run errors]
     lassign [kick $errors] kick turn
-    set output_step [dict get $run output_step]
-    set final [lindex $values end]
-    set slew [slew $times $values $turn $final 1e-9]
+    set slew [slew $times $values $turn [lindex $values end] 1e-9]
     lassign [overshoot $errors $turn] over where
-    lassign [decay $times $errors $high $low] tau intercept residual
-    dict create output_step $output_step \
-        tau $tau intercept $intercept residual $residual late [late_decay $times $errors $high $low] \
-        kick_share [expr {$kick * abs($output_step / [dict get $run plate_step])}] \
-        turn_time [lindex $times $turn] slew $slew \
-        overshoot $over overshoot_time [lindex $times $where] \
-        times $times errors $errors
+    dict create kick_share [expr {$kick * abs([dict get $run output_step] / [dict get $run plate_step])}] \
+        turn_time [lindex $times $turn] slew $slew overshoot $over overshoot_time [lindex $times $where]
+}
+
+proc step::small {columns high low} {
+    set run [figures $columns]
+    dict merge [fits $run $high $low] [dict create output_step [dict get $run output_step]]
+}
+
+proc step::large {columns high low} {
+    set run [figures $columns]
+    dict merge [motion $run] [fits $run $high $low] [dict create output_step [dict get $run output_step]]
 }

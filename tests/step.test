@@ -227,6 +227,25 @@ test post-loop-1 {loop kind prints the known figures} -body {
         [near [printed $output slewed_late_tau_ns] 10.0 1e-3]
 } -result {0 1 1 1 1 1 1 1}
 
+# 20 mV step ringing at 20 MHz inside its 15 ns decay
+proc ringing {time} {
+    if {$time < $::packet} {
+        return 0.0
+    }
+    set x [expr {$time - $::packet}]
+    expr {-0.0066667 + 0.0066667 * 0.3 * exp(-$x / 15e-9) * cos(2.0 * acos(-1.0) * 20e6 * $x)}
+}
+
+test post-loop-4 {a ringing step prints a note and no fit, the other figures still} -body {
+    set dir [scratch_dir postloop4]
+    step_file [file join $dir step_small.txt] ringing
+    large_file $dir
+    lassign [run_post $dir] status output
+    list $status [string match "*note: no decay figures: the error returns above 1e-4*" $output] \
+        [printed $output decay_tau_ns] [near [printed $output slew_v_per_us] 20.0 1e-3] \
+        [near [printed $output slewed_tau_ns] 10.0 1e-3]
+} -result {0 1 {missing decay_tau_ns} 1 1}
+
 test post-loop-2 {missing small step fails} -body {
     set dir [scratch_dir postloop2]
     large_file $dir
