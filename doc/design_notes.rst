@@ -546,3 +546,72 @@ String case in the replay testbench
 The test-mode replay (benches/testmode_tb.sv) stopped under vvp with
 "operand width mismatch" on a case statement over the signal name read by
 $fscanf. Fix: an if-else chain of string comparisons, which vvp runs.
+
+Overshoot of the first integrator after slewing
+-----------------------------------------------
+
+On the full-scale packet the extracted first integrator passes its final
+value by about 24 mV some 52 ns after the DAC phase rises (tt) and returns
+with a time constant near 15 ns, while a 20 mV step approaches from below.
+Runs of ota1 in its integration-phase network with a full-scale step, saving
+the second stage, the Miller nodes, the tail and the common-mode nodes, gave
+the cause. The second stage is class A: each output falls through its NMOS
+(M5, M6) as fast as the first stage asks, but rises only on the fixed
+45 uA of its PMOS source (M7, M8). The falling output therefore arrives
+within a few nanoseconds and the rising one slews alone, so the output
+common mode dips by about 140 mV and ends the slew about 80 mV above its
+rest level (integ1 at tt). The common-mode feedback corrects it through the
+input pair's tail (MT2), and while the pair is still unbalanced part of that
+correction reaches the Miller nodes as a differential current, which carries
+the output past its final value.
+
+Two bench-only changes each removed the overshoot, and the error then
+approached from below with a time constant near 20 ns (tt): an ideal 10 mS
+clamp of the output common mode, and M7 and M8 at twice their width. Doubling
+the second-stage current costs 91 uA (109 uW at 1.2 V), more than the 83 uW
+left under the 360 uW power limit at tt, and moving the common-mode control
+to the second stage changes ota1's topology, layout and every ota1 row. ota1
+is therefore kept, and the model takes the response instead: ota1_loop fits
+the full-scale step's error from 1e-2 to 1e-4 of the step (slewed_tau_ns,
+slewed_intercept). The model gives each packet that response in proportion
+to its left-plate step (all of it at the full-scale 1.2 V) and the settling
+law for the rest.
+
+The fit and the largest disagreement of model_agreement's three cuts with
+the extracted integrator were as follows (`signoff sim` of ota1_loop and
+model_agreement at each corner on commit 7a4a1e2, outside CI).
+
+============  =============  ================  ===================
+corner        slewed_tau_ns  slewed_intercept  largest disagreement
+============  =============  ================  ===================
+tt            14.7           -1.63             4.6 %
+slow_cold     17.1           -8.57             6.7 %
+fast_hot      9.1            -0.74             22.7 %
+============  =============  ================  ===================
+
+At fast_hot the error still rings when it enters the fit window, so one
+exponential misses it by up to a factor of 1.44 (slewed_fit_residual 0.37),
+and the cut at 5e-3 of the step gives the worst point. ota1_loop also prints
+the fit over the lower decade alone (slewed_late_tau_ns, 8.8 ns), which is
+straight within about 5 % there.
+
+With reltol, vntol and chgtol halved and the step limit at 0.1 ns, the step
+figures of ota1_loop at tt moved by under 0.1 % (decay_tau_ns 15.224 to
+15.226, slewed_intercept -1.6325 to -1.6318, one run outside CI).
+
+The step runs of ota1_loop first used the hand-drawn network of the
+stability runs, which lacks sc1's extracted parasitics (about 0.2 pF from
+each output to ground, 54 fF between the outputs and 0.1 pF from each left
+plate to its output). Without them the full-scale step overshot by only
+7 mV and returned within 10 ns, so its figures could not describe the
+integrator. The step runs now use a copy built around sc1 itself, held in
+its integration phase. On that network the stability figures at tt would be
+84.8 deg of phase margin at 13.5 MHz and 63.8 deg for the common-mode loop
+(one run outside the sign-off). The stability rows keep the hand-drawn
+network.
+
+The largest slope toward the final value after the kick (slew_v_per_us,
+62 V/us at tt and 30 V/us at slow_cold) is that of the falling output in the
+first nanoseconds. The rising output then sets a sustained slope of about
+10 V/us at tt and 6 V/us at slow_cold on the full-scale step, so the
+settling law alone predicts no slewing on any packet.

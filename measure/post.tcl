@@ -1,6 +1,7 @@
 set here [file dirname [info script]]
 source [file join $here bitstream.tcl]
 source [file join $here settling.tcl]
+source [file join $here step.tcl]
 
 proc setting {name {default ""}} {
     if {[info exists ::env($name)] && $::env($name) ne ""} {
@@ -31,9 +32,27 @@ proc figure {name value} {
     puts [format "%s = %.9g" $name $value]
 }
 
+# Exponential fits of a step's error, whole window and lower decade. A
+# response that the fits cannot describe (ringing through zero, no decay)
+# prints a note and no figures, so that the stability figures of the same
+# run are still judged and the model's benches fail on the missing figures.
+proc fit_figures {prefix run} {
+    if {[catch {step::fits $run 1e-2 1e-4} fits]} {
+        puts "note: no ${prefix} figures: $fits"
+        return
+    }
+    figure ${prefix}_tau_ns [expr {[dict get $fits tau] * 1e9}]
+    figure ${prefix}_intercept [dict get $fits intercept]
+    figure ${prefix}_fit_residual [dict get $fits residual]
+    lassign [dict get $fits late] tau intercept residual
+    figure ${prefix}_late_tau_ns [expr {$tau * 1e9}]
+    figure ${prefix}_late_intercept $intercept
+    figure ${prefix}_late_fit_residual $residual
+}
+
 proc main {arguments} {
     if {[llength $arguments] < 1} {
-        error "usage: post.tcl positive|negative|level|settle|offset|spectrum points tone"
+        error "usage: post.tcl positive|negative|level|settle|offset|loop|spectrum points tone"
     }
     switch -- [lindex $arguments 0] {
         positive {
@@ -61,6 +80,20 @@ proc main {arguments} {
             lassign [settling::offset [wrdata::read [run_file offset.txt] 3] $a1] offset drift
             figure offset_mv $offset
             figure drift_uv_per_clock $drift
+        }
+        loop {
+            set small [step::figures [wrdata::read [run_file step_small.txt] 3]]
+            set large [step::figures [wrdata::read [run_file step_large.txt] 3]]
+            fit_figures decay $small
+            if {[catch {step::motion $large} motion]} {
+                puts "note: no slew, kick or overshoot from the full-scale step: $motion"
+            } else {
+                figure slew_v_per_us [expr {[dict get $motion slew] / 1e6}]
+                figure kick_share [dict get $motion kick_share]
+                figure overshoot_share [dict get $motion overshoot]
+                figure overshoot_ns [expr {[dict get $motion overshoot_time] * 1e9}]
+            }
+            fit_figures slewed $large
         }
         spectrum {
             set vdd [setting SIGNOFF_VDD]
