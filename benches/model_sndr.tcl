@@ -56,6 +56,11 @@ proc run_post {name arguments folder} {
     if {$failed} {
         error "$name: post.tcl $arguments failed: $text"
     }
+    foreach line [split $text \n] {
+        if {[string match note:* $line]} {
+            puts "$name $line"
+        }
+    }
     return [model::read_figures $text]
 }
 

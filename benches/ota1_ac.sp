@@ -40,9 +40,10 @@ xloadn outn vdd 0 vcm phi2_load1
 
 * The loop is broken at the OTA inputs: 1 GH carries the DC of the detached
 * summing nodes, 1 F carries the test signal. The pair's gate capacitance
-* (about 0.8 pF from the operating point) is put back on the detached nodes.
-xcpp spx 0 cap_cmim w=23.1u l=23.1u m=1
-xcpn snx 0 cap_cmim w=23.1u l=23.1u m=1
+* (2.35 pF at 10 MHz at tt, printed as pair_cin_ff) is put back on the
+* detached nodes.
+xcpp spx 0 cap_cmim w=40u l=40u m=1
+xcpn snx 0 cap_cmim w=40u l=40u m=1
 lbreakp spx inp 1g
 lbreakn snx inn 1g
 
@@ -131,6 +132,25 @@ meas ac beta find beta_ac at=1e6
 let loop_fc_mhz = loop_fc/1e6
 print loop_fc_mhz beta
 
+* input capacitance near the loop crossover, for the stand-in on the detached nodes
+let input_current = (ac1.v(testp) - ac1.v(inp))*j(2*pi*frequency)
+let input_cap = imag(input_current/ac1.v(inp))/(2*pi*frequency)
+meas ac input_cap_10m find input_cap at=1e7
+let pair_cin_ff = input_cap_10m*1e15
+print pair_cin_ff
+
+* Noise bandwidth of the closed phi2 loop, from its own response. The
+* charge that carries over is that on Cs1's right plate, which the switch
+* to the summing node filters, so the response is read there.
+let loop_gain = -(ac1.v(spx) - ac1.v(snx))
+let plate_gain = -(ac1.v(xnetp.rp) - ac1.v(xnetn.rp))
+let closed_power = mag(plate_gain/(1 + loop_gain))^2
+let closed_area = integ(closed_power)
+let noise_bw = closed_area[length(closed_area) - 1]/closed_power[0]
+let noise_bw_mhz = noise_bw/1e6
+let noise_bw_ratio = noise_bw/(pi/2*loop_fc)
+print noise_bw_mhz noise_bw_ratio
+
 * .noise is an estimate: ngspice has no periodic noise analysis
 noise v(outp,outn) vtest lin 1 1e3 1e3
 let noise_1k_nv = noise1.inoise_spectrum*1e9
@@ -141,11 +161,11 @@ print noise_1m_nv
 
 
 * in-band noise at the modulator input: flicker from 30 Hz to 8 kHz, and the
-* white density sampled over the loop's noise bandwidth (pi/2) fc and spread
+* white density sampled over the closed loop's noise bandwidth and spread
 * to fs/2 (OSR 128); both referred by (Cs1 + Crp)/Cs1
 noise v(outp,outn) vtest dec 20 30 8e3
 let flicker_v2 = inoise_total^2
-let white_v2 = (noise2.noise_1m_nv*1e-9)^2 * (pi/2) * ac1.loop_fc / 128
+let white_v2 = (noise2.noise_1m_nv*1e-9)^2 * ac1.noise_bw / 128
 set flicker_value = $&flicker_v2
 set white_value = $&white_v2
 

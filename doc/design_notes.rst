@@ -179,34 +179,125 @@ lowers ota2's slew rate at slow_cold from 5.2 to about 4 V/us. The second
 integrator's settling is first-order shaped by the loop and has no row of
 its own, so this was accepted, and the half-scale rows at slow_cold cover it.
 
-OTA1 in-band noise over its budget
-----------------------------------
+OTA1 in-band noise
+------------------
 
-ota1_ac prints the in-band noise of ota1 referred to the modulator input
-(white density over the phi2 loop's noise bandwidth, plus flicker from 30 Hz
-to 8 kHz, both referred by (Cs1 + Cp)/Cs1 from the feedback factor that the
-same run measures). On the schematic it is 17.0 uV at tt and 20.4 uV at
-fast_hot (14.0 uV white, 14.8 uV flicker), against the 13.4 uV that
-quantization and kT/C leave for 80 dB at -6 dBFS. At 1 kHz, 88 % of the
-noise power comes from the flicker of the PMOS input pair. Three attempts
-were run on ota1_ac at fast_hot, each on a netlist copy:
+ota1_ac prints the in-band noise of ota1 referred to the modulator input:
+the white density at 1 MHz over the closed phi2 loop's noise bandwidth,
+spread to fs/2, plus flicker from 30 Hz to 8 kHz. Up to commit 785cf55 both
+parts were referred by (Cs1 + Cp)/Cs1, about 1.55, taken from the feedback
+factor of the same run. On that basis the bench gave 17.0 uV at tt and
+20.2 uV at fast_hot on the extracted ota1, against the 13.4 uV that
+quantization and kT/C leave for 80 dB at -6 dBFS. Three sizings were tried
+on ota1_ac at fast_hot, each on a netlist copy:
 
 #. Pair twice as wide (120/2 um): flicker fell to 10.1 uV and white rose to
    14.0 uV with the bench's fixed 0.8 pF of summing-node capacitance. With
-   the pair's own extra 0.8 pF the referral grows from 1.55 to about 2.1,
-   which brings the total back above 20 uV. Flicker power falls with gate
-   area while the referral grows with it, so sizing cannot meet the row.
+   the pair's own extra 0.8 pF the referral grew from 1.55 to about 2.1,
+   which brought the total back above 20 uV.
 #. Miller capacitors of 3 pF with 1.5 times the first-stage current: white
    13.4 uV, flicker 15.3 uV, total 20.4 uV, and ota1's supply current rose
-   from 281 to 313 uA. Reaching 9 uV of white noise this way needs about 2.4
-   times the Miller capacitance and current, which breaks the 360 uW row.
+   from 281 to 313 uA.
 #. Load degeneration three times larger (3 kohm): total 19.0 uV, but the
-   load current and the loop crossover fall (14.6 MHz at fast_hot), which
-   costs the settling margin at slow_cold.
+   load current and the loop crossover fell (14.6 MHz at fast_hot), which
+   cost settling margin at slow_cold.
 
-The row stays open with 20.4 uV as its best figure. Chopping the first
-stage, which moves the pair's flicker out of band, is the remaining remedy
-and changes ota1, its layout and the clock generator.
+All three were judged with the wrong referral, and the first was rejected
+for a referral that a wider pair does not raise.
+
+Cause. (Cs1 + Cp)/Cs1 belongs to a sampled amplifier output. In the
+integrator only the charge that Cs1 and the parasitic of its switched right
+plate (Crp) take from the summing node at the end of phi2 is carried into
+the next clock, because the right plate is reset to vcmota in phi1. Ci1 and
+the summing node's fixed capacitance (the pair's gates) keep their charge
+through both phases. The referral is (Cs1 + Crp)/Cs1. A run outside CI on
+785cf55 shows it: integ1_offset at tt, mismatch sample 1, with a 1 mV DC
+source in series with ota1's positive input inside integ1. The offset moved
+from +0.457 mV to -0.636 mV, a referral of 1.09 on that bench's scale,
+which divides the drift by the nominal a1 of 1/3.
+
+Fix. ota1_ac measures the referral on the drawn sc1. Three copies of the
+extracted sc1 are clocked from ideal phases with their summing nodes held by
+sources. The charge a clock that flows into a summing-node source for a
+10 mV step of that source, against the charge for a 10 mV step of the
+input, is (Cs1 + Crp)/Cs1. It gave 1.113 at tt, 1.105 at slow_cold and
+1.123 at fast_hot, with Cs1 read as 1509, 1656 and 1363 fF. The figure is a
+little above the series-source run because that run's scale also holds the
+extracted Ci1, whose wiring makes it about 2 % larger than nominal. The
+measurement is tested on an ideal branch of 1.5 pF with 150 fF from the
+right plate to ground and 50 fF to the summing node, which gives 1.1326
+against 1.1333. The schematic sc1 gives 0.998 at fast_hot, where the
+summing-node switch's charge injection, which falls as the summing node
+rises, outweighs the few femtofarads of junction on the right plate.
+
+Noise bandwidth. The white part had taken (pi/2) fc as the noise bandwidth
+of the phi2 loop, the value for a single pole at the crossover fc. ota1_ac
+now integrates the closed loop's own response, read on Cs1's right plate
+behind the summing-node switch, from 1 Hz to 1 GHz. On the ota1 of
+785cf55 the bandwidth was 1.48 times (pi/2) fc at tt: the loop gain falls
+by only about 13 dB a decade above 100 MHz, where the Rz zero and the
+feed-forward through Cc hold it up. The integral is tested on a one-pole
+loop read through a 200 ohm, 1.5 pF plate, whose bandwidth is (pi/2) fc
+fp/(fc + fp): 24.30 MHz against 24.25 MHz, less 0.02 MHz above the sweep.
+
+Fourth attempt, the wider pair again. With the referral and bandwidth
+mended, the ota1 of 785cf55 gives 12.2 uV at tt and 16.3 uV at fast_hot
+(estimated from the runs above; the fast_hot run with both changes was
+not made on that circuit). A pair twice as wide (120/2 um) gave 13.45 uV at
+fast_hot on the extracted ota1, so the pair went to three times the area
+(180/2 um, 15 um fingers in the same common-centroid pattern). The wider
+pair adds capacitance at the first-stage outputs, and ota1's own
+configuration then gave 59.1 deg of block phase margin at fast_hot against
+its 60 deg. Rz at 6.8 and 7.8 kohm raised that margin but lowered the one
+at slow_cold to 56 and 40 deg on the schematic. Miller capacitors of
+2.4 pF (40 um square, the generator's largest) in place of 2.0 pF gave
+66.3 deg on the extracted ota1 and lower the white part, which scales with
+1/Cc. The result, extracted, from `signoff sim` of ota1_ac, ota1_loop and
+integ1_settle on commit d04bd4b:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - in-band noise
+     - 9.68 uV
+     - 7.96 uV
+     - 11.64 uV
+   * - white part
+     - 8.11 uV
+     - 6.39 uV
+     - 9.97 uV
+   * - flicker part
+     - 5.29 uV
+     - 4.76 uV
+     - 6.02 uV
+   * - DC gain
+     - 72.0 dB
+     - 73.5 dB
+     - 66.7 dB
+   * - phase margin in the phi2 loop
+     - 83.4 deg
+     - 88.4 deg
+     - 75.6 deg
+   * - common-mode phase margin
+     - 66.2 deg
+     - 70.9 deg
+     - 60.7 deg
+   * - settling error
+     -
+     - 0.0035 %
+     -
+
+The supply current is unchanged. Slewing is slower (7.1 V/us at slow_cold
+against 8.9 V/us by the 20-80 % measure), and the settling error at
+slow_cold rose from 0.0020 % to 0.0035 %, still under a fifth of the
+0.02 % limit. ota1 grows from 166.8 x 182.1 um to 166.6 x 192.1 um and
+integ1 keeps its outline. The noise row is met at the three corners, so it
+leaves the pending list. The bandwidth integral then read on the right
+plate moved the tt figure from 9.68 to 9.48 uV.
 
 Tolerances of the settling and offset benches
 ---------------------------------------------
@@ -421,6 +512,41 @@ folding with m, which applies one width and length draw to every finger of
 a group, should give the same or a larger offset. The cause was not found.
 Both figures meet the 3 mV row, and the README gives both.
 
+Hold repair of the counter at the buffer limit
+----------------------------------------------
+
+The first stock-flow run of offset_counter stopped in clock tree synthesis
+with RSZ-0060 (maximum buffer count) after 101 hold buffers, at -0.25 ns of
+hold slack. Cause: set_clock_uncertainty of 1 ns without -setup applied to
+hold as well, so every register-to-register path needed 1 ns of data delay.
+Fix: 1 ns of setup uncertainty and 0.05 ns of hold uncertainty. The flow
+then found no hold violation before repair.
+
+Density rules of the kit's DRC deck on the counter
+--------------------------------------------------
+
+The kit's minimal KLayout deck gave 15 errors on the routed counter, all of
+them global density and coverage rules (Activ, GatPoly, Metal1 to Metal5,
+TopMetal1, TopMetal2). The flow's metal fill (USE_FILL) cleared only the two
+top metals. These rules judge the chip after its fill, so counter_flow runs
+the deck with densityRules=false and counts every other rule. The density
+rules are left to the chip and are not met by the block alone.
+
+Icarus and unknown concatenations
+---------------------------------
+
+The counter's testbench first reported 178965 failures, all "unknown
+output" on outputs that were 0. Cause: Icarus 13 returns 1 for $isunknown
+of a concatenation even when every bit is known. Fix: the testbench and the
+reset test call $isunknown on each output or bit alone.
+
+String case in the replay testbench
+-----------------------------------
+
+The test-mode replay (benches/testmode_tb.sv) stopped under vvp with
+"operand width mismatch" on a case statement over the signal name read by
+$fscanf. Fix: an if-else chain of string comparisons, which vvp runs.
+
 Overshoot of the first integrator after slewing
 -----------------------------------------------
 
@@ -433,11 +559,11 @@ the cause. The second stage is class A: each output falls through its NMOS
 (M5, M6) as fast as the first stage asks, but rises only on the fixed
 45 uA of its PMOS source (M7, M8). The falling output therefore arrives
 within a few nanoseconds and the rising one slews alone, so the output
-common mode dips by about 150 mV and ends the slew 80 mV above vdd/2. The
-common-mode feedback corrects it through the input pair's tail (MT2), and
-while the pair is still unbalanced part of that correction reaches the
-Miller nodes as a differential current, which carries the output past its
-final value.
+common mode dips by about 140 mV and ends the slew about 80 mV above its
+rest level (integ1 at tt). The common-mode feedback corrects it through the
+input pair's tail (MT2), and while the pair is still unbalanced part of that
+correction reaches the Miller nodes as a differential current, which carries
+the output past its final value.
 
 Two bench-only changes each removed the overshoot, and the error then
 approached from below with a time constant near 20 ns (tt): an ideal 10 mS
@@ -447,10 +573,31 @@ left under the 360 uW power limit at tt, and moving the common-mode control
 to the second stage changes ota1's topology, layout and every ota1 row. ota1
 is therefore kept, and the model takes the response instead: ota1_loop fits
 the full-scale step's error from 1e-2 to 1e-4 of the step (slewed_tau_ns,
-slewed_intercept), and the model gives a packet that share of it in
-proportion to its left-plate step, with the settling law for the rest. At
-tt the fit gives 14.7 ns and -1.63, and model_agreement's three cuts agree
-with the extracted integrator within 5 %.
+slewed_intercept). The model gives each packet that response in proportion
+to its left-plate step (all of it at the full-scale 1.2 V) and the settling
+law for the rest.
+
+The fit and the largest disagreement of model_agreement's three cuts with
+the extracted integrator were as follows (`signoff sim` of ota1_loop and
+model_agreement at each corner on commit 7a4a1e2, outside CI).
+
+============  =============  ================  ===================
+corner        slewed_tau_ns  slewed_intercept  largest disagreement
+============  =============  ================  ===================
+tt            14.7           -1.63             4.6 %
+slow_cold     17.1           -8.57             6.7 %
+fast_hot      9.1            -0.74             22.7 %
+============  =============  ================  ===================
+
+At fast_hot the error still rings when it enters the fit window, so one
+exponential misses it by up to a factor of 1.44 (slewed_fit_residual 0.37),
+and the cut at 5e-3 of the step gives the worst point. ota1_loop also prints
+the fit over the lower decade alone (slewed_late_tau_ns, 8.8 ns), which is
+straight within about 5 % there.
+
+With reltol, vntol and chgtol halved and the step limit at 0.1 ns, the step
+figures of ota1_loop at tt moved by under 0.1 % (decay_tau_ns 15.224 to
+15.226, slewed_intercept -1.6325 to -1.6318, one run outside CI).
 
 The step runs of ota1_loop first used the hand-drawn network of the
 stability runs, which lacks sc1's extracted parasitics (about 0.2 pF from
@@ -460,11 +607,13 @@ plate to its output). Without them the full-scale step overshot by only
 integrator. The step runs now use a copy built around sc1 itself, held in
 its integration phase. On that network the stability figures at tt would be
 84.8 deg of phase margin at 13.5 MHz and 63.8 deg for the common-mode loop
-(one run outside the sign-off); the rows keep the hand-drawn network.
+(one run outside the sign-off). The stability rows keep the hand-drawn
+network.
 
 The largest slope toward the final value after the kick (slew_v_per_us,
-62 V/us at tt) is that of the falling output in the first nanoseconds, not
-the sustained slew of about 12 V/us that the rising output sets, so the
+62 V/us at tt and 30 V/us at slow_cold) is that of the falling output in the
+first nanoseconds. The rising output then sets a sustained slope of about
+10 V/us at tt and 6 V/us at slow_cold on the full-scale step, so the
 settling law alone predicts no slewing on any packet.
 
 Model parameters lost on the Icarus command line

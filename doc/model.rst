@@ -65,7 +65,7 @@ Every source draws from its own seed, derived from SEED, with the standard's
    * - kT/C of Cs1, both phases and both sides
      - 4 kT/Cs1 at the corner's temperature
    * - ota1 white noise
-     - REFERRAL1² WHITE1² (π/2) CROSSOVER1
+     - REFERRAL1² WHITE1² NOISE_BW1
    * - ota1 flicker noise
      - density REFERRAL1² FLICKER1² (1 kHz/f), from eleven one-pole processes two a decade from 1 Hz to 100 kHz
    * - kT/C of integrator 2, at v2
@@ -151,10 +151,10 @@ their range stop the model with $fatal at time 0.
      - V/√Hz
      - 0, 0
      - noise_1m_nv, and noise_1k_nv with the white part removed, of ota1_ac
-   * - CROSSOVER1, REFERRAL1
+   * - NOISE_BW1, REFERRAL1
      - Hz, 1
      - 0, 1
-     - loop_fc_mhz and referral of ota1_ac
+     - noise_bw_mhz (the closed phi2 loop's noise bandwidth) and referral of ota1_ac
    * - OFFSET_V
      - V
      - 0

@@ -8,7 +8,7 @@ namespace eval model {
 
     # figures of the block benches that set the model, by bench
     variable needs {
-        ota1_ac {dc_gain_db noise_1k_nv noise_1m_nv loop_fc_mhz referral}
+        ota1_ac {dc_gain_db noise_1k_nv noise_1m_nv noise_bw_mhz referral}
         ota1_loop {decay_tau_ns decay_intercept slew_v_per_us kick_share slewed_tau_ns slewed_intercept}
         ota2_ac {dc_gain_db}
         model_phases {phase_loss_ns}
@@ -180,7 +180,7 @@ proc model::parameters {figures capacitors temperature} {
         PHASE_LOSS [expr {[dict get $model_phases phase_loss_ns] * 1e-9}] \
         WHITE1 [expr {$white * 1e-9}] \
         FLICKER1 [expr {sqrt($total ** 2 - $white ** 2) * 1e-9}] \
-        CROSSOVER1 [expr {[dict get $ota1_ac loop_fc_mhz] * 1e6}] \
+        NOISE_BW1 [expr {[dict get $ota1_ac noise_bw_mhz] * 1e6}] \
         REFERRAL1 [dict get $ota1_ac referral]
 }
 

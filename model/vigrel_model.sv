@@ -92,10 +92,11 @@ module vigrel_model #(
   parameter real SLEWED_INTERCEPT1 = 0.0,
 
   // ota1 input noise: white density (V/sqrt(Hz)), flicker density at
-  // 1 kHz (V/sqrt(Hz), white removed), loop crossover (Hz), referral
+  // 1 kHz (V/sqrt(Hz), white removed), noise bandwidth of the closed phi2
+  // loop (Hz), referral
   parameter real WHITE1 = 0.0,
   parameter real FLICKER1 = 0.0,
-  parameter real CROSSOVER1 = 0.0,
+  parameter real NOISE_BW1 = 0.0,
   parameter real REFERRAL1 = 1.0,
 
   // input-referred offset of integrator 1 (V)
@@ -195,8 +196,8 @@ module vigrel_model #(
     if (bad(PHASE_LOSS) || PHASE_LOSS < 0.0 || PHASE_LOSS > 1.0e-7) $fatal(1, "PHASE_LOSS = %g s is outside 0 to 100 ns", PHASE_LOSS);
     if (bad(WHITE1) || WHITE1 < 0.0 || WHITE1 > 1.0e-5) $fatal(1, "WHITE1 = %g V/sqrt(Hz) is not a density", WHITE1);
     if (bad(FLICKER1) || FLICKER1 < 0.0 || FLICKER1 > 1.0e-5) $fatal(1, "FLICKER1 = %g V/sqrt(Hz) is not a density", FLICKER1);
-    if (bad(CROSSOVER1) || CROSSOVER1 < 0.0 || CROSSOVER1 > 1.0e10) $fatal(1, "CROSSOVER1 = %g Hz is not a frequency", CROSSOVER1);
-    if (WHITE1 > 0.0 && CROSSOVER1 <= 0.0) $fatal(1, "WHITE1 needs CROSSOVER1");
+    if (bad(NOISE_BW1) || NOISE_BW1 < 0.0 || NOISE_BW1 > 1.0e10) $fatal(1, "NOISE_BW1 = %g Hz is not a bandwidth", NOISE_BW1);
+    if (WHITE1 > 0.0 && NOISE_BW1 <= 0.0) $fatal(1, "WHITE1 needs NOISE_BW1");
     if (bad(REFERRAL1) || REFERRAL1 < 1.0 || REFERRAL1 > 10.0) $fatal(1, "REFERRAL1 = %g is outside 1 to 10", REFERRAL1);
     if (bad(OFFSET_V) || OFFSET_V < -0.1 || OFFSET_V > 0.1) $fatal(1, "OFFSET_V = %g V is outside +-0.1 V", OFFSET_V);
   end
@@ -218,7 +219,7 @@ module vigrel_model #(
     kt = BOLTZMANN * (TEMP_C + 273.15);
     ktc1_sigma = $sqrt(4.0 * kt / CS1);
     ktc2_sigma = $sqrt(4.0 * kt * (CS2 + CR2)) / CI2;
-    white_sigma = REFERRAL1 * WHITE1 * $sqrt(PI / 2.0 * CROSSOVER1);
+    white_sigma = REFERRAL1 * WHITE1 * $sqrt(NOISE_BW1);
     seed_ktc = 32'(splitmix(64'(SEED) * 4));
     seed_white = 32'(splitmix(64'(SEED) * 4 + 1));
     seed_flicker = 32'(splitmix(64'(SEED) * 4 + 2));

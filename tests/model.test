@@ -82,8 +82,8 @@ test model-loop-1 {ideal loop gives the plan's 84.9 dB at -6 dBFS} -body {
 } -result 1
 
 test model-noise-1 {known white variance reaches its in-band level} -body {
-    # 100 nV/rtHz over (pi/2) 10 MHz: 1.5708e-7 V2 a sample, 35.03 uV in band
-    set parameters [dict merge [ideal] {WHITE1 100e-9 CROSSOVER1 10e6 REFERRAL1 1.0}]
+    # 100 nV/rtHz over 15.708 MHz: 1.5708e-7 V2 a sample, 35.03 uV in band
+    set parameters [dict merge [ideal] {WHITE1 100e-9 NOISE_BW1 15.708e6 REFERRAL1 1.0}]
     set noisy [run_model white $parameters [tone 65536 64 -6]]
     set quiet [run_model quiet [ideal] [tone 65536 64 -6]]
     set result [model::analyse $noisy 0.6 2000.0]
@@ -158,7 +158,7 @@ test model-parameters-2 {parameter out of range stops the model} -body {
 
 test model-parameters-3 {missing figure fails} -body {
     set figures {
-        ota1_ac {dc_gain_db 69.6 noise_1k_nv 110 noise_1m_nv 16.9 loop_fc_mhz 15.3 referral 1.09}
+        ota1_ac {dc_gain_db 69.6 noise_1k_nv 110 noise_1m_nv 16.9 noise_bw_mhz 24 referral 1.09}
         ota1_loop {decay_tau_ns 12 decay_intercept 1.2 slew_v_per_us 14}
         ota2_ac {dc_gain_db 73}
         model_phases {phase_loss_ns 8}
@@ -168,7 +168,7 @@ test model-parameters-3 {missing figure fails} -body {
 
 test model-parameters-4 {garbled figure fails} -body {
     set figures {
-        ota1_ac {dc_gain_db 69.6 noise_1k_nv 110 noise_1m_nv nan loop_fc_mhz 15.3 referral 1.09}
+        ota1_ac {dc_gain_db 69.6 noise_1k_nv 110 noise_1m_nv nan noise_bw_mhz 24 referral 1.09}
         ota1_loop {decay_tau_ns 12 decay_intercept 1.2 slew_v_per_us 14 kick_share 0.08 slewed_tau_ns 20 slewed_intercept -0.1}
         ota2_ac {dc_gain_db 73}
         model_phases {phase_loss_ns 8}
@@ -178,7 +178,7 @@ test model-parameters-4 {garbled figure fails} -body {
 
 test model-parameters-5 {figures become model parameters in SI units} -body {
     set figures {
-        ota1_ac {dc_gain_db 69.6 noise_1k_nv 50 noise_1m_nv 30 loop_fc_mhz 15.3 referral 1.09}
+        ota1_ac {dc_gain_db 69.6 noise_1k_nv 50 noise_1m_nv 30 noise_bw_mhz 24 referral 1.09}
         ota1_loop {decay_tau_ns 12 decay_intercept 1.2 slew_v_per_us 14 kick_share 0.08 slewed_tau_ns 20 slewed_intercept -0.1}
         ota2_ac {dc_gain_db 73}
         model_phases {phase_loss_ns 8}
@@ -186,7 +186,7 @@ test model-parameters-5 {figures become model parameters in SI units} -body {
     set parameters [model::parameters $figures {cs1 1.5e-12 ci1 4.5e-12 cs2 3e-13 cr2 2e-13 ci2 1.2e-12} 27]
     list [near [dict get $parameters A1] 0.33333 1e-5] [near [dict get $parameters B] 0.66667 1e-5] \
         [near [dict get $parameters TAU1] 12e-9 1e-15] [near [dict get $parameters SLEW1] 14e6 1] \
-        [near [dict get $parameters FLICKER1] 40e-9 1e-14] [near [dict get $parameters CROSSOVER1] 15.3e6 1] \
+        [near [dict get $parameters FLICKER1] 40e-9 1e-14] [near [dict get $parameters NOISE_BW1] 24e6 1] \
         [near [dict get $parameters SLEWED_TAU1] 20e-9 1e-15]
 } -result {1 1 1 1 1 1 1}
 
