@@ -40,10 +40,10 @@ xloadn outn vdd 0 vcm phi2_load1
 
 * The loop is broken at the OTA inputs: 1 GH carries the DC of the detached
 * summing nodes, 1 F carries the test signal. The pair's gate capacitance
-* (2.35 pF at 10 MHz at tt, printed as pair_cin_ff) is put back on the
+* (0.93 pF at 10 MHz at tt, printed as pair_cin_ff) is put back on the
 * detached nodes.
-xcpp spx 0 cap_cmim w=40u l=40u m=1
-xcpn snx 0 cap_cmim w=40u l=40u m=1
+xcpp spx 0 cap_cmim w=24.9u l=24.9u m=1
+xcpn snx 0 cap_cmim w=24.9u l=24.9u m=1
 lbreakp spx inp 1g
 lbreakn snx inn 1g
 

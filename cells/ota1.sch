@@ -66,14 +66,14 @@ C {lab_pin.sym} 1220 290 0 1 {name=p37 lab=tail}
 C {lab_pin.sym} 1180 260 0 0 {name=p38 lab=cmc}
 C {lab_pin.sym} 1220 230 0 1 {name=p39 lab=vdd}
 C {lab_pin.sym} 1220 260 0 1 {name=p40 lab=vdd}
-T {360 um2 in own well, 0.16 mv sigma} 1440 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 260 0 0 {name=M1 l=2u w=180u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {120 um2 in own well, 0.28 mv sigma} 1440 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 260 0 0 {name=M1 l=2u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 290 0 1 {name=p41 lab=xa}
 C {lab_pin.sym} 1480 260 0 0 {name=p42 lab=inp}
 C {lab_pin.sym} 1520 230 0 1 {name=p43 lab=tail}
 C {lab_pin.sym} 1520 260 0 1 {name=p44 lab=tail}
-T {360 um2 in own well, 0.16 mv sigma} -60 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=M2 l=2u w=180u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {120 um2 in own well, 0.28 mv sigma} -60 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=M2 l=2u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 550 0 1 {name=p45 lab=xb}
 C {lab_pin.sym} -20 520 0 0 {name=p46 lab=inn}
 C {lab_pin.sym} 20 490 0 1 {name=p47 lab=tail}
@@ -142,12 +142,12 @@ T {zero near the second pole} -60 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1040 0 0 {name=RZB w=1e-6 l=22e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1010 0 1 {name=p87 lab=xb}
 C {lab_pin.sym} 0 1070 0 1 {name=p88 lab=zb}
-T {2.4 pf miller cap, sets sampled noise} 240 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 1040 0 0 {name=CCA model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+T {2 pf miller cap, sets sampled noise} 240 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 1040 0 0 {name=CCA model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 1010 0 1 {name=p89 lab=za}
 C {lab_pin.sym} 300 1070 0 1 {name=p90 lab=outp}
-T {2.4 pf miller cap, sets sampled noise} 540 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 1040 0 0 {name=CCB model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+T {2 pf miller cap, sets sampled noise} 540 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1040 0 0 {name=CCB model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1010 0 1 {name=p91 lab=zb}
 C {lab_pin.sym} 600 1070 0 1 {name=p92 lab=outn}
 T {0.5 mohm sense} 840 930 0 0 0.2 0.2 {}

@@ -6,11 +6,10 @@ the supply and temperature ranges allow, with process and passives set
 against each other. The corners are defined in the crossing configuration
 beside the benches and run with ``make crossings``. The figures below come
 from ``signoff sim`` runs of that configuration, with ota1 and sc1 extracted
-and every other block on its schematic. The bias, comparator and sc1 benches ran
-on the circuits of commit f44fdd6, ota2 again on those of commit a23f091 after
-it was mended, and clkgen_gap on those of commit 044159d. ota1_ac, ota1_loop
-and the settling runs were repeated on commit d04bd4b, after ota1's input
-pair went to 180/2 um and its Miller capacitors to 2.4 pF.
+and every other block on its schematic. The OTA, bias, comparator and sc1
+benches ran on the circuits of commit f44fdd6, ota2 again on those of commit
+a23f091 after it was mended, and clkgen_gap and the settling runs on those of
+commit 044159d.
 
 .. list-table:: Crossing corners
    :header-rows: 1
@@ -66,17 +65,17 @@ pair went to 180/2 um and its Miller capacitors to 2.4 pF.
      - Result
    * - ota1_ac dc_gain_db (extracted)
      - 60 dB
-     - 63.1 dB
+     - 62.1 dB
      - ff_low_hot
      - pass
    * - ota1_loop phase_margin_deg (extracted)
      - 60 deg
-     - 76.0 deg
+     - 81.8 deg
      - ff_low_hot
      - pass
    * - ota1_loop cm_phase_margin_deg (extracted)
      - 45 deg
-     - 60.7 deg
+     - 61.0 deg
      - ff_low_hot
      - pass
    * - ota2_ac dc_gain_db, before the mend
@@ -131,13 +130,13 @@ pair went to 180/2 um and its Miller capacitors to 2.4 pF.
      - pass
    * - integ1_settle settling_error_pct (extracted), three crossings
      - 0.02 %
-     - 0.00045 %
+     - 0.00029 %
      - ff_low_hot
      - pass
    * - integ1_settle_cm at slow_cold, vcmota moved by -0.1 V and +0.1 V
      - 0.02 %
-     - 0.0047 %
-     - +0.1 V
+     - 0.0025 %
+     - -0.1 V
      - pass
 
 integ1_settle was run at ff_low_hot, ss_low_hot and ff_high_cold only, which

@@ -1,5 +1,5 @@
 # device sizes in um, per finger where a device has fingers
-set pair_w 15;      set pair_l 2;   set pair_units 6
+set pair_w 5;      set pair_l 2;   set pair_units 6
 set load_w 16;     set load_l 4;   set load_units 2
 set casc_w 16;     set casc_l 0.5; set casc_units 2
 set mirror_w 10;   set mirror_l 2
@@ -7,7 +7,7 @@ set cmfbp_w 10;    set cmfbp_l 1
 set out_w 12;      set out_l 2
 set tailref_w 4;   set tailref_l 1
 set cmpair_w 4;    set cmpair_l 0.5
-set cc_side 40;    set cs_side 11.5
+set cc_side 36.5;  set cs_side 11.5
 set rz_w 1;        set rz_l 22
 set rdeg_w 2;      set rdeg_l 8
 set rn1_w 2;       set rn1_l 32
