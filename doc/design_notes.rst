@@ -240,64 +240,44 @@ feed-forward through Cc hold it up. The integral is tested on a one-pole
 loop read through a 200 ohm, 1.5 pF plate, whose bandwidth is (pi/2) fc
 fp/(fc + fp): 24.30 MHz against 24.25 MHz, less 0.02 MHz above the sweep.
 
-Fourth attempt, the wider pair again. With the referral and bandwidth
-mended, the ota1 of 785cf55 gives 12.2 uV at tt and 16.3 uV at fast_hot
-(estimated from the runs above; the fast_hot run with both changes was
-not made on that circuit). A pair twice as wide (120/2 um) gave 13.45 uV at
-fast_hot on the extracted ota1, so the pair went to three times the area
-(180/2 um, 15 um fingers in the same common-centroid pattern). The wider
-pair adds capacitance at the first-stage outputs, and ota1's own
-configuration then gave 59.1 deg of block phase margin at fast_hot against
-its 60 deg. Rz at 6.8 and 7.8 kohm raised that margin but lowered the one
-at slow_cold to 56 and 40 deg on the schematic. Miller capacitors of
-2.4 pF (40 um square, the generator's largest) in place of 2.0 pF gave
-66.3 deg on the extracted ota1 and lower the white part, which scales with
-1/Cc. The result, extracted, from `signoff sim` of ota1_ac, ota1_loop and
-integ1_settle on commit d04bd4b:
+With the referral and the bandwidth mended, and the summing-node stand-in
+of the bench set to the 0.93 pF that the pair presents at 10 MHz (it was
+0.8 pF), ota1_ac gives 13.08 uV at tt, 10.98 uV at slow_cold and 15.67 uV at
+fast_hot (9.34, 7.44 and 11.41 uV white, 9.15, 8.07 and 10.75 uV flicker;
+`signoff sim` of ota1_ac on commit b0c574e, extracted). The row stays
+missed at fast_hot.
 
-.. list-table::
-   :header-rows: 1
+Fourth attempt, the wider pair again, on the extracted ota1 (each a
+`signoff sim` run outside CI):
 
-   * - figure
-     - tt
-     - slow_cold
-     - fast_hot
-   * - in-band noise
-     - 9.68 uV
-     - 7.96 uV
-     - 11.64 uV
-   * - white part
-     - 8.11 uV
-     - 6.39 uV
-     - 9.97 uV
-   * - flicker part
-     - 5.29 uV
-     - 4.76 uV
-     - 6.02 uV
-   * - DC gain
-     - 72.0 dB
-     - 73.5 dB
-     - 66.7 dB
-   * - phase margin in the phi2 loop
-     - 83.4 deg
-     - 88.4 deg
-     - 75.6 deg
-   * - common-mode phase margin
-     - 66.2 deg
-     - 70.9 deg
-     - 60.7 deg
-   * - settling error
-     -
-     - 0.0035 %
-     -
+#. Pair twice as wide (120/2 um), 2 pF: 13.45 uV at fast_hot.
+#. Pair three times as wide (180/2 um, 15 um fingers in the same
+   common-centroid pattern), 2 pF: 12.11 uV at fast_hot, but ota1's own
+   configuration gave 59.1 deg of block phase margin at fast_hot against
+   its 60 deg, because the wider pair loads the first-stage outputs. Rz at
+   6.8 and 7.8 kohm raised that margin but lowered the one at slow_cold to
+   56 and 40 deg on the schematic.
+#. Pair 180/2 um with Miller capacitors of 2.4 pF (40 um square, the
+   generator's largest), drawn, DRC and LVS clean: 9.68, 7.96 and 11.64 uV
+   at tt, slow_cold and fast_hot with the right-plate bandwidth not yet in
+   (9.48 uV at tt with it), 66.3 deg of block phase margin, 75.6 to 88.4 deg
+   in the phi2 loop, and 0.0035 % settling error at slow_cold (commit
+   d04bd4b).
 
-The supply current is unchanged. Slewing is slower (7.1 V/us at slow_cold
-against 8.9 V/us by the 20-80 % measure), and the settling error at
-slow_cold rose from 0.0020 % to 0.0035 %, still under a fifth of the
-0.02 % limit. ota1 grows from 166.8 x 182.1 um to 166.6 x 192.1 um and
-integ1 keeps its outline. The noise row is met at the three corners, so it
-leaves the pending list. The bandwidth integral then read on the right
-plate moved the tt figure from 9.68 to 9.48 uV.
+The last variant meets the noise row, but its settling after slewing is no
+longer a single decay. On the full-scale step of ota1_loop the error
+overshoots by 1.7 % at slow_cold and then rises again to +1.5e-4 of the
+step 80 ns later, and at fast_hot it crosses zero twice inside the window
+where the model is compared. model_agreement gave 13.6 % at tt, 76.8 % at
+slow_cold and 43.4 % at fast_hot against the 25 % limit, with the fit
+window allowed past the first crossing (the fit fails outright without
+that). The same pair with 2.4 pF and a 120/2 um pair with 2.4 pF rang the
+same way on ota1_loop. A wider pair therefore trades the noise row, a
+project row, against the locked agreement row, and ota1 was returned to
+the 60/2 um pair and 2 pF. The row stays pending with 15.67 uV at fast_hot
+as its best figure on the landed circuit. Chopping the first stage remains
+the remedy, and with it the post-slew response of the chopped OTA would
+have to be measured again.
 
 Tolerances of the settling and offset benches
 ---------------------------------------------
