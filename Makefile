@@ -11,7 +11,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PD
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all layout plots sim check test signoff spectrum crossings testmode clean
+.PHONY: all layout plots sim check test signoff spectrum crossings testmode datasheet clean
 .SECONDARY: build/extracted/ota1.spice
 
 all: $(NETLISTS) build/integ1.spice layout build/reduced/ota1.spice
@@ -82,3 +82,10 @@ crossings: all
 	signoff sim benches/crossings.toml ota1_ac ota1_loop ota2_ac ota2_loop bias_startup clkgen_gap comparator_decide sc1_sample --corner $(CROSSINGS) --out build/crossings
 	signoff sim benches/crossings.toml integ1_settle --corner ff_low_hot,ss_low_hot,ff_high_cold --out build/crossings_settle
 	signoff sim benches/crossings.toml integ1_settle_cm --corner slow_cold --at dvcmota=-0.1,0.1 --out build/crossings_cm
+
+# datasheet rows from the figures of the last signoff run; RUN names that run
+RUN ?= the last signoff run in build/signoff
+SHEET_CONFIGS := signoff/vigrel.limits.toml signoff/vigrel.toml signoff/ota1.toml signoff/sc1.toml signoff/integ1.toml
+datasheet:
+	tclsh measure/datasheet.tcl "$(RUN)" $(wildcard build/signoff/*/spec/values.csv) -- $(SHEET_CONFIGS) > doc/datasheet_figures.rst.new
+	mv doc/datasheet_figures.rst.new doc/datasheet_figures.rst
