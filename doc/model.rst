@@ -205,20 +205,21 @@ The SNDR comes from measure/spectrum.tcl (Blackman-Harris window, band to
 
 Note that the quantization alone at an exactly coherent tone falls into a
 pattern that the noise breaks up, so the two quantization figures differ.
-The cause figures sum in power to the bitstream's noise within the scatter
-of an estimate from 244 bins.
+Quantization alone, kT/C and ota1 noise sum in power to within 12 % of the
+bitstream's in-band power at the three corners.
 
 Results
 -------
 
 The figures below come from ``signoff sim signoff/vigrel.toml model_sndr``
-at each corner on the code of commit a4c4461, with ota1 and sc1 extracted and
-the other blocks on their schematics. A corner took 87 s at tt alone, and
-114 s (slow_cold) and 90 s (fast_hot) with the two running together. Peak
-SNDR and overload level come from the sweep of model/plots.tcl over 25 input
-levels from -100 to 0 dBFS on the parameters saved by those runs (10 min for
-the three corners). The pictures below are drawn by model/plots.tcl with
-gnuplot (``make model-plots``) from the same runs.
+at each corner on commit 8acdb5c, with ota1 and sc1 extracted and the other
+blocks on their schematics. A corner took 71 s (tt) and 89 s (slow_cold)
+with the two running together, and 76 s (fast_hot) alone. Peak SNDR and
+overload level come from the sweep of model/plots.tcl over 25 input levels
+from -100 to 0 dBFS on the parameters saved by those runs (8 min for the
+three corners in one process). The pictures
+below are drawn by model/plots.tcl with gnuplot (``make model-plots``) from
+the same runs.
 
 .. list-table:: Model at -6 dBFS
    :header-rows: 1
@@ -228,37 +229,41 @@ gnuplot (``make model-plots``) from the same runs.
      - slow_cold
      - fast_hot
    * - SNDR
-     - 80.5 dB
-     - 81.1 dB
-     - 79.5 dB
+     - 80.2 dB
+     - 81.5 dB
+     - 79.7 dB
    * - in-band noise and distortion
-     - 20.1 µV
-     - 18.8 µV
-     - 22.4 µV
+     - 20.7 µV
+     - 17.9 µV
+     - 22.1 µV
    * - quantization alone
      - 14.6 µV
      - 13.8 µV
      - 13.3 µV
+   * - quantization in the noisy run
+     - 13.7 µV
+     - 12.4 µV
+     - 11.7 µV
    * - kT/C
      - 9.3 µV
      - 7.9 µV
      - 11.3 µV
-   * - ota1 noise
-     - 11.5 µV
-     - 9.7 µV
-     - 13.8 µV
+   * - ota1 noise (white, flicker)
+     - 12.4 µV (8.8, 7.6)
+     - 10.3 µV (7.0, 6.7)
+     - 14.9 µV (10.7, 9.0)
    * - settling
      - 0.0015 µV
      - 0.088 µV
      - 8e-8 µV
-   * - peak SNDR (at -4 dBFS)
-     - 81.4 dB
-     - 82.4 dB
-     - 80.5 dB
+   * - peak SNDR (at its level)
+     - 81.8 dB (-4 dBFS)
+     - 82.1 dB (-3 dBFS)
+     - 81.0 dB (-4 dBFS)
    * - overload level (6 dB below the peak)
-     - -1.55 dBFS
-     - -1.65 dBFS
-     - -1.35 dBFS
+     - -1.50 dBFS
+     - -1.64 dBFS
+     - -1.43 dBFS
 
 .. image:: model_spectrum_tt.png
 .. image:: model_spectrum_fast_hot.png
