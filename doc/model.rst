@@ -217,9 +217,8 @@ blocks on their schematics. A corner took 71 s (tt) and 89 s (slow_cold)
 with the two running together, and 76 s (fast_hot) alone. Peak SNDR and
 overload level come from the sweep of model/plots.tcl over 25 input levels
 from -100 to 0 dBFS on the parameters saved by those runs (8 min for the
-three corners in one process). The pictures
-below are drawn by model/plots.tcl with gnuplot (``make model-plots``) from
-the same runs.
+three corners in one process). The pictures below are drawn by
+model/plots.tcl with gnuplot (``make model-plots``) from the same runs.
 
 .. list-table:: Model at -6 dBFS
    :header-rows: 1
