@@ -1,0 +1,166 @@
+Vigrel datasheet
+================
+
+Vigrel is a second-order, single-bit, fully differential switched-capacitor
+delta-sigma modulator on IHP SG13G2, for the telemetry inputs of a
+power-management chip. It converts ±0.6 V differential around half the
+supply into a 2.048 MHz bitstream for an 8 kHz signal band (oversampling
+ratio 128). It is built from sg13_lv MOS, cap_cmim and rppd only and needs
+no trim. A production test mode samples the internal common mode in place
+of the input, and the offset counter turns 4096 bits of that stream into a
+13-bit offset code for the tester. A decimation filter is not part of this
+IP.
+
+The loop is the Boser-Wooley structure with a1 = 1/3, a2 = 1/4 and b = 2/3,
+two delaying integrators and a noise transfer function of (1 - z^-1)^2. The
+first integrator's summing nodes sit at about 0.22 vdd while the signal, the
+reference and the integrator outputs sit at vdd/2, which keeps the PMOS input
+pair of the first OTA in saturation at 1.08 V and -40 C.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - vinp, vinn
+     - analog input
+     - ±0.6 V differential full scale, common mode vdd/2
+   * - vrefp, vrefn
+     - analog input
+     - 0.6 V differential reference, common mode vdd/2, from a buffer of
+       about 50 ohm with 20 pF of decoupling a side
+   * - clk
+     - input
+     - 2.048 MHz, 50 % duty
+   * - rst
+     - input
+     - high holds bit low, phi1 on and both integrators at zero; release it
+       while clk is high
+   * - test
+     - input
+     - high: Cs1 samples vcm on both sides (production test mode)
+   * - bit
+     - output
+     - 1 when the second integrator's output is positive; valid from 20 ns
+       after the rising clk edge until the next rising edge
+
+The offset counter is delivered as synthesisable SystemVerilog
+(logic/offset_counter.sv). Its bitstream input is named bit_in because bit
+is a keyword of the language.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - clk
+     - input
+     - the modulator clock; every register takes its falling edge
+   * - rst_n
+     - input
+     - asynchronous reset, active low; clears code and done
+   * - start
+     - input
+     - high at a falling clk edge starts a count, also during one
+   * - bit_in
+     - input
+     - the modulator's bit
+   * - code[12:0]
+     - output
+     - ones - 2048 in two's complement, -2048 to +2048
+   * - done
+     - output
+     - high while code holds a finished count
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+   * - Supply
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - Junction temperature
+     - -40 C
+     - 27 C
+     - 125 C
+   * - Clock
+     -
+     - 2.048 MHz
+     -
+   * - Reference, differential
+     -
+     - 0.6 V
+     -
+   * - Input, differential
+     - -0.6 V
+     -
+     - +0.6 V
+   * - Input and reference common mode
+     -
+     - vdd/2
+     -
+
+The corners of every figure below are tt (1.2 V, 27 C, typical passives),
+slow_cold (ss, 1.08 V, -40 C, worst-case resistors and capacitors) and
+fast_hot (ff, 1.32 V, 125 C, best-case resistors and capacitors).
+
+Characteristics
+---------------
+
+Each row of the specification and of the project is listed with its least
+and greatest value over the three corners and its value at tt. The view
+names what was simulated: the real-number model, the schematic, the
+extracted first integrator (ota1 and sc1 drawn and extracted, capacitance
+only, every other block on its schematic with estimated wire loads), or the
+whole transistor circuit with the first integrator extracted. The model
+takes its parameters from the OTA benches run at the same corner inside its
+own bench. OTA noise from .noise is an estimate, because ngspice has no
+periodic noise analysis.
+
+.. include:: datasheet_figures.rst
+
+FIGURES_OF_THE_RUN
+
+Test mode and offset counter
+----------------------------
+
+With test high, Cs1 samples vcm on both sides through switches of the same
+size as the input switches, so the bitstream carries the modulator's own
+offset. The tester then:
+
+#. holds rst high for at least one clock and releases it while clk is high,
+   with test high;
+#. asserts start at a falling clk edge (rst_n high);
+#. waits for done, 4160 clocks (2.03 ms) after the start: 64 clocks let the
+   loop settle from reset and the next 4096 bits are counted;
+#. reads code, which holds until the next start or reset.
+
+The code is the number of ones less 2048, so a count is 0.6 V / 2048 =
+0.293 mV of input-referred offset and the code spans -2048 to +2048 without
+wrapping. An offset of V volts reads as V / 0.293 mV counts within the
+quantization of 4096 samples.
+
+Drawn cells
+-----------
+
+LAYOUT_TABLE
+
+Plots
+-----
+
+PLOTS
