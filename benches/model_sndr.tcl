@@ -139,6 +139,12 @@ proc main {arguments} {
     figure ota_white_uv [dict get $result white_uv]
     figure ota_flicker_uv [dict get $result flicker_uv]
     figure settling_uv [dict get $result settling_uv]
+    if {[dict get $parameters SLEWED_TAU1] > 0.0} {
+        figure slewed_branch 1
+    } else {
+        puts "note: ota1_loop gave no post-slew fit, so the law alone settles every packet"
+        figure slewed_branch 0
+    }
     figure a1 [dict get $parameters A1]
     figure cs1_pf [expr {[dict get $parameters CS1] * 1e12}]
     figure tau1_ns [expr {[dict get $parameters TAU1] * 1e9}]

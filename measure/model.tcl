@@ -9,7 +9,7 @@ namespace eval model {
     # figures of the block benches that set the model, by bench
     variable needs {
         ota1_ac {dc_gain_db noise_1k_nv noise_1m_nv noise_bw_mhz referral}
-        ota1_loop {decay_tau_ns decay_intercept slew_v_per_us kick_share slewed_tau_ns slewed_intercept}
+        ota1_loop {decay_tau_ns decay_intercept slew_v_per_us kick_share}
         ota2_ac {dc_gain_db}
         model_phases {phase_loss_ns}
     }
@@ -28,8 +28,12 @@ proc model::read_figures {text} {
 
 proc model::require {figures bench} {
     variable needs
+    require_names $figures $bench [dict get $needs $bench]
+}
+
+proc model::require_names {figures bench names} {
     set result {}
-    foreach name [dict get $needs $bench] {
+    foreach name $names {
         if {![dict exists $figures $name]} {
             error "$bench printed no $name"
         }
@@ -158,6 +162,18 @@ proc model::parameters {figures capacitors temperature} {
     if {![string is double -strict $temperature]} {
         error "temperature is not a number: $temperature"
     }
+    # The post-slew fit is left out where ota1_loop found the full-scale
+    # step too irregular to fit; the law alone then settles every packet.
+    # model_agreement needs the fit and fails without it.
+    set loop_figures [dict get $figures ota1_loop]
+    if {[dict exists $loop_figures slewed_tau_ns] && [dict exists $loop_figures slewed_intercept]} {
+        set slewed [require_names $loop_figures ota1_loop {slewed_tau_ns slewed_intercept}]
+        set slewed_tau_ns [dict get $slewed slewed_tau_ns]
+        set slewed_intercept [dict get $slewed slewed_intercept]
+    } else {
+        set slewed_tau_ns 0.0
+        set slewed_intercept 0.0
+    }
     set white [dict get $ota1_ac noise_1m_nv]
     set total [dict get $ota1_ac noise_1k_nv]
     if {$total < $white} {
@@ -175,8 +191,8 @@ proc model::parameters {figures capacitors temperature} {
         INTERCEPT1 [dict get $ota1_loop decay_intercept] \
         SLEW1 [expr {[dict get $ota1_loop slew_v_per_us] * 1e6}] \
         KICK1 [dict get $ota1_loop kick_share] \
-        SLEWED_TAU1 [expr {[dict get $ota1_loop slewed_tau_ns] * 1e-9}] \
-        SLEWED_INTERCEPT1 [dict get $ota1_loop slewed_intercept] \
+        SLEWED_TAU1 [expr {$slewed_tau_ns * 1e-9}] \
+        SLEWED_INTERCEPT1 $slewed_intercept \
         PHASE_LOSS [expr {[dict get $model_phases phase_loss_ns] * 1e-9}] \
         WHITE1 [expr {$white * 1e-9}] \
         FLICKER1 [expr {sqrt($total ** 2 - $white ** 2) * 1e-9}] \

@@ -190,6 +190,27 @@ test model-parameters-5 {figures become model parameters in SI units} -body {
         [near [dict get $parameters SLEWED_TAU1] 20e-9 1e-15]
 } -result {1 1 1 1 1 1 1}
 
+test model-parameters-6 {no post-slew fit leaves the law alone} -body {
+    set figures {
+        ota1_ac {dc_gain_db 69.6 noise_1k_nv 50 noise_1m_nv 30 noise_bw_mhz 24 referral 1.09}
+        ota1_loop {decay_tau_ns 12 decay_intercept 1.2 slew_v_per_us 14 kick_share 0.08}
+        ota2_ac {dc_gain_db 73}
+        model_phases {phase_loss_ns 8}
+    }
+    set parameters [model::parameters $figures {cs1 1.5e-12 ci1 4.5e-12 cs2 3e-13 cr2 2e-13 ci2 1.2e-12} 27]
+    list [dict get $parameters SLEWED_TAU1] [dict get $parameters SLEWED_INTERCEPT1]
+} -result {0.0 0.0}
+
+test model-parameters-7 {a garbled post-slew fit fails} -body {
+    set figures {
+        ota1_ac {dc_gain_db 69.6 noise_1k_nv 50 noise_1m_nv 30 noise_bw_mhz 24 referral 1.09}
+        ota1_loop {decay_tau_ns 12 decay_intercept 1.2 slew_v_per_us 14 kick_share 0.08 slewed_tau_ns x slewed_intercept -0.1}
+        ota2_ac {dc_gain_db 73}
+        model_phases {phase_loss_ns 8}
+    }
+    model::parameters $figures {cs1 1.5e-12 ci1 4.5e-12 cs2 3e-13 cr2 2e-13 ci2 1.2e-12} 27
+} -returnCodes error -result {ota1_loop: slewed_tau_ns is not a number: x}
+
 test model-figures-1 {log figures, last value wins} -body {
     model::read_figures "dc_gain_db          =  6.9e+01\nnote\nreferral = 1.5\nreferral = 1.09\n"
 } -result {dc_gain_db 6.9e+01 referral 1.09}
