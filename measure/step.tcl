@@ -77,8 +77,8 @@ proc step::line {xs ys} {
 
 # Rows of the error from high to low share of the step, as {open close}: the
 # window opens where the error last leaves the high band and closes where it
-# first falls under the low one. The error must stay under it after, and get
-# there in the first half of the run, whose last row gives the final value.
+# falls under the low one for good, which must be in the first half of the
+# run, whose last row gives the final value.
 proc step::window {times errors high low} {
     set open -1
     set count [llength $errors]
@@ -91,22 +91,17 @@ proc step::window {times errors high low} {
         error "the error never leaves $high of the step"
     }
     set close -1
-    for {set i $open} {$i < $count} {incr i} {
-        if {abs([lindex $errors $i]) < $low} {
-            set close $i
+    for {set i [expr {$count - 1}]} {$i > $open} {incr i -1} {
+        if {abs([lindex $errors $i]) >= $low} {
+            set close [expr {$i + 1}]
             break
         }
     }
-    if {$close < 0} {
+    if {$close < 0 || $close >= $count} {
         error "the error never falls under $low of the step"
     }
     if {[lindex $times $close] > ([lindex $times 0] + [lindex $times end]) / 2.0} {
         error "the error falls under $low of the step only in the last half of the run"
-    }
-    for {set i $close} {$i < $count} {incr i} {
-        if {abs([lindex $errors $i]) >= $low} {
-            error "the error returns above $low of the step after falling under it"
-        }
     }
     list $open $close
 }
@@ -151,9 +146,35 @@ proc step::residual {times errors first last terms} {
     return $worst
 }
 
+# Start of the fit in rows open to close - 1. A step that rings early in the
+# window is fitted from the largest error of its last run of one sign, which
+# must still lie a decade above low.
+proc step::last_sign_run {errors open close low} {
+    set first $open
+    for {set i [expr {$open + 1}]} {$i < $close} {incr i} {
+        if {[lindex $errors $i] * [lindex $errors [expr {$i - 1}]] <= 0} {
+            set first $i
+        }
+    }
+    if {$first == $open} {
+        return $open
+    }
+    set peak $first
+    for {set i $first} {$i < $close} {incr i} {
+        if {abs([lindex $errors $i]) > abs([lindex $errors $peak])} {
+            set peak $i
+        }
+    }
+    if {abs([lindex $errors $peak]) < 10.0 * $low} {
+        error "the error rings down to [format %.2g [expr {abs([lindex $errors $peak])}]] of the step inside the window"
+    }
+    return $peak
+}
+
 # One exponential through the window, as {tau intercept residual}.
 proc step::decay {times errors high low} {
     lassign [window $times $errors $high $low] open close
+    set open [last_sign_run $errors $open $close $low]
     lassign [exponential $times $errors $open $close] tau intercept
     list $tau $intercept [residual $times $errors $open $close [list $tau $intercept]]
 }
@@ -162,6 +183,7 @@ proc step::decay {times errors high low} {
 # whole window is not straight, as {tau intercept residual}.
 proc step::late_decay {times errors high low} {
     lassign [window $times $errors $high $low] open close
+    set open [last_sign_run $errors $open $close $low]
     set middle [expr {sqrt($high * $low)}]
     set split -1
     for {set i $open} {$i < $close} {incr i} {

@@ -188,11 +188,11 @@ module vigrel_model #(
     if (bad(CI2) || CI2 <= 0.0 || CI2 > 1.0e-9) $fatal(1, "CI2 = %g F is not a capacitance", CI2);
     if (bad(TEMP_C) || TEMP_C < -273.15 || TEMP_C > 300.0) $fatal(1, "TEMP_C = %g is not a temperature", TEMP_C);
     if (bad(TAU1) || TAU1 < 0.0 || TAU1 > 1.0e-6) $fatal(1, "TAU1 = %g s is outside 0 to 1 us", TAU1);
-    if (bad(INTERCEPT1) || INTERCEPT1 <= 0.0 || INTERCEPT1 > 10.0) $fatal(1, "INTERCEPT1 = %g is outside 0 to 10", INTERCEPT1);
+    if (bad(INTERCEPT1) || INTERCEPT1 < -1.0e6 || INTERCEPT1 > 1.0e6) $fatal(1, "INTERCEPT1 = %g is outside +-1e6", INTERCEPT1);
     if (bad(SLEW1) || SLEW1 < 1.0e5) $fatal(1, "SLEW1 = %g V/s is below 0.1 V/us", SLEW1);
     if (bad(KICK1) || KICK1 < 0.0 || KICK1 > 1.0) $fatal(1, "KICK1 = %g is outside 0 to 1", KICK1);
     if (bad(SLEWED_TAU1) || SLEWED_TAU1 < 0.0 || SLEWED_TAU1 > 1.0e-6) $fatal(1, "SLEWED_TAU1 = %g s is outside 0 to 1 us", SLEWED_TAU1);
-    if (bad(SLEWED_INTERCEPT1) || SLEWED_INTERCEPT1 < -10.0 || SLEWED_INTERCEPT1 > 10.0) $fatal(1, "SLEWED_INTERCEPT1 = %g is outside +-10", SLEWED_INTERCEPT1);
+    if (bad(SLEWED_INTERCEPT1) || SLEWED_INTERCEPT1 < -1.0e6 || SLEWED_INTERCEPT1 > 1.0e6) $fatal(1, "SLEWED_INTERCEPT1 = %g is outside +-1e6", SLEWED_INTERCEPT1);
     if (bad(PHASE_LOSS) || PHASE_LOSS < 0.0 || PHASE_LOSS > 1.0e-7) $fatal(1, "PHASE_LOSS = %g s is outside 0 to 100 ns", PHASE_LOSS);
     if (bad(WHITE1) || WHITE1 < 0.0 || WHITE1 > 1.0e-5) $fatal(1, "WHITE1 = %g V/sqrt(Hz) is not a density", WHITE1);
     if (bad(FLICKER1) || FLICKER1 < 0.0 || FLICKER1 > 1.0e-5) $fatal(1, "FLICKER1 = %g V/sqrt(Hz) is not a density", FLICKER1);

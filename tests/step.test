@@ -192,7 +192,7 @@ test step-11 {lower decade fit finds the slow decay under a fast one} -body {
         [expr {[dict get $small residual] > 10 * $residual}]
 } -result {1 1 1 1}
 
-test step-8 {an error that crosses zero after the window fails} -body {
+test step-8 {an error that settles to an offset after the window fails} -body {
     set dir [scratch_dir step8]
     set columns [wrdata::read [small_file $dir] 3]
     lassign $columns times plates values
@@ -202,7 +202,7 @@ test step-8 {an error that crosses zero after the window fails} -body {
     }
     lappend shifted [lindex $values end]
     step::small [list $times $plates $shifted] 1e-2 1e-4
-} -returnCodes error -result {the error returns above 1e-4 of the step after falling under it}
+} -returnCodes error -result {the error falls under 1e-4 of the step only in the last half of the run}
 
 test step-9 {a run too short to settle fails} -body {
     set dir [scratch_dir step9]
@@ -241,10 +241,29 @@ test post-loop-4 {a ringing step prints a note and no fit, the other figures sti
     step_file [file join $dir step_small.txt] ringing
     large_file $dir
     lassign [run_post $dir] status output
-    list $status [string match "*note: no decay figures: the error returns above 1e-4*" $output] \
+    list $status [string match "*note: no decay figures: the error rings down to * of the step inside the window*" $output] \
         [printed $output decay_tau_ns] [near [printed $output slew_v_per_us] 20.0 1e-3] \
         [near [printed $output slewed_tau_ns] 10.0 1e-3]
 } -result {0 1 {missing decay_tau_ns} 1 1}
+
+# 20 mV step whose fast part carries it across zero inside the window, then
+# a 10 ns decay from below
+proc rings_then_decays {time} {
+    if {$time < $::packet} {
+        return 0.0
+    }
+    set x [expr {$time - $::packet}]
+    expr {-0.0066667 + 0.0066667 * (0.5 * exp(-$x / 4e-9) - 0.06 * exp(-$x / 10e-9))}
+}
+
+test step-12 {a step that crosses zero early in the window is fitted on its tail} -body {
+    set dir [scratch_dir step12]
+    set path [step_file [file join $dir step_small.txt] rings_then_decays]
+    set small [step::small [wrdata::read $path 3] 1e-2 1e-4]
+    lassign [dict get $small late] late_tau late_intercept
+    list [near [dict get $small tau] 10e-9 0.1] [near $late_tau 10e-9 0.02] \
+        [expr {[dict get $small intercept] < 0 && $late_intercept < 0}]
+} -result {1 1 1}
 
 test post-loop-2 {missing small step fails} -body {
     set dir [scratch_dir postloop2]
