@@ -4,8 +4,11 @@ Design review
 The plan was reviewed before design by reviewers who were given only the
 requirements and the plan. Each finding below was shown by hand calculation or
 by short runs of the ideal loop equations. A second set of cases (C1 to C3)
-came from a later reading of the plan and the limits, and a third (D1 to D5)
-from a review of the first transistor-level landing and its clean-clone run. The last column names the
+came from a later reading of the plan and the limits, a third (D1 to D5)
+from a review of the first transistor-level landing and its clean-clone run,
+a fourth (D6 to D8) from a review of the drawn first integrator, and M1 to M5
+from a reading of the model's plan against the landed benches before the
+model was built. The last column names the
 test or run that now covers the case, or says plainly that nothing covers it
 yet.
 
@@ -26,9 +29,8 @@ yet.
      - The model takes the phi2 loop crossover and slew rate from ota1_loop
        and adds the switch resistance term. Phase margin of 70 degrees or more
        at tt.
-     - Not covered yet. The model and the model_agreement row are not built
-       and stand in the pending list. ota1_loop prints crossover_mhz and
-       slew_v_per_us for it.
+     - model_agreement row at every corner. The crossover is no longer the
+       model's time constant: M1 below replaced it with the measured decay.
    * - R2
      - The settling target, the 0.02 % limit and the per-clock offset step all
        lie below what the default ngspice tolerances resolve.
@@ -71,7 +73,9 @@ yet.
      - medium
      - OTA thermal noise enters the model as a per-sample variance from the
        density and the loop crossover.
-     - Not covered yet. The model is not built and stands in the pending list.
+     - sndr row through model_sndr, and the model's tcltest case with a
+       known white variance. The bandwidth is now the closed loop's own
+       (D6).
    * - R7
      - Mismatch-free runs start with both integrators at exactly zero, so the
        first strobes resolve on round-off and a mid-rail decision half-enables
@@ -80,7 +84,7 @@ yet.
      - rst forces the set-reset latch low, so the first DAC step is defined,
        and every modulator bench starts from reset.
      - modulator_dc and modulator_levels start from rst at every corner.
-       The counter reset test is not built yet.
+       The counter's reset test in Icarus (counter_reset row).
    * - R8
      - The offset row judges one fixed 30-sample draw, so an offset sigma of
        0.67 mV could flip it.
@@ -114,7 +118,8 @@ yet.
      - The model's linear settling must use the closed-loop two-pole response
        built from the crossover and phase margin that ota1_loop measures at
        the same corner.
-     - Not covered yet. The rule stands with the model in the pending list.
+     - Superseded by M1: the measured small-step decay replaced a response
+       built from the crossover and phase margin. model_agreement row.
    * - C3
      - Computed as a signed figure, an overshooting response (60 degrees of
        margin, 6 MHz crossover) reads -0.06 % and passes a 0.02 % maximum.
@@ -149,7 +154,8 @@ yet.
        holds it at 13.4 uV. Three sizing attempts failed it (pair flicker
        against summing-node capacitance, white noise set by the Miller
        capacitor), so the row stays open with its best figure.
-     - ota1_noise row, open in the pending list (20.4 uV at fast_hot).
+     - ota1_noise row, open in the pending list; mended referral and four
+       attempts in D6.
    * - D4
      - A clean-clone CI run took 62 to 89 of its 120 minutes, and the
        tolerance check of R2 had not been run.
@@ -171,3 +177,86 @@ yet.
      - Every modulator bench ramps its supply, reference and clock up from
        zero under rst and starts with uic.
      - modulator_dc, modulator_dc_neg and modulator_levels.
+   * - D6
+     - ota1_ac referred ota1's noise by (Cs1 + Cp)/Cs1, about 1.55, the factor
+       of a sampled amplifier output. In the integrator only Cs1 and its
+       switched right-plate parasitic carry summing-node charge to the next
+       clock: a 1 mV source in series with ota1's input moved integ1_offset
+       by 1.09 mV (tt, sample 1, commit 785cf55).
+     - high
+     - ota1_ac measures (Cs1 + Crp)/Cs1 on three clocked copies of the drawn
+       sc1 (1.105 to 1.123), and integrates the closed phi2 loop's own noise
+       bandwidth on Cs1's right plate (1.32 to 1.36 times (pi/2) fc). The row
+       was run again, and a fourth sizing (180/2 um pair, 2.4 pF) met it but
+       rang after slewing, so it did not land.
+     - ota1_noise row (pending, 15.67 uV at fast_hot), tcltest cases of the
+       referral and the bandwidth on ideal circuits tied to the bench's own
+       lines, and the series-source run in the design notes.
+   * - D7
+     - The notes said that folding ota1's fingers shrinks the offset spread,
+       from two 30-sample integ1_offset sets (sigma 0.35 and 0.63 mV), while
+       200 seeds of ota1 alone gave 0.458 and 0.439 mV.
+     - low
+     - D7_FIX
+     - D7_COVER
+   * - D8
+     - The extracted first integrator overshoots after slewing (23.9 mV at
+       54 ns at tt), so the settling law, which approaches from below, missed
+       the circuit by more than 25 % where the model is compared.
+     - high
+     - Cause: the class-A second stage pulls each output down fast but up
+       only on its fixed current, so one side slews alone and the output
+       common mode swings by -140 and +80 mV. The common-mode loop answers
+       through the pair's tail while the pair is unbalanced and pushes the
+       differential output past its final value. An ideal output
+       common-mode clamp or twice the second-stage source current removed
+       it on the bench, but the latter costs 109 uW against the 83 uW left
+       under the power row. The model takes the post-slew response that
+       ota1_loop fits on a full-scale step, on a copy with the drawn sc1.
+     - model_agreement row (4.6, 1.9 and 22.7 % at tt, slow_cold and
+       fast_hot), ota1_loop's slewed_tau_ns and slewed_intercept, tcltest
+       cases of the post-slew branch with hand values.
+   * - M1
+     - ota1_loop's phase margin of 89 to 92 degrees names no second pole, so
+       a settling time constant built from it is wrong by 16 % at fast_hot.
+     - high
+     - ota1_loop fits the decay of a 20 mV left-plate step from 1e-2 to 1e-4
+       of the step, switches included, and the model uses that decay with
+       its intercept and adds no R Cs1.
+     - decay_tau_ns and decay_intercept of ota1_loop, the step measurement's
+       tcltest cases, model_agreement row.
+   * - M2
+     - slew_v_per_us was a 20-80 % mean slope, tail included, and the model
+       slewed only the packet, not the wrong-way kick.
+     - high
+     - slew_v_per_us is the largest slope toward the final value after the
+       kick has turned, and kick_share the kick as a share of the left-plate
+       step. The model slews from the kicked output.
+     - tcltest cases on a ramp followed by an exponential, the hand values
+       of the law's branches in the model tests, model_agreement row.
+   * - M3
+     - The circuit moves charge only from the DAC phase's rise to phi2's
+       fall, so a model run over the nominal cut overstates the time.
+     - medium
+     - Each model point integrates from dn or dp rising to phi2 falling as
+       measured in the same run.
+     - model_agreement, measure/agreement.tcl and its tcltest cases.
+   * - M4
+     - At fast_hot the error at a late cut lies under the circuit's slow
+       drift, and the full phase is drift only.
+     - medium
+     - Cuts chosen from the model's prediction for 1e-2 to 1e-4 of the step;
+       a point counts only above 30 times the long-phase drift; the full
+       phase is printed as left out with its drift.
+     - model_agreement, which prints each cut and the left-out full phase.
+   * - M5
+     - A quarter-area pair or Cs1 at half its units costs too little SNDR to
+       be caught surely.
+     - medium
+     - The planted fault draws the input pair 0.2 um long instead of 2 um in
+       schematic and layout alike, about tenfold flicker power and, by hand
+       from the tt figures, 3.4 dB of SNDR.
+     - The fault's entry on the sndr row: on a patched copy model_sndr gave
+       77.6, 78.6 and 76.3 dB at tt, slow_cold and fast_hot (80.2, 81.5 and
+       79.7 dB without it).
+
