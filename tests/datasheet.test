@@ -53,6 +53,13 @@ test datasheet-7 {a file without the header fails} -body {
     datasheet::values $path
 } -returnCodes error -match glob -result {*does not start with the values header}
 
+test datasheet-8 {Markdown rows carry the same cells} -body {
+    set specs [datasheet::specs [file join $kept datasheet_rows.toml]]
+    set rows [datasheet::values [file join $kept datasheet_values.csv]]
+    set lines [datasheet::markdown $specs $rows]
+    list [lindex $lines 0] [lindex $lines 1] [lindex $lines 2]
+} -result {{| row | min | typ (tt) | max | limit | unit | view | bench |} |---|---|---|---|---|---|---|---| {| gain | 64.75 | 70.5 | 72.25 | at least 60 | dB | extracted ota1 | ota1_ac |}}
+
 if {![info exists ::tests_from_runner]} {
     cleanupTests
 }
