@@ -38,108 +38,93 @@ integrator uses the same scheme.
 
 The first integrator (ota1, sc1 and their assembly integ1) is drawn and
 extracted. Every row of the modulator configuration that uses ota1 or sc1
-simulates their extracted netlists (capacitance only); every other block is
-its schematic with estimated wire loads. ota1's netlist there is Magic's
+simulates their extracted netlists (capacitance only), and every other block
+is its schematic with estimated wire loads. ota1's netlist there is Magic's
 with its identical parallel fingers folded into one instance with m and its
-shorted dummies dropped (layout/reduce.tcl). That gives the same nominal
-figures with about a quarter fewer device evaluations, but a smaller offset
-spread under mismatch than Magic's netlist, for a reason not yet found; the
-offset table gives both, and the design notes give the comparison. The
-real-number model, the offset counter and its flow are not built yet and
-stand in signoff/pending.
+shorted dummies dropped (layout/reduce.tcl). The SNDR rows are judged on the
+real-number model, whose parameters come from ota1_ac, ota1_loop and ota2_ac
+run at the same corner inside its own bench.
 
-Extracted figures come from the `signoff run` inside `.ci/run` on a clean
-clone of commit 16c264d (2026-12-23) with an empty HOME. Schematic figures
-come from `signoff sim signoff/vigrel.toml ota1_ac ota1_loop integ1_settle
---schematic` on the circuits of commit 044159d, which lacked the 55 fF of v1
-wiring a side that the top level now carries (integ1_settle on the extracted
-netlist moved from 0.00027 % to 0.00028 % at tt with it). The limit column
-holds the specification's limit or, for the project's own rows, the design
-target.
+The table below holds every row of the modulator configuration and of the
+three drawn cells' configurations, with its least and greatest value over
+tt, slow_cold and fast_hot and its value at tt. RESULTS_RUN
 
-### First integrator, schematic against extracted
+RESULTS_TABLE
 
-| figure | bench | tt | slow_cold | fast_hot | limit |
-|---|---|---|---|---|---|
-| settling error, schematic | integ1_settle | 6.7e-7 % | 0.0027 % | 0.00031 % | 0.02 % |
-| settling error, extracted | integ1_settle | 0.00028 % | 0.0020 % | 0.00037 % | 0.02 % |
-| ota1 DC gain, schematic | ota1_ac | 69.6 dB | 70.8 dB | 64.8 dB | 60 dB |
-| ota1 DC gain, extracted | ota1_ac | 69.6 dB | 70.8 dB | 64.8 dB | 60 dB |
-| ota1 phase margin, schematic | ota1_loop | 92.5 deg | 94.9 deg | 86.1 deg | 60 deg |
-| ota1 phase margin, extracted | ota1_loop | 89.4 deg | 92.3 deg | 82.6 deg | 60 deg |
-| ota1 common-mode phase margin, schematic | ota1_loop | 65.5 deg | 71.3 deg | 59.0 deg | 45 deg |
-| ota1 common-mode phase margin, extracted | ota1_loop | 66.4 deg | 70.8 deg | 61.1 deg | 45 deg |
-| ota1 loop crossover, schematic | ota1_loop | 15.0 MHz | 11.0 MHz | 19.1 MHz | |
-| ota1 loop crossover, extracted | ota1_loop | 14.8 MHz | 10.9 MHz | 18.6 MHz | |
-| ota1 slew rate, extracted | ota1_loop | 12.3 V/us | 8.9 V/us | 27.1 V/us | |
-| ota1 in-band noise (.noise estimate), schematic | ota1_ac | 17.1 uV | 14.6 uV | 20.4 uV | 13.4 uV, open |
-| ota1 in-band noise (.noise estimate), extracted | ota1_ac | 17.0 uV | 14.5 uV | 20.2 uV | 13.4 uV, open |
+The stretch row (84 dB) is printed and gates nothing. The ota1 noise row is
+the one row not met, and it stands in signoff/pending (below).
 
-The half-scale and offset rows were not rerun on the schematic of the final
-circuits. On the schematic before the output-short reset, modulator_dc gave
-0.508 and modulator_dc_neg -0.500 at tt, and 30 offset samples gave a mean of
-0.64 mV with 3 sigma of 1.76 mV.
+### SNDR by cause
 
-### Whole modulator, first integrator extracted
+model_sndr runs the model for 65536 clocks with a coherent 2 kHz tone at
+-6 dBFS and splits the in-band noise by cause with extra runs.
 
-| figure | bench | tt | slow_cold | fast_hot | limit |
-|---|---|---|---|---|---|
-| conversion at -0.75, -0.25, 0, 0.25, 0.75 of full scale, abs(mean - level) | modulator_levels | 0.0078, 0.0078, 0, 0.0078, 0 (in level order) | not run | not run | 0.02, tt only |
-| mean at +0.3 V | modulator_dc | 0.508 | 0.500 | 0.508 | 0.48 to 0.52 |
-| mean at -0.3 V | modulator_dc_neg | -0.492 | -0.500 | -0.508 | -0.52 to -0.48 |
-| supply power | modulator_dc | 277.0 uW | 151.0 uW | 515.8 uW | 360 uW at tt |
-| offset, mean and 3 sigma of 30 mismatch samples, folded ota1 (signed off) | integ1_offset | -0.02 mV, 1.04 mV (-1.05 to 1.02 mV) | | | 3 mV |
-| offset, the same on Magic's unfolded ota1 (`signoff sim`, outside CI) | integ1_offset | -0.07 mV, 1.89 mV (-1.96 to 1.83 mV) | | | 3 mV |
+SNDR_TABLE
 
-### Other blocks, schematic, from the same clean-clone run
+The model's SNDR against input level peaks at 81.8 dB (-4 dBFS) at tt,
+82.1 dB (-3 dBFS) at slow_cold and 81.0 dB (-4 dBFS) at fast_hot, and it
+overloads at -1.5, -1.6 and -1.4 dBFS (25-level sweep of model/plots.tcl on
+the parameters of the model_sndr runs of commit 8acdb5c, whose circuits are
+those of this release). The model itself is described in doc/model.rst.
 
-| figure | bench | tt | slow_cold | fast_hot | limit |
-|---|---|---|---|---|---|
-| ota2 DC gain | ota2_ac | 73.0 dB | 73.5 dB | 64.8 dB | 60 dB |
-| ota2 phase margin | ota2_loop | 84.7 deg | 89.5 deg | 77.9 deg | 60 deg |
-| ota2 common-mode loop phase margin | ota2_loop | 70.7 deg | 69.9 deg | 68.9 deg | 45 deg |
-| ota2 slew rate | ota2_loop | 6.4 V/us | 4.1 V/us | 11.4 V/us | |
-| bias start-up | bias_startup | 0.25 us | 0.43 us | 0.23 us | 10 us |
-| non-overlap gap | clkgen_gap | 3.36 ns | 4.65 ns | 2.71 ns | 1 ns |
-| comparator decision for 0.5 mV | comparator_decide | 1.28 ns | 1.97 ns | 0.99 ns | 20 ns |
-
-Every block's shortest bench was also run at seven crossings of process,
-supply, temperature and passives; the table is in doc/crossings.rst. The
-tolerance study of the settling and offset benches is in the design notes.
+![spectrum at tt](doc/model_spectrum_tt.png) ![SNDR against level](doc/model_sndr_level.png)
 
 ### Noise
 
-ota1's in-band noise referred to the modulator input is 17.0 uV at tt and
-20.2 uV at fast_hot (extracted, .noise estimate), against the 13.4 uV that
-quantization and kT/C leave for 80 dB at -6 dBFS. About 88 % of its noise
-power at 1 kHz is flicker of the PMOS input pair. Three attempts at sizing
-(wider pair, larger Miller capacitors with more current, more load
-degeneration) did not meet the target within the power row, so the row
-stays open with its best figure. Chopping the first stage is the remaining
-remedy.
+ota1's in-band noise at the modulator input is referred by
+(Cs1 + Crp)/Cs1, which ota1_ac measures on three clocked copies of the drawn
+sc1 (1.105 to 1.123), and its white part takes the closed phi2 loop's own
+noise bandwidth, integrated on Cs1's right plate (1.32 to 1.36 times
+(pi/2) fc). Up to commit 785cf55 the bench used (Cs1 + Cp)/Cs1, about 1.55,
+and (pi/2) fc. The row misses its 13.4 uV at fast_hot (NOISE_FIGURES).
+Four sizings were tried. The last, a 180/2 um pair with 2.4 pF Miller
+capacitors, drawn and extracted, met the row with 11.64 uV at fast_hot, but
+its settling after slewing rang, and the model's settling law then
+disagreed with the extracted first integrator by 77 % at slow_cold against
+the 25 % of the locked agreement row. ota1 therefore keeps its 60/2 um pair
+and 2 pF, and the noise row stays pending with its best figure. The model
+carries the measured noise, and the SNDR row is met with it. Chopping the
+first stage is the remaining remedy. The design notes give the runs.
+
+### Offset
+
+OFFSET_TEXT
+
+### Offset counter
+
+offset_counter (logic/offset_counter.sv) waits 64 clocks after start, sums
+4096 bits and holds code = ones - 2048 with done high. Its testbench runs
+nine model and counter pairs in test mode, and its reset test drives X on
+every input but rst_n. The stock OpenROAD flow for ihp-sg13g2 at 2.048 MHz,
+with slow and fast Liberty corners and a 5 % derate, routes it without
+violation. COUNTER_TEXT The kit's global density and coverage rules are
+switched off in the flow's DRC, because they judge the chip after its fill
+and not one block; with them on, the routed block gives 15 density and
+coverage errors. doc/offset_counter.rst describes the counter, its
+testbench and its flow.
+
+The transistor-level test-mode run with the counter (`make testmode`, about
+4166 clocks at about 5 s a clock) has not been run whole. A 10-clock start
+of it on commit f5b36f6 ran and stopped as it must, with no done after 8
+clocks.
+
+### Planted faults
+
+| fault | patch | caught by |
+|---|---|---|
+| ota1's Miller capacitors at a quarter, schematic and layout | tests/faults/ota1_miller_quarter.patch | ota1_phase_margin |
+| one Ci1 unit of the sc1 array drawn as a Cs1 unit | tests/faults/sc1_unit_on_cs1.patch | sc1's LVS |
+| ota1's input pair 0.2 um long instead of 2 um, schematic and layout | tests/faults/ota1_pair_short.patch | sndr, through the model |
+| the counter's window typed as 4095 samples | tests/faults/counter_window.patch | counter_bench |
+
+On patched copies outside CI, the short pair gave 77.6, 78.6 and 76.3 dB at
+tt, slow_cold and fast_hot against 80.2, 81.5 and 79.7 dB without it (commit
+1103a54), and the window fault gave 729 failed checks (commit b9b8315).
+FAULT_TEXT
 
 ### CI time
 
-`.ci/run` on a clean clone of commit 16c264d took 37 minutes on 8 cores
-(2216 s) with an empty HOME, against 63 minutes (3786 s) for commit 044159d.
-A second clean-clone run, of 44a8288 (documentation changes only since
-16c264d), took 2232 s and gave the same figures.
-The three drawn cells' configurations take about a minute and the modulator
-configuration the rest. Its eleven whole-modulator runs set the time: the
-three modulator_dc runs took 17 to 18 minutes each with eight runs sharing
-the machine, and the three modulator_dc_neg runs wait for them. In the run
-of 044159d each took about 35 minutes. Two changes came between: ota1's
-extracted fingers are folded, and the modulator benches set abstol to 1 nA
-(both in the design notes). The share of the tolerance was not measured
-apart. For the folding, a 40-clock modulator_dc run at tt took 365 s on
-Magic's netlist and 307 s on the folded one with twelve runs sharing the
-machine, and 230 s against 172 s (5.8 against 4.3 s a clock) with two runs
-and a first version of the folding that used ng. The design notes give
-these runs. The cheaper tolerances of integ1_settle and integ1_offset cut
-those two benches by about 4 and 4.6 times (tolerance table in the design
-notes). About 270 core-minutes of simulation went into this run, so a
-2-core machine would need two to two and a half hours; that was estimated
-from these run times, not run.
+CI_TEXT
 
 ## Layout
 
@@ -186,6 +171,8 @@ unit, and sc1's LVS catches it.
 | sc2 | xschem | Cs2 0.3 pF, Cr2 0.2 pF, Ci2 1.2 pF a side |
 | comparator | xschem | NMOS-input StrongARM latch, matched buffers, NAND set-reset latch that rst forces low |
 | integ2, vigrel | SPICE | the levels above; vigrel adds the top-level wire loads |
+| offset_counter | SystemVerilog | test-mode counter, every register on the falling clk edge |
+| vigrel_model | SystemVerilog | real-number model of the modulator and test mode |
 
 Departures from the plan: ota1's common-mode feedback acts on a share of the
 tail rather than on the loads, because that gives the common-mode loop the
@@ -212,22 +199,29 @@ invert, so each exports its OTA's negative output as the positive state.
 ## Use
 
 ```
-make            # netlists every xschem cell and draws ota1, sc1 and integ1 into build/
-make check      # measurement tests, then signoff run on every configuration in signoff/
-make sim        # the whole modulator at tt: five-level transfer and power
-make plots      # layout pictures in doc/
-make crossings  # each block's shortest bench at the crossings, outside CI
-make spectrum   # transistor-level spectrum, 8192 clocks, hours on one thread
+make                # netlists every xschem cell and draws ota1, sc1 and integ1 into build/
+make check          # tests, then signoff run on every configuration in signoff/
+make sim            # the model at tt with that run's block benches: SNDR and spectrum in build/sim
+make sim-transistor # the whole modulator on transistors at tt: five-level transfer and power
+make plots          # layout, model and circuit pictures in doc/ (gnuplot)
+make datasheet      # the datasheet's row table from the last signoff run
+make crossings      # each block's shortest bench at the crossings, outside CI
+make offset-folding # ota1's offset alone on the folded and on Magic's netlist, outside CI
+make testmode       # transistor-level test mode through the counter, hours on one thread
+make spectrum       # transistor-level spectrum, 8192 clocks, hours on one thread
 ```
 
 CI runs `bash .ci/run`, which calls `make check`.
 
 The tools needed are ngspice 45 with the kit's OSDI models, xschem 3.4, Magic
 8.3 with the kit's technology, Netgen, KLayout with its Python module
-($PYTHON_EXE), Tcl 8.6 with tcltest, GNU make, the IHP SG13G2 kit under
-$PDK_ROOT, and signoff, the project's sign-off command. Only a last line of SIGNOFF PASS from signoff is
-signed off: SIGNOFF OPEN means that every failing item stands in
-signoff/pending. Every package the project uses was served.
+($PYTHON_EXE), Icarus Verilog 13, Yosys, OpenROAD with the stock
+OpenROAD-flow-scripts flow at $FLOW_HOME, Tcl 8.6 with tcltest, GNU make,
+the IHP SG13G2 kit under $PDK_ROOT, and signoff, the project's sign-off
+command. `make plots` also needs gnuplot (Debian's gnuplot-nox), which CI
+does not use. Only a last line of SIGNOFF PASS from signoff is signed off:
+SIGNOFF OPEN means that every failing item stands in signoff/pending. Every
+package the project uses was served.
 
 ## Layout of the repository
 
@@ -236,8 +230,11 @@ signoff/pending. Every package the project uses was served.
 | cells | xschem schematics and symbols of the leaf cells |
 | spice | hand-written levels: integ1, integ2 and the vigrel top |
 | layout | Magic Tcl scripts of ota1, sc1 and integ1, the finger folding of extracted netlists, and the picture script |
-| benches | ngspice testbenches, one for each figure that signoff judges |
-| measure | Tcl measurement code run after the benches |
+| benches | ngspice testbenches, the model and counter testbenches and the command benches |
+| measure | Tcl measurement code run after the benches, and the model's run and analysis |
+| model | the real-number model and its plots |
+| logic | the offset counter |
+| flow | the counter's stock-flow script, configuration and constraints |
 | signoff | configuration, the copy of the locked limits, the pending list |
-| tests | tcltest cases of the measurements and the finger folding, planted faults |
-| doc | design notes, the design review table, the crossing table and the layout pictures |
+| tests | tcltest cases of the measurements, the model, the counter, the finger folding and the datasheet table, and the planted faults |
+| doc | datasheet, design notes, design review table, crossing table, model and counter references, pictures |
