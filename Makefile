@@ -11,7 +11,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PD
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all layout plots sim check test signoff spectrum crossings clean
+.PHONY: all layout plots sim check test signoff spectrum crossings offset-folding clean
 .SECONDARY: build/extracted/ota1.spice
 
 all: $(NETLISTS) build/integ1.spice layout build/reduced/ota1.spice
@@ -77,3 +77,10 @@ crossings: all
 	signoff sim benches/crossings.toml ota1_ac ota1_loop ota2_ac ota2_loop bias_startup clkgen_gap comparator_decide sc1_sample --corner $(CROSSINGS) --out build/crossings
 	signoff sim benches/crossings.toml integ1_settle --corner ff_low_hot,ss_low_hot,ff_high_cold --out build/crossings_settle
 	signoff sim benches/crossings.toml integ1_settle_cm --corner slow_cold --at dvcmota=-0.1,0.1 --out build/crossings_cm
+
+# ota1 alone under mismatch, 200 samples at tt on the folded and on magic's
+# netlist, outside CI; ota1_offset_integ1 gives ota1 the draws that it takes
+# in integ1_offset for the same seed
+offset-folding: all
+	signoff sim benches/folding.toml ota1_offset ota1_offset_integ1 -j 2 --out build/folding/reduced
+	signoff sim benches/folding.toml ota1_offset ota1_offset_integ1 -j 2 --out build/folding/extracted -D ota1_netlist=build/extracted/ota1.spice
