@@ -79,8 +79,8 @@ crossings: all
 	signoff sim benches/crossings.toml integ1_settle_cm --corner slow_cold --at dvcmota=-0.1,0.1 --out build/crossings_cm
 
 # ota1 alone under mismatch, 200 samples at tt on the folded and on magic's
-# netlist, outside CI; ota1_offset_integ1 gives ota1 the draws that it takes
-# in integ1_offset for the same seed
+# netlist, outside CI. ota1_offset_integ1 gives ota1 the draws that it takes
+# in integ1_offset for the same seed.
 offset-folding: all
 	signoff sim benches/folding.toml ota1_offset ota1_offset_integ1 -j 2 --out build/folding/reduced
 	signoff sim benches/folding.toml ota1_offset ota1_offset_integ1 -j 2 --out build/folding/extracted -D ota1_netlist=build/extracted/ota1.spice
