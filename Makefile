@@ -11,7 +11,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PD
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all layout plots layout-plots model-plots sim sim-transistor check test signoff spectrum crossings testmode datasheet clean
+.PHONY: all layout plots layout-plots model-plots sim sim-transistor check test signoff spectrum crossings testmode datasheet offset-folding clean
 .SECONDARY: build/extracted/ota1.spice
 
 all: $(NETLISTS) build/integ1.spice layout build/reduced/ota1.spice
@@ -106,3 +106,10 @@ SHEET_CONFIGS := signoff/vigrel.limits.toml signoff/vigrel.toml signoff/ota1.tom
 datasheet:
 	tclsh measure/datasheet.tcl "$(RUN)" $(wildcard build/signoff/*/spec/values.csv) -- $(SHEET_CONFIGS) > doc/datasheet_figures.rst.new
 	mv doc/datasheet_figures.rst.new doc/datasheet_figures.rst
+
+# ota1 alone under mismatch, 200 samples at tt on the folded and on magic's
+# netlist, outside CI. ota1_offset_integ1 gives ota1 the draws that it takes
+# in integ1_offset for the same seed.
+offset-folding: all
+	signoff sim benches/folding.toml ota1_offset ota1_offset_integ1 -j 2 --out build/folding/reduced
+	signoff sim benches/folding.toml ota1_offset ota1_offset_integ1 -j 2 --out build/folding/extracted -D ota1_netlist=build/extracted/ota1.spice
