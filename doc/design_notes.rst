@@ -480,17 +480,41 @@ sharing the machine (172 s against 230 s for the ng version with two). The
 analog configurations of ota1, sc1 and integ1 still simulate Magic's
 netlist as extracted.
 
-The folding is not neutral under mismatch. With the same 30 seeds at tt,
-integ1_offset gave a mean of -0.02 mV and 3 sigma of 1.04 mV on the folded
-netlist (clean-clone run of 16c264d) and -0.07 mV and 1.89 mV on Magic's
-netlist (`signoff sim` of integ1_offset with 30 samples on the same commit,
-outside CI). The sigmas, 0.35 and 0.63 mV, differ by more than thirty
-samples explain. A check on one device does not account for it: 40 seeds of
-a 5/2 um PMOS with m=12, of twelve separate fingers and of one 60/2 um
-device with ng=12 gave 0.20 %, 0.16 % and 0.19 % sigma of drain current, so
-folding with m, which applies one width and length draw to every finger of
-a group, should give the same or a larger offset. The cause was not found.
-Both figures meet the 3 mV row, and the README gives both.
+With the same 30 seeds at tt, integ1_offset gave a mean of -0.02 mV and
+3 sigma of 1.04 mV on the folded netlist (clean-clone run of 16c264d) and
+-0.07 mV and 1.89 mV on Magic's netlist (`signoff sim` of integ1_offset with
+30 samples on the same commit, outside CI). The sigmas, 0.35 and 0.63 mV,
+were first read as the folding shrinking the spread. They are two different
+sets of chips. ngspice draws each device's mismatch in netlist order, and
+integ1_offset places bias, clkgen and sc1 ahead of ota1, so those blocks take
+the same draws on both netlists for a seed (ngspice's expanded listing at
+seeds 1 and 30001), while ota1, with 27 transistors folded against 121 in
+Magic's netlist, takes other draws. The bench ota1_offset_integ1 holds ota1
+alone in unity differential feedback with the same instances ahead of it,
+so that ota1 gets exactly its integ1_offset draws (77 of 77 and 171 of 171
+devices compared). Runs outside CI on an export of 16c264d, whose ota1 and
+sc1 are those of this release:
+
+* ota1_offset_integ1 over seeds 1 to 30 gave sigmas of 0.319 mV folded and
+  0.570 mV on Magic's netlist. With integ1's offset at 1.10 times ota1's
+  (below), these are the 0.35 and 0.63 mV that integ1_offset gave.
+* Over seeds 1 to 200 the same bench gave 0.440 and 0.443 mV, and ota1_offset
+  0.459 and 0.440 mV. Seeds 1 to 30 were the lowest of six 30-seed blocks on
+  the folded netlist and the highest on Magic's.
+
+On eight seeds run on both netlists of a wider-pair ota1 tried for the noise
+row (commit e8905d5, not landed), integ1_offset came out as -1.10 times
+ota1_offset_integ1 less 0.085 mV, with 0.041 mV rms left over, so sc1 adds
+little to the spread. The gap of the two 30-sample sets is therefore seed
+order and sampling, not sc1 and not the folding: two independent 30-sample
+sets of one population differ by 1.8 times in sigma with a probability of
+about 0.2 %, and these did. On the wider pair, 1200 seeds a netlist gave
+0.305 mV folded and 0.284 mV on Magic's netlist, 7 % wider folded, in the
+direction of the width and length draws that folding applies once to a
+group of fingers. On the landed pair no such difference was seen.
+`make offset-folding` runs both benches with 200 samples on both netlists;
+OFFSET_FOLDING_RUN integ1_offset was not run again with 30 samples on both
+netlists (about 220 core-minutes).
 
 Hold repair of the counter at the buffer limit
 ----------------------------------------------

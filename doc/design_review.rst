@@ -165,8 +165,9 @@ yet.
        halved run, and the two modulator halves run side by side. The
        modulator configuration simulates ota1's extraction with its
        identical fingers folded into instances with m, which gives the same
-       nominal figures with about a quarter fewer device evaluations (its
-       offset spread under mismatch differs, as the design notes record).
+       nominal figures with about a quarter fewer device evaluations. A seed
+       gives ota1 other mismatch draws on the folded netlist, so its offset
+       samples are other chips than on Magic's netlist (D7).
      - The tolerance table in the design notes, and the CI time in the
        README.
    * - D5
@@ -197,8 +198,14 @@ yet.
        from two 30-sample integ1_offset sets (sigma 0.35 and 0.63 mV), while
        200 seeds of ota1 alone gave 0.458 and 0.439 mV.
      - low
-     - D7_FIX
-     - D7_COVER
+     - The two 30-sample sets are different chips: ngspice draws mismatch in
+       netlist order, so for a seed sc1 takes the same draws on both
+       netlists and ota1 other ones. A bench that gives ota1 alone its
+       integ1_offset draws reproduces both sigmas from seeds 1 to 30 (0.319
+       and 0.570 mV, times 1.10) and gives 0.440 and 0.443 mV over 200 seeds.
+       The texts now say so.
+     - ``make offset-folding`` (ota1_offset and ota1_offset_integ1, 200
+       samples on each netlist), and the runs in the design notes.
    * - D8
      - The extracted first integrator overshoots after slewing (23.9 mV at
        54 ns at tt), so the settling law, which approaches from below, missed
