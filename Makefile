@@ -11,7 +11,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PD
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all layout plots layout-plots model-plots sim sim-transistor check test signoff spectrum crossings testmode datasheet clean
+.PHONY: all layout plots layout-plots model-plots circuit-plots sim sim-transistor check test signoff spectrum crossings testmode datasheet clean
 .SECONDARY: build/extracted/ota1.spice
 
 all: $(NETLISTS) build/integ1.spice layout build/reduced/ota1.spice
@@ -38,7 +38,7 @@ build/reduced/%.spice: build/extracted/%.spice layout/reduce.tcl
 	@mkdir -p build/reduced
 	tclsh layout/reduce.tcl $< $@
 
-plots: layout-plots model-plots
+plots: layout-plots model-plots circuit-plots
 
 # layout pictures committed in doc/
 layout-plots: layout
@@ -71,6 +71,14 @@ model-plots: all
 	signoff sim signoff/vigrel.toml model_sndr --corner tt,slow_cold,fast_hot --out build/plots
 	tclsh model/plots.tcl spectra doc $(MODEL_RUNS)/tt $(MODEL_RUNS)/fast_hot
 	tclsh model/plots.tcl sweep doc $(MODEL_RUNS)/tt $(MODEL_RUNS)/slow_cold $(MODEL_RUNS)/fast_hot
+
+# circuit pictures committed in doc/: ota1's open-loop response and integ1's
+# settling of the full-scale packet at the three corners, extracted (gnuplot)
+CIRCUIT_RUNS := build/plots_circuit/spec
+circuit-plots: all
+	signoff sim signoff/vigrel.toml ota1_ac integ1_settle --corner tt,slow_cold,fast_hot -j 2 --out build/plots_circuit
+	tclsh measure/plots.tcl open_loop doc $(CIRCUIT_RUNS)/ota1_ac/tt $(CIRCUIT_RUNS)/ota1_ac/slow_cold $(CIRCUIT_RUNS)/ota1_ac/fast_hot
+	tclsh measure/plots.tcl settling doc $(CIRCUIT_RUNS)/integ1_settle/tt $(CIRCUIT_RUNS)/integ1_settle/slow_cold $(CIRCUIT_RUNS)/integ1_settle/fast_hot
 
 test:
 	tclsh tests/all.tcl

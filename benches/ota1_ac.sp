@@ -113,11 +113,14 @@ xscc inrc inrn vrefp vrefn cmr cmotar spc snc cmr cmr phi1 phi2 sin1 sinb1 low h
 + v(spx)={0.22*vdd} v(snx)={0.22*vdd} v(outp)={vdd/2} v(outn)={vdd/2}
 
 .control
+set wr_singlescale
+set wr_vecnames
 op
 let supply_ua = i(vota)*1e6
 print supply_ua
 
 ac dec 20 1 1g
+wrdata ota1_open_loop.txt v(outp)-v(outn)
 let gain_db = db(ac1.v(outp) - ac1.v(outn))
 meas ac dc_gain_db find gain_db at=1
 meas ac unity when gain_db=0

@@ -1,4 +1,6 @@
-source [file join [file dirname [file dirname [file normalize [info script]]]] measure model.tcl]
+set measure [file join [file dirname [file dirname [file normalize [info script]]]] measure]
+source [file join $measure model.tcl]
+source [file join $measure gnuplot.tcl]
 
 # parameters that model_sndr saved in its run folder
 proc saved_parameters {folder} {
@@ -17,12 +19,6 @@ proc saved_parameters {folder} {
         dict set parameters {*}$line
     }
     return $parameters
-}
-
-proc gnuplot {script} {
-    if {[catch {exec gnuplot << $script 2>@1} message]} {
-        error "gnuplot failed: $message"
-    }
 }
 
 # output spectrum of each run folder, one picture each
