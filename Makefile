@@ -73,10 +73,14 @@ model-plots: all
 	tclsh model/plots.tcl sweep doc $(MODEL_RUNS)/tt $(MODEL_RUNS)/slow_cold $(MODEL_RUNS)/fast_hot
 
 # circuit pictures committed in doc/: ota1's open-loop response and integ1's
-# settling of the full-scale packet at the three corners, extracted (gnuplot)
+# settling of the full-scale packet at the three corners, extracted (gnuplot).
+# signoff sim exits 1 while ota1_ac misses its open noise row, so its status
+# is ignored. The run folder is emptied first, and a run that fails before it
+# writes its data stops the drawing.
 CIRCUIT_RUNS := build/plots_circuit/spec
 circuit-plots: all
-	signoff sim signoff/vigrel.toml ota1_ac integ1_settle --corner tt,slow_cold,fast_hot -j 2 --out build/plots_circuit
+	rm -rf build/plots_circuit
+	-signoff sim signoff/vigrel.toml ota1_ac integ1_settle --corner tt,slow_cold,fast_hot -j 2 --out build/plots_circuit
 	tclsh measure/plots.tcl open_loop doc $(CIRCUIT_RUNS)/ota1_ac/tt $(CIRCUIT_RUNS)/ota1_ac/slow_cold $(CIRCUIT_RUNS)/ota1_ac/fast_hot
 	tclsh measure/plots.tcl settling doc $(CIRCUIT_RUNS)/integ1_settle/tt $(CIRCUIT_RUNS)/integ1_settle/slow_cold $(CIRCUIT_RUNS)/integ1_settle/fast_hot
 
