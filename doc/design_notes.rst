@@ -512,9 +512,12 @@ about 0.2 %, and these did. On the wider pair, 1200 seeds a netlist gave
 0.305 mV folded and 0.284 mV on Magic's netlist, 7 % wider folded, in the
 direction of the width and length draws that folding applies once to a
 group of fingers. On the landed pair no such difference was seen.
-`make offset-folding` runs both benches with 200 samples on both netlists;
-OFFSET_FOLDING_RUN integ1_offset was not run again with 30 samples on both
-netlists (about 220 core-minutes).
+`make offset-folding` runs both benches with 200 samples on both netlists.
+On commit 97ec704 it gave the sigmas of the export of 16c264d again:
+ota1_offset 0.459 mV folded and 0.440 mV on Magic's netlist,
+ota1_offset_integ1 0.440 and 0.443 mV (4 min 17 s on two cores).
+integ1_offset was not run again with 30 samples on both netlists (about 220
+core-minutes).
 
 Hold repair of the counter at the buffer limit
 ----------------------------------------------
