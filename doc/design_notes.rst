@@ -678,14 +678,33 @@ benches and tests run Icarus only.
 Planted model fault stops the step fit
 --------------------------------------
 
-The planted circuit fault for the SNDR row was to be the input pair's length
-typed short, which raises its flicker power by the ratio of the lengths. In
-a copy with the pair at 0.2 um, and again at 0.5 um, in the schematic and
-the layout alike, model_sndr at fast_hot stopped in ota1_loop's post script
-before the model ran: the full-scale step's error changed sign inside the
-fit (0.2 um) or rose above 1e-4 of the step after falling under it
-(0.5 um). With the 0.5 um pair, ota1_loop gave a crossover of 39.8 MHz
-against 18.6 MHz and a phase margin of 79.1 deg against 82.6 deg, and
-ota1_ac 220 nV/rtHz at 1 kHz against 128 nV/rtHz. Why the step's error then
-leaves the fit's assumptions was not traced. A stopped bench is no catch, so
-this fault is not planted, and the model fault stays open.
+The planted circuit fault for the SNDR row is the input pair's length typed
+short, which raises its flicker power by the ratio of the lengths. In a copy
+with the pair at 0.2 um, and again at 0.5 um, in the schematic and the
+layout alike, model_sndr first stopped in ota1_loop's post script before the
+model ran: the full-scale step's error changed sign inside the fit (0.2 um)
+or rose above 1e-4 of the step after falling under it (0.5 um). With the
+0.5 um pair, ota1_loop gave a crossover of 39.8 MHz against 18.6 MHz and a
+phase margin of 79.1 deg against 82.6 deg, and ota1_ac 220 nV/rtHz at 1 kHz
+against 128 nV/rtHz. A stopped bench is no catch.
+
+Cause: the shorter pair has a tenth of the gate capacitance, so the loop is
+faster and its steps ring. The fit window closed where the error first fell
+under 1e-4 of the step and refused any later return, and every fit needed
+one sign through the whole window. A step that crossed zero early in the
+window, or came back above 1e-4 after a zero crossing, had no figures.
+Then the model's intercept checks, which allowed 0 to 10 and -10 to +10,
+stopped at -40 for the post-slew fit at slow_cold.
+
+Fix. The window now closes where the error falls under 1e-4 for good, and
+a step whose error crosses zero inside it is fitted from the largest error
+of its last run of one sign, if that still lies a decade above the low
+band. A step that rings down through the whole window still gives no fit.
+model_sndr settles every packet by the law alone where ota1_loop gives no
+post-slew fit, prints slewed_branch = 0 and says so, and model_agreement
+still needs the fit and fails without it. The model's intercept checks allow
+magnitudes up to 1e6, which an exponential extrapolated to the packet's
+start can reach. With the 0.2 um pair planted, model_sndr gave 77.6, 78.6
+and 76.3 dB at tt, slow_cold and fast_hot against 80.2, 81.5 and 79.7 dB
+without it (`signoff sim` on a patched copy of commit 1103a54), and the
+fault is planted on the sndr row.
