@@ -706,5 +706,5 @@ still needs the fit and fails without it. The model's intercept checks allow
 magnitudes up to 1e6, which an exponential extrapolated to the packet's
 start can reach. With the 0.2 um pair planted, model_sndr gave 77.6, 78.6
 and 76.3 dB at tt, slow_cold and fast_hot against 80.2, 81.5 and 79.7 dB
-without it (`signoff sim` on a patched copy of commit 1103a54), and the
+without it (`signoff sim` on a patched copy of commit 09fd02e), and the
 fault is planted on the sndr row.

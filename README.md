@@ -119,7 +119,7 @@ clocks.
 
 On patched copies outside CI, the short pair gave 77.6, 78.6 and 76.3 dB at
 tt, slow_cold and fast_hot against 80.2, 81.5 and 79.7 dB without it (commit
-1103a54), and the window fault gave 729 failed checks (commit b9b8315).
+09fd02e), and the window fault gave 729 failed checks (commit b9b8315).
 FAULT_TEXT
 
 ### CI time
