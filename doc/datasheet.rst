@@ -163,4 +163,36 @@ LAYOUT_TABLE
 Plots
 -----
 
-PLOTS
+The pictures are drawn by ``make plots`` and committed with their
+generators (model/plots.tcl, measure/plots.tcl and layout/plot.py). Each
+names the commit of the runs that made it.
+
+.. figure:: model_spectrum_tt.png
+
+   Output spectrum of the model at -6 dBFS and 2 kHz, tt (model_sndr,
+   65536 clocks, parameters from the block benches of commit 8acdb5c).
+
+.. figure:: model_spectrum_fast_hot.png
+
+   The same at fast_hot.
+
+.. figure:: model_sndr_level.png
+
+   SNDR of the model against input level at the three corners, with peak
+   SNDR and overload level (25 levels on the parameters of the same runs).
+
+.. figure:: ota1_open_loop.png
+
+   ota1's open-loop differential gain and phase with its integration-phase
+   load at the three corners (ota1_ac, extracted ota1, commit f02574e).
+
+.. figure:: integ1_settling.png
+
+   Error of the first integrator's output against its long-phase value for
+   the full-scale packet during phi2, at the three corners (integ1_settle,
+   extracted ota1 and sc1, commit f02574e).
+
+.. figure:: integ1_layout.png
+
+   Layout of the first integrator: sc1 with its common-centroid capacitor
+   array and switch row, and ota1 mirrored beside it.
