@@ -134,7 +134,67 @@ periodic noise analysis.
 
 .. include:: datasheet_figures.rst
 
-FIGURES_OF_THE_RUN
+The table was generated from the clean-clone ``.ci/run`` of commit 0afbc63
+(2026-12-24). The ota1 noise row is not met at fast_hot, and the stretch SNDR
+row (84 dB) is printed only. A typical value is left out where a row has no
+single tt figure. The block rows at the end (block_phase_margin,
+sample_settling, block_settling) are the drawn cells' own checks with ideal
+sources around them.
+
+SNDR at -6 dBFS (model, same run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - SNDR
+     - 80.25 dB
+     - 81.48 dB
+     - 79.68 dB
+   * - in-band noise and distortion
+     - 20.7 uV
+     - 17.9 uV
+     - 22.1 uV
+   * - quantization within the noisy run
+     - 13.7 uV
+     - 12.4 uV
+     - 11.7 uV
+   * - kT/C of Cs1
+     - 9.3 uV
+     - 7.9 uV
+     - 11.3 uV
+   * - ota1 noise
+     - 12.4 uV
+     - 10.3 uV
+     - 14.9 uV
+   * - peak SNDR (input level)
+     - 81.8 dB (-4 dBFS)
+     - 82.1 dB (-3 dBFS)
+     - 81.0 dB (-4 dBFS)
+   * - overload level
+     - -1.50 dBFS
+     - -1.64 dBFS
+     - -1.43 dBFS
+
+Peak SNDR and overload come from a 25-level sweep of the model on the
+parameters of the model_sndr runs of commit 8acdb5c, whose circuits are
+those of this release.
+
+Power and offset
+~~~~~~~~~~~~~~~~
+
+The modulator draws 277 uW at tt (1.2 V, running, transistors with the
+first integrator extracted). Power is specified at tt only. In the same
+run it drew 151 uW at slow_cold and 516 uW at fast_hot.
+
+The untrimmed input-referred offset of the first integrator over 30
+mismatch samples at tt has a mean of -0.016 mV and 3 sigma of 1.04 mV
+(-1.05 to 1.02 mV). It is the OTA's offset, about 1.1 times ota1's own,
+plus a small switch charge-injection term, and it reads on the offset
+counter as about 3.5 counts at 3 sigma.
 
 Test mode and offset counter
 ----------------------------
@@ -158,7 +218,47 @@ quantization of 4096 samples.
 Drawn cells
 -----------
 
-LAYOUT_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area
+     - DRC
+     - LVS
+   * - ota1
+     - 166.8 x 182.1 um
+     - 30,384 um2
+     - clean
+     - match
+   * - sc1
+     - 139.3 x 350.9 um
+     - 48,876 um2
+     - clean
+     - match
+   * - integ1 (ota1 and sc1)
+     - 319.9 x 401.0 um
+     - 128,373 um2
+     - clean
+     - match
+   * - offset_counter (stock flow, core)
+     - 84.0 x 79.4 um
+     - 6,668 um2
+     - no violation
+     -
+   * - offset_counter (die)
+     - 119.4 x 119.4 um
+     - 14,248 um2
+     -
+     -
+
+The first integrator is drawn in Magic Tcl from the kit's device
+generators. Cs1 and Ci1 of both sides are 250 fF units in a point-symmetric
+array inside a ring of dummy units, and ota1's input pair is interdigitated
+common-centroid in its own n-well. The second integrator, comparator, clock
+generator and bias are delivered as schematics and are not drawn yet. The
+counter's figure counts the kit's DRC deck without its global density and
+coverage rules, which the chip's fill must meet.
 
 Plots
 -----

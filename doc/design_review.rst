@@ -220,7 +220,7 @@ yet.
        it on the bench, but the latter costs 109 uW against the 83 uW left
        under the power row. The model takes the post-slew response that
        ota1_loop fits on a full-scale step, on a copy with the drawn sc1.
-     - model_agreement row (4.6, 1.9 and 22.7 % at tt, slow_cold and
+     - model_agreement row (4.6, 6.7 and 22.7 % at tt, slow_cold and
        fast_hot), ota1_loop's slewed_tau_ns and slewed_intercept, tcltest
        cases of the post-slew branch with hand values.
    * - M1

@@ -17,6 +17,9 @@ namespace eval datasheet {
         bias_startup schematic
         clkgen_gap schematic
         comparator_decide schematic
+        ota1_block_loop {extracted ota1, ideal bias}
+        sc1_sample {extracted sc1}
+        integ1_block {extracted integ1, ideal phases}
     }
 }
 

@@ -47,9 +47,47 @@ run at the same corner inside its own bench.
 
 The table below holds every row of the modulator configuration and of the
 three drawn cells' configurations, with its least and greatest value over
-tt, slow_cold and fast_hot and its value at tt. RESULTS_RUN
+tt, slow_cold and fast_hot and its value at tt. The figures come from the `signoff run` inside `.ci/run` on a clean clone of
+commit 0afbc63 (2026-12-24) with an empty HOME, and the table was written by
+`tclsh measure/datasheet.tcl --markdown` from that run's values. The view
+column says what was simulated: the model, the schematic, the extracted
+ota1 and sc1 with every other block on its schematic, or the whole circuit on
+transistors with the first integrator extracted. A typical value is left
+out (-) where a row has no single tt figure (the offset's 3-sigma bounds and
+the five conversion levels).
 
-RESULTS_TABLE
+| row | min | typ (tt) | max | limit | unit | view | bench |
+|---|---|---|---|---|---|---|---|
+| sndr | 79.68 | 80.25 | 81.48 | at least 78 | dB | model | model_sndr |
+| sndr_stretch | 79.68 | 80.25 | 81.48 | at least 84 (stretch) | dB | model | model_sndr |
+| settling_error | 0.000283 | 0.000283 | 0.002028 | at most 0.02 | % | extracted ota1 and sc1 | integ1_settle |
+| ota1_dc_gain | 64.79 | 69.56 | 70.77 | at least 60 | dB | extracted ota1 | ota1_ac |
+| ota1_phase_margin | 82.58 | 89.4 | 92.32 | at least 60 | deg | extracted ota1 | ota1_loop |
+| bitstream_half_scale | 0.5 | 0.5078 | 0.5078 | at least 0.48 at most 0.52 |  | transistors, first integrator extracted | modulator_dc |
+| offset | -1.052 | - | 1.021 | at least -3 at most 3 | mV | extracted ota1 and sc1 | integ1_offset |
+| power | 277 | 277 | 277 | at most 360 | uW | transistors, first integrator extracted | modulator_dc |
+| model_agreement | 4.612 | 4.612 | 22.68 | at most 25 | % | model against extracted ota1 and sc1 | model_agreement |
+| conversion_typical | 0 | - | 0.007812 | at most 0.02 |  | transistors, first integrator extracted | modulator_levels |
+| bitstream_negative_half_scale | -0.5078 | -0.4922 | -0.4922 | at least -0.52 at most -0.48 |  | transistors, first integrator extracted | modulator_dc_neg |
+| ota2_phase_margin | 77.92 | 84.69 | 89.51 | at least 60 | deg | schematic | ota2_loop |
+| ota2_dc_gain | 64.79 | 72.96 | 73.46 | at least 60 | dB | schematic | ota2_ac |
+| ota1_cm_phase_margin | 61.14 | 66.41 | 70.8 | at least 45 | deg | extracted ota1 | ota1_loop |
+| ota2_cm_phase_margin | 68.95 | 70.68 | 70.68 | at least 45 | deg | schematic | ota2_loop |
+| bias_startup | 0.2283 | 0.2472 | 0.4274 | at most 10 | us | schematic | bias_startup |
+| counter_bench | 0 | 0 | 0 | at most 0 |  | logic, Icarus | counter_bench |
+| counter_reset | 0 | 0 | 0 | at most 0 |  | logic, Icarus | counter_bench |
+| counter_setup_slack | 201.8 | 201.8 | 201.8 | at least 0 | ns | logic, stock flow | counter_flow |
+| counter_hold_slack | 0.131 | 0.131 | 0.131 | at least 0 | ns | logic, stock flow | counter_flow |
+| counter_route | 0 | 0 | 0 | at most 0 |  | logic, stock flow | counter_flow |
+| clock_gap | 2.707 | 3.364 | 4.649 | at least 1 | ns | schematic | clkgen_gap |
+| dac_exclusive | 1 | 1 | 1 | at least 1 |  | schematic | clkgen_gap |
+| reset_idle | 1 | 1 | 1 | at least 1 |  | schematic | clkgen_gap |
+| comparator_decision | 0.9934 | 1.282 | 1.974 | at most 20 | ns | schematic | comparator_decide |
+| comparator_wrong | 0 | 0 | 0 | at most 0 |  | schematic | comparator_decide |
+| ota1_noise | 10.98 | 13.08 | 15.67 | at most 13.4 | uV | extracted ota1 | ota1_ac |
+| block_phase_margin | 69.74 | 83.83 | 91.84 | at least 60 | deg | extracted ota1, ideal bias | ota1_block_loop |
+| sample_settling | 29.52 | 36 | 49.05 | at most 118 | ns | extracted sc1 | sc1_sample |
+| block_settling | 2.02e-06 | 0.000313 | 0.000745 | at most 0.02 | % | extracted integ1, ideal phases | integ1_block |
 
 The stretch row (84 dB) is printed and gates nothing. The ota1 noise row is
 the one row not met, and it stands in signoff/pending (below).
@@ -59,7 +97,20 @@ the one row not met, and it stands in signoff/pending (below).
 model_sndr runs the model for 65536 clocks with a coherent 2 kHz tone at
 -6 dBFS and splits the in-band noise by cause with extra runs.
 
-SNDR_TABLE
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| SNDR at -6 dBFS | 80.25 dB | 81.48 dB | 79.68 dB |
+| in-band noise and distortion | 20.7 uV | 17.9 uV | 22.1 uV |
+| quantization, within the noisy run | 13.7 uV | 12.4 uV | 11.7 uV |
+| kT/C of Cs1 | 9.3 uV | 7.9 uV | 11.3 uV |
+| ota1 noise (.noise estimate) | 12.4 uV | 10.3 uV | 14.9 uV |
+| settling of integrator 1 | 0.0015 uV | 0.088 uV | 8e-8 uV |
+| model against extracted settling, largest disagreement | 4.6 % | 6.7 % | 22.7 % |
+
+These are the model_sndr and model_agreement runs of the same clean-clone
+run. model_agreement compares three cuts of phi2 at each corner, chosen from
+the model for 1e-2 to 1e-4 of the step, and prints the full phase as left
+out with the long phase's drift (5e-7 to 3.4e-6 of the step).
 
 The model's SNDR against input level peaks at 81.8 dB (-4 dBFS) at tt,
 82.1 dB (-3 dBFS) at slow_cold and 81.0 dB (-4 dBFS) at fast_hot, and it
@@ -76,7 +127,8 @@ ota1's in-band noise at the modulator input is referred by
 sc1 (1.105 to 1.123), and its white part takes the closed phi2 loop's own
 noise bandwidth, integrated on Cs1's right plate (1.32 to 1.36 times
 (pi/2) fc). Up to commit 785cf55 the bench used (Cs1 + Cp)/Cs1, about 1.55,
-and (pi/2) fc. The row misses its 13.4 uV at fast_hot (NOISE_FIGURES).
+and (pi/2) fc. The row misses its 13.4 uV at fast_hot (13.08 uV at tt, 10.98 uV at slow_cold and 15.67 uV at fast_hot,
+extracted, in the same clean-clone run).
 Four sizings were tried. The last, a 180/2 um pair with 2.4 pF Miller
 capacitors, drawn and extracted, met the row with 11.64 uV at fast_hot, but
 its settling after slewing rang, and the model's settling law then
@@ -88,7 +140,16 @@ first stage is the remaining remedy. The design notes give the runs.
 
 ### Offset
 
-OFFSET_TEXT
+The first integrator's input-referred offset over 30 mismatch samples at tt
+(integ1_offset, extracted, the same clean-clone run) has a mean of
+-0.016 mV and 3 sigma of 1.04 mV (-1.05 to 1.02 mV), against 3 mV. A
+30-sample run on Magic's unfolded ota1 netlist once gave 3 sigma of 1.89 mV
+(`signoff sim`, commit 16c264d, outside CI). The two sets are different
+chips, not a property of the folding: ngspice draws mismatch in netlist
+order, so a seed gives sc1 the same draws on both netlists and ota1 other
+ones. ota1 alone with its integ1_offset draws reproduces both spreads from
+seeds 1 to 30 and gives sigmas of 0.440 and 0.443 mV over 200 seeds
+(`make offset-folding`, commit 97ec704). The design notes give the runs.
 
 ### Offset counter
 
@@ -97,7 +158,11 @@ offset_counter (logic/offset_counter.sv) waits 64 clocks after start, sums
 nine model and counter pairs in test mode, and its reset test drives X on
 every input but rst_n. The stock OpenROAD flow for ihp-sg13g2 at 2.048 MHz,
 with slow and fast Liberty corners and a 5 % derate, routes it without
-violation. COUNTER_TEXT The kit's global density and coverage rules are
+violation. In the clean-clone run the testbench and the reset test had no
+failure and no unknown output, the worst setup slack was 201.8 ns (slow
+corner), the worst hold slack 0.131 ns (fast corner) and the router and
+the DRC deck reported no violation. The block takes 2,832 um2 of cells in a
+6,668 um2 core (84.0 x 79.4 um) and a 14,248 um2 die. The kit's global density and coverage rules are
 switched off in the flow's DRC, because they judge the chip after its fill
 and not one block; with them on, the routed block gives 15 density and
 coverage errors. doc/offset_counter.rst describes the counter, its
@@ -120,17 +185,27 @@ clocks.
 On patched copies outside CI, the short pair gave 77.6, 78.6 and 76.3 dB at
 tt, slow_cold and fast_hot against 80.2, 81.5 and 79.7 dB without it (commit
 09fd02e), and the window fault gave 729 failed checks (commit b9b8315).
-FAULT_TEXT
+In the clean-clone run signoff planted each on a copy and every one was
+caught (three on the modulator configuration, one on sc1's).
 
 ### CI time
 
-CI_TEXT
+`.ci/run` on a clean clone of commit 0afbc63 took 41 min 20 s (2480 s) on 8
+cores with an empty HOME and ended "161 passed, 0 failed": 157 tcltest
+cases and the four configurations, with SIGNOFF PASS for ota1, sc1 and
+integ1 and SIGNOFF OPEN for vigrel, where the ota1 noise row is the one
+open item. The modulator configuration's spec check took 2212 s, most of it
+the eleven whole-modulator runs, and its faults 157 s. model_sndr takes
+about 1.5 minutes a corner and model_agreement about 2, and the counter's
+flow about 90 s. About 300 core-minutes went into the run, so a 2-core
+machine would need about two and a half hours; that is estimated from this
+run, not run.
 
 ## Layout
 
 Each drawn cell is one Magic Tcl script under layout/, run by `make` with
 the kit's device generators. `make plots` draws the pictures in doc/ from
-the GDS with KLayout. Areas and check results are from the clean-clone run.
+the GDS with KLayout. Areas and check results are from the clean-clone run of 0afbc63.
 
 | cell | size | area | DRC | LVS |
 |---|---|---|---|---|
