@@ -200,6 +200,9 @@ about 1.5 minutes a corner and model_agreement about 2, and the counter's
 flow about 90 s. About 300 core-minutes went into the run, so a 2-core
 machine would need about two and a half hours; that is estimated from this
 run, not run.
+A second clean-clone run, of 83af079 (documentation and the datasheet's
+view names since 0afbc63), took 42 min 38 s, ended the same way and gave
+the same values to the last digit.
 
 ## Layout
 
