@@ -1,5 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root measure agreement.tcl]
+source [file join $root measure model.tcl]
 
 # shares of the step that the cuts aim at, and the drift margin
 set aims {5e-3 1e-3 2e-4}
@@ -24,82 +25,21 @@ proc figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc write_text {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
 }
 
-# One deck in its own folder, run from there so that wrdata lands beside it.
-# ngspice exits 0 after many failures, so its log is searched as well.
-proc run_deck {folder title body} {
-    file mkdir $folder
-    set deck [file join $folder run.sp]
-    write_text $deck "$title\n.include \"[setting SIGNOFF_HEADER]\"\n.include \"[setting SIGNOFF_NETLIST]\"\n$body"
-    set log [file join $folder run.log]
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b $deck > $log 2>@1} message]
-    cd $here
-    if {$failed} {
-        error "[file tail $folder]: ngspice failed: $message"
-    }
-    foreach line [split [read_text $log] \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|simulation\(s\) aborted|failed!} $line]} {
-            error "[file tail $folder]: $line"
-        }
-    }
-}
-
-# "name = value" lines of a text, the last value of each name
-proc read_figures {text} {
-    set figures {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return $figures
-}
-
-proc require {figures names source} {
-    set result {}
-    foreach name $names {
-        if {![dict exists $figures $name]} {
-            error "$source printed no $name"
-        }
-        set value [dict get $figures $name]
-        if {![string is double -strict $value]} {
-            error "$source: $name is not a number: $value"
-        }
-        dict set result $name $value
-    }
-    return $result
-}
-
 # ota1_loop as the sign-off runs it: its deck, then its post script
 proc loop_figures {folder} {
-    set lines [split [read_text [file join $::root benches ota1_loop.sp]] \n]
-    run_deck $folder [lindex $lines 0] [join [lrange $lines 1 end] \n]
-    set ::env(SIGNOFF_DIR) $folder
-    set failed [catch {exec tclsh [file join $::root measure post.tcl] loop 2>@1} output]
-    if {$failed} {
-        error "ota1_loop post: $output"
-    }
-    set figures [dict merge [read_figures [read_text [file join $folder run.log]]] [read_figures $output]]
-    require $figures {decay_tau_ns decay_intercept slew_v_per_us kick_share slewed_tau_ns slewed_intercept} ota1_loop
+    set figures [dict merge [model::bench_deck ota1_loop $folder] [model::run_post ota1_loop loop $folder]]
+    model::require_names $figures ota1_loop {decay_tau_ns decay_intercept slew_v_per_us kick_share slewed_tau_ns slewed_intercept}
 }
 
 # integ1_settle's circuit with its own control section left out
 proc integ1_circuit {} {
-    set text [read_text [file join $::root benches integ1_settle.sp]]
+    set text [model::read_text [file join $::root benches integ1_settle.sp]]
     set lines [split $text \n]
     set body {}
     foreach line [lrange $lines 1 end] {
@@ -132,7 +72,7 @@ proc integ1_runs {folder lows} {
         incr k
     }
     append control ".endc\n.end\n"
-    run_deck $folder "first integrator with its integration phase cut short" "[integ1_circuit]\n$control"
+    model::run_deck $folder "first integrator with its integration phase cut short" "[integ1_circuit]\n$control"
     set runs {}
     for {set k 0} {$k < [llength $lows]} {incr k} {
         lappend runs [agreement::phase [wrdata::read [file join $folder phase_$k.txt] 6]]
@@ -178,7 +118,7 @@ proc main {} {
     set reference [number SIGNOFF_VREF]
     set tclk 488.28125e-9
 
-    set loop [loop_figures [file join $folder ota1_loop]]
+    set loop [loop_figures $folder]
     foreach name [dict keys $loop] {
         figure loop_$name [dict get $loop $name]
     }

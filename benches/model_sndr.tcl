@@ -11,59 +11,6 @@ proc figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-# A block deck with the corner's models and cells, one ngspice at a time,
-# in its own folder because decks write their tables there. ngspice exits 0
-# after most failures, so its log is searched as well.
-proc run_deck {name header netlist folder} {
-    set channel [open [file join $model::root benches $name.sp] r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set folder [file join $folder $name]
-    file mkdir $folder
-    set deck [file join $folder run.sp]
-    set channel [open $deck w]
-    puts $channel [lindex $lines 0]
-    puts $channel ".include \"$header\""
-    puts $channel ".include \"$netlist\""
-    puts $channel [join [lrange $lines 1 end] \n]
-    close $channel
-
-    set log [file join $folder run.log]
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b $deck > $log 2>@1} message]
-    cd $here
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    if {$failed} {
-        error "$name: ngspice failed: $message"
-    }
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|simulation\(s\) aborted|failed!} $line]} {
-            error "$name: $line"
-        }
-    }
-    return [model::read_figures $text]
-}
-
-# the bench's post script on the tables that its deck wrote
-proc run_post {name arguments folder} {
-    set saved [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
-    set ::env(SIGNOFF_DIR) [file join $folder $name]
-    set failed [catch {exec [info nameofexecutable] [file join $model::root measure post.tcl] {*}$arguments 2>@1} text]
-    set ::env(SIGNOFF_DIR) $saved
-    if {$failed} {
-        error "$name: post.tcl $arguments failed: $text"
-    }
-    foreach line [split $text \n] {
-        if {[string match note:* $line]} {
-            puts "$name $line"
-        }
-    }
-    return [model::read_figures $text]
-}
-
 proc main {arguments} {
     set options {--clocks 65536 --level -6}
     foreach {name value} $arguments {
@@ -89,9 +36,9 @@ proc main {arguments} {
     # block benches
     set figures {}
     foreach name {ota1_ac ota1_loop ota2_ac model_phases} {
-        dict set figures $name [run_deck $name $header $netlist $folder]
+        dict set figures $name [model::bench_deck $name $folder]
     }
-    dict set figures ota1_loop [dict merge [dict get $figures ota1_loop] [run_post ota1_loop loop $folder]]
+    dict set figures ota1_loop [dict merge [dict get $figures ota1_loop] [model::run_post ota1_loop loop $folder]]
 
     # capacitors of sc1 and sc2
     lassign [model::cap_constants $header] area perimeter

@@ -15,6 +15,76 @@ namespace eval model {
     }
 }
 
+proc model::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+proc model::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# A deck with the corner's models and cells in its own folder, run from
+# there because decks write their tables beside them. ngspice exits 0 after
+# most failures, so its log is searched as well. Returns the log's figures.
+proc model::run_deck {folder title body} {
+    file mkdir $folder
+    set deck [file join $folder run.sp]
+    set channel [open $deck w]
+    puts $channel $title
+    puts $channel ".include \"[environment SIGNOFF_HEADER]\""
+    puts $channel ".include \"[environment SIGNOFF_NETLIST]\""
+    puts $channel $body
+    close $channel
+
+    set log [file join $folder run.log]
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $deck > $log 2>@1} message]
+    cd $here
+    if {$failed} {
+        error "[file tail $folder]: ngspice failed: $message"
+    }
+    set text [read_text $log]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|simulation\(s\) aborted|failed!} $line]} {
+            error "[file tail $folder]: $line"
+        }
+    }
+    read_figures $text
+}
+
+# One of the project's bench decks, in folder/NAME
+proc model::bench_deck {name folder} {
+    variable root
+    set lines [split [read_text [file join $root benches $name.sp]] \n]
+    run_deck [file join $folder $name] [lindex $lines 0] [join [lrange $lines 1 end] \n]
+}
+
+# The bench's post script on the tables that its deck wrote in folder/NAME;
+# its notes are passed on
+proc model::run_post {name arguments folder} {
+    variable root
+    set saved [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
+    set ::env(SIGNOFF_DIR) [file join $folder $name]
+    set failed [catch {exec [info nameofexecutable] [file join $root measure post.tcl] {*}$arguments 2>@1} text]
+    set ::env(SIGNOFF_DIR) $saved
+    if {$failed} {
+        error "$name: post.tcl $arguments failed: $text"
+    }
+    foreach line [split $text \n] {
+        if {[string match note:* $line]} {
+            puts "$name $line"
+        }
+    }
+    read_figures $text
+}
+
 # "name = value" lines of a log, the last value of each name
 proc model::read_figures {text} {
     set figures {}
