@@ -279,6 +279,23 @@ as its best figure on the landed circuit. Chopping the first stage remains
 the remedy, and with it the post-slew response of the chopped OTA would
 have to be measured again.
 
+Bring-up of the referral runs in ota1_ac
+----------------------------------------
+
+The first runs of the three clocked sc1 copies in ota1_ac stopped in three
+ways. The transient's operating point failed, because the phases started at
+0 V, which left Cs1's right plate floating between two open switches. Fix:
+phi1 and its delayed copy start high, as they do under reset. The time step
+then collapsed at the falling edges of the DAC phase, on the ideal sources
+that held the summing nodes and the inputs. Fix: 10 ohm on the summing-node
+sources and 50 ohm on the others, which the measured charge does not see,
+and 1 ns edges. Last, the lines that multiply the noise by the referral
+could not reach the transient's vector after later analyses, and the
+original lines that named the second and third AC plots by number (ac2,
+ac3) broke once another analysis was added before them. Fix: the noise
+parts and the referral are kept in ngspice variables, and each AC result is
+read from the current plot right after its analysis.
+
 Tolerances of the settling and offset benches
 ---------------------------------------------
 
