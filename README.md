@@ -203,6 +203,8 @@ run, not run.
 A second clean-clone run, of 83af079 (documentation and the datasheet's
 view names since 0afbc63), took 42 min 38 s, ended the same way and gave
 the same values to the last digit.
+A third, of 0f68390 (the two model benches sharing one deck runner), took
+43 min 4 s, ended "161 passed, 0 failed" and gave the same values.
 
 ## Layout
 
