@@ -57,7 +57,7 @@ build/%.spice: cells/%.sch cells/%.sym xschemrc
 # and output spectrum in build/sim
 sim: all
 	signoff sim signoff/vigrel.toml model_sndr --corner tt --out build/sim
-	tclsh model/plots.tcl spectra build/sim build/sim/spec/model_sndr/tt
+	tclsh model/plots.tcl sim build/sim build/sim/spec/model_sndr/tt
 
 # the whole modulator on transistors at tt: five-level transfer and power
 sim-transistor: all

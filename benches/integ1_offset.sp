@@ -9,10 +9,11 @@ first integrator input-referred offset in test mode, y alternating
 .param release = {0.1*tclk}
 .param testmode = 1
 
-* the input is left at mid-supply; test mode samples vcm instead
-vinp inp_source 0 {vdd/2}
+* full-scale input, which test mode must shut out: any share of it that
+* reaches Cs1 shows as offset
+vinp inp_source 0 {vdd/2 + 0.3}
 rinp inp_source vinp 1k
-vinn inn_source 0 {vdd/2}
+vinn inn_source 0 {vdd/2 - 0.3}
 rinn inn_source vinn 1k
 
 * y toggles each clock just after the strobe, so the reference cancels over pairs
@@ -42,7 +43,9 @@ xloadn v1n vcm vcmota p1 p1d p1db p2 p2d p2db vdd 0 sample_load
 * a 1 Tohm and 0.1 fF shunt on every node gives the thermal nodes of the kit's
 * resistors a defined path; both lie far below any real leakage or wire load
 .options method=trap reltol=1e-4 vntol=1n chgtol=1e-16 rshunt=1e12 cshunt=1e-16
-.csparam tstop = {33.2*tclk}
+* eight drift clocks: the drift of each clock pair stays within 1.5 % of
+* the 32-clock fit from the first pair on
+.csparam tstop = {9.2*tclk}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -66,8 +66,8 @@ proc settling::held_values {columns} {
 # when the count is odd.
 proc settling::drift {values} {
     set count [llength $values]
-    if {$count < 32} {
-        error "$count clocks, 32 needed"
+    if {$count < 8} {
+        error "$count clocks, 8 needed"
     }
     if {$count % 2} {
         set values [lrange $values 1 end]

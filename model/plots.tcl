@@ -21,21 +21,31 @@ proc saved_parameters {folder} {
     return $parameters
 }
 
+# spectrum file and SNDR that model_sndr left in a run folder
+proc spectrum_run {folder} {
+    set data [file join $folder spectrum.txt]
+    if {![file isfile $data]} {
+        error "no $data"
+    }
+    set log [file join $folder command.log]
+    if {![file isfile $log]} {
+        error "no $log"
+    }
+    set sndr ""
+    set channel [open $log r]
+    regexp -line {^sndr_db = (\S+)} [read $channel] -> sndr
+    close $channel
+    if {![string is double -strict $sndr]} {
+        error "$log holds no sndr_db"
+    }
+    list $data $sndr
+}
+
 # output spectrum of each run folder, one picture each
 proc spectra {output folders} {
     foreach folder $folders {
         set corner [file tail $folder]
-        set data [file join $folder spectrum.txt]
-        if {![file isfile $data]} {
-            error "no $data"
-        }
-        set sndr ""
-        set channel [open [file join $folder command.log] r]
-        regexp -line {^sndr_db = (\S+)} [read $channel] -> sndr
-        close $channel
-        if {$sndr eq ""} {
-            error "[file join $folder command.log] holds no sndr_db"
-        }
+        lassign [spectrum_run $folder] data sndr
         set png [file join $output model_spectrum_$corner.png]
         gnuplot [string map [list @DATA@ $data @PNG@ $png @CORNER@ $corner @SNDR@ [format %.1f $sndr]] {
             set terminal pngcairo size 640,400 font ",10" noenhanced
@@ -123,11 +133,25 @@ proc sweep {output folders} {
     puts "wrote $png"
 }
 
+# the picture step of make sim: the SNDR and the spectrum file are the
+# results, so a machine without gnuplot gets them named and no picture
+proc sim {output folders} {
+    if {[auto_execok gnuplot] ne ""} {
+        spectra $output $folders
+        return
+    }
+    foreach folder $folders {
+        lassign [spectrum_run $folder] data sndr
+        puts "no picture: gnuplot is not installed (Debian package gnuplot-nox)"
+        puts "SNDR [format %.2f $sndr] dB at [file tail $folder], spectrum in $data"
+    }
+}
+
 proc main {arguments} {
     lassign $arguments kind output
     set folders [lrange $arguments 2 end]
-    if {$kind ni {spectra sweep} || $output eq "" || [llength $folders] == 0} {
-        error "usage: plots.tcl spectra|sweep OUTPUT_FOLDER RUN_FOLDER..."
+    if {$kind ni {spectra sweep sim} || $output eq "" || [llength $folders] == 0} {
+        error "usage: plots.tcl spectra|sweep|sim OUTPUT_FOLDER RUN_FOLDER..."
     }
     file mkdir $output
     $kind $output $folders

@@ -489,10 +489,16 @@ test offset-3 {positive drift, y starting low} -body {
     near [lindex [settling::offset $columns [expr {1.0 / 3.0}]] 0] 0.15 1e-9
 } -result 1
 
-test offset-4 {31 clocks fail} -body {
-    set columns [wrdata::read [offset_file [file join [scratch_dir offset4] offset.txt] 31 2e-5 0.2 1] 3]
+test offset-4 {7 clocks fail} -body {
+    set columns [wrdata::read [offset_file [file join [scratch_dir offset4] offset.txt] 7 2e-5 0.2 1] 3]
     settling::offset $columns [expr {1.0 / 3.0}]
-} -returnCodes error -result {31 clocks, 32 needed}
+} -returnCodes error -result {7 clocks, 8 needed}
+
+test offset-5 {8 clocks, the bench's record, negative drift with y starting low} -body {
+    set columns [wrdata::read [offset_file [file join [scratch_dir offset5] offset.txt] 8 -4e-5 0.2 -1] 3]
+    lassign [settling::offset $columns [expr {1.0 / 3.0}]] offset drift
+    list [near $offset -0.12 1e-9] [near $drift -40.0 1e-6]
+} -result {1 1}
 
 test post-12 {offset kind with a1 from the run settings} -body {
     set dir [scratch_dir post12]
