@@ -30,7 +30,9 @@ xsan left p1d v1 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xsap left p1db v1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 xsbn left p2d vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xsbp left p2db vcm vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-xcs right left cap_cmim w=14.1u l=14.1u m=1
+xcs1 right left cap_cmim w=8.12u l=8.12u m=1
+xcs2 right left cap_cmim w=8.12u l=8.12u m=1
+xcs3 right left cap_cmim w=8.12u l=8.12u m=1
 xra right p1 vcmota vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xrb right p2 vcmota vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 .ends sample_load

@@ -29,12 +29,26 @@ xsrn ref vdd lr vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xsrp ref vss lr vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 xscn vcm vss lr vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xscp vcm vdd lr vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-xcs rp ls cap_cmim w=14.1u l=14.1u m=1
-xcr rp lr cap_cmim w=11.5u l=11.5u m=1
+xcs1 rp ls cap_cmim w=8.12u l=8.12u m=1
+xcs2 rp ls cap_cmim w=8.12u l=8.12u m=1
+xcs3 rp ls cap_cmim w=8.12u l=8.12u m=1
+xcr1 rp lr cap_cmim w=8.12u l=8.12u m=1
+xcr2 rp lr cap_cmim w=8.12u l=8.12u m=1
 xs2 rp vdd sp vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xs1 rp vss vcmota vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xsz sp vss vcmota vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xci sp out cap_cmim w=28.25u l=28.25u m=1
+xci1 sp out cap_cmim w=8.12u l=8.12u m=1
+xci2 sp out cap_cmim w=8.12u l=8.12u m=1
+xci3 sp out cap_cmim w=8.12u l=8.12u m=1
+xci4 sp out cap_cmim w=8.12u l=8.12u m=1
+xci5 sp out cap_cmim w=8.12u l=8.12u m=1
+xci6 sp out cap_cmim w=8.12u l=8.12u m=1
+xci7 sp out cap_cmim w=8.12u l=8.12u m=1
+xci8 sp out cap_cmim w=8.12u l=8.12u m=1
+xci9 sp out cap_cmim w=8.12u l=8.12u m=1
+xci10 sp out cap_cmim w=8.12u l=8.12u m=1
+xci11 sp out cap_cmim w=8.12u l=8.12u m=1
+xci12 sp out cap_cmim w=8.12u l=8.12u m=1
 xszn out vss vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xszp out vdd vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 .ends
