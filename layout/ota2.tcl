@@ -1,0 +1,457 @@
+# device sizes in um, per finger where a device has fingers
+set pair_w 5;      set pair_l 2;   set pair_units 4
+set load_w 4;      set load_l 4
+set casc_w 4;      set casc_l 0.5
+set mirror_w 10;   set mirror_l 2
+set cmfbp_w 5;     set cmfbp_l 1
+set out_w 9;       set out_l 3
+set tailref_w 2;   set tailref_l 1
+set cmpair_w 2;    set cmpair_l 0.5
+set diode_w 4;     set diode_l 4
+set cascref_w 8;   set cascref_l 0.5
+set cc_side 25.8;  set cs_side 8.2
+set rz_w 1;        set rz_l 75;       set rz_segments 2
+set rn3_w 0.5;     set rn3_l 140;     set rn3_segments 2
+
+# segment length sets the field's height, which is matched to the bands
+set rsense_w 0.5;  set rsense_l 3840; set rsense_segments 32
+
+set track_pitch 0.9
+set strap_pitch 1.2
+
+if {[file exists ota2.mag]} { file delete ota2.mag }
+load ota2
+units microns
+snap internal
+box values 0 0 0 0
+
+set hooks {}
+set straps {}
+
+proc on_grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# m2 stub from a terminal to its track
+proc hook {net x yterm ytrack} {
+    global hooks
+    rect metal2 [expr {$x - 0.15}] [expr {min($yterm, $ytrack) - 0.15}] \
+        [expr {$x + 0.15}] [expr {max($yterm, $ytrack) + 0.15}]
+    square via2 $x $ytrack 0.4
+    lappend hooks [list metal3 $net $ytrack $x]
+}
+
+proc ring {diff cont x1 y1 x2 y2} {
+    foreach side [list [list $x1 $y1 $x2 [expr {$y1 + 0.5}]] \
+                      [list $x1 [expr {$y2 - 0.5}] $x2 $y2] \
+                      [list $x1 $y1 [expr {$x1 + 0.5}] $y2] \
+                      [list [expr {$x2 - 0.5}] $y1 $x2 $y2]] {
+        lassign $side a b c d
+        rect $diff $a $b $c $d
+        rect $cont [expr {$a + 0.08}] [expr {$b + 0.08}] [expr {$c - 0.08}] [expr {$d - 0.08}]
+    }
+}
+
+proc ring_hook {net x y} {
+    global hooks
+    square via1 $x $y 0.4
+    square via2 $x $y 0.4
+    lappend hooks [list metal3 $net $y $x]
+}
+
+# the p side's straps run left of the bands and the n side's right of them
+proc strap_side {net} {
+    global straps axis
+    if {[lindex [dict get $straps $net] 0] < $axis} { return left }
+    return right
+}
+
+proc group_width {type group} {
+    lassign $group w l gates
+    set ends [expr {$type eq "pmos" ? 0.92 : 0.3}]
+    return [expr {[llength $gates] * ($l + 0.38) + $ends}]
+}
+
+proc band_width {type groups} {
+    set margin [expr {$type eq "pmos" ? 2.3 : 0.5}]
+    set width [expr {2 * $margin + 1.0}]
+    foreach group $groups {
+        set width [expr {$width + [group_width $type $group] + 1.0}]
+    }
+    return $width
+}
+
+# a row of devices with source/drain tracks below and gate tracks above,
+# in a substrate ring, pmos with a bulk ring and n-well inside it; each
+# row is centred on the block's axis
+proc band {name type bulk y0 sdnets gatenets groups} {
+    global track_pitch axis
+    set margin [expr {$type eq "pmos" ? 2.3 : 0.5}]
+    set x0 [expr {$axis - [band_width $type $groups] / 2.0}]
+    set sdtrack {}
+    set y [expr {$y0 + $margin + 0.9}]
+    foreach net $sdnets {
+        dict set sdtrack $net $y
+        set y [expr {$y + $track_pitch}]
+    }
+    set dbot [expr {$y + 0.6}]
+    set wmax 0
+    foreach group $groups { set wmax [expr {max($wmax, [lindex $group 0])}] }
+    set y [expr {$dbot + $wmax + 1.1}]
+    set gtrack {}
+    foreach net $gatenets {
+        dict set gtrack $net $y
+        set y [expr {$y + $track_pitch}]
+    }
+    set ytop [expr {$y - $track_pitch + 0.8}]
+
+    set x [expr {$x0 + $margin + 1.0}]
+    set index 0
+    foreach group $groups {
+        lassign $group w l gates stripes
+        set nf [llength $gates]
+        set below [expr {$type eq "pmos" ? 0.31 : 0.18}]
+        box values [on_grid $x] [on_grid [expr {$dbot - $below}]] [on_grid $x] [on_grid [expr {$dbot - $below}]]
+        set inst ${name}_$index
+        magic::gencell sg13g2::sg13_lv_$type $inst w $w l $l nf $nf botc 0
+        select cell $inst
+        lassign [select bbox] bx1 by1 bx2 by2
+        select clear
+        set cx [expr {($bx1 + $bx2) / 2.0}]
+        set dtop [expr {$by2 - 0.37}]
+        set pitch [expr {$l + 0.38}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set xs [expr {$cx + ($k - $nf / 2.0) * $pitch}]
+            hook [lindex $stripes $k] $xs [expr {$dtop - $w + 0.3}] [dict get $sdtrack [lindex $stripes $k]]
+        }
+        for {set k 0} {$k < $nf} {incr k} {
+            set xg [expr {$cx + ($k - $nf / 2.0 + 0.5) * $pitch}]
+            hook [lindex $gates $k] $xg [expr {$dtop + 0.22}] [dict get $gtrack [lindex $gates $k]]
+        }
+        set x [expr {$bx2 + 1.0}]
+        incr index
+    }
+    set x1 $x0
+    set x2 [expr {$x + $margin}]
+    set y2 [expr {$ytop + $margin}]
+
+    ring psd psc $x1 $y0 $x2 $y2
+    ring_hook vss [expr {$x1 + 0.25}] [expr {$y0 + 0.25}]
+    if {$type eq "pmos"} {
+        ring nsd nsc [expr {$x1 + 1.8}] [expr {$y0 + 1.8}] [expr {$x2 - 1.8}] [expr {$y2 - 1.8}]
+        rect nwell [expr {$x1 + 1.4}] [expr {$y0 + 1.4}] [expr {$x2 - 1.4}] [expr {$y2 - 1.4}]
+        if {[strap_side $bulk] eq "left"} {
+            ring_hook $bulk [expr {$x1 + 2.05}] [expr {$y0 + 2.05}]
+        } else {
+            ring_hook $bulk [expr {$x2 - 2.05}] [expr {$y0 + 2.05}]
+        }
+    }
+    return $y2
+}
+
+# units of two fingers: source, drain, source
+proc finger_units {pattern nets gate source} {
+    set gates {}
+    set stripes {}
+    foreach u $pattern {
+        lappend gates [lindex $gate $u] [lindex $gate $u]
+        lappend stripes [lindex $nets $u] $source
+    }
+    return [list $gates $stripes]
+}
+
+# a b b a a b ..., common-centroid for an even count
+proc interleave {count a b} {
+    set order {}
+    for {set i 0} {$i < $count} {incr i} {
+        if {$i % 2 == 0} { lappend order $a $b } else { lappend order $b $a }
+    }
+    return $order
+}
+
+proc pair_row {pattern drains gates source bulk} {
+    lassign [finger_units $pattern $drains $gates $source] g s
+    return [list [concat $bulk $g $bulk] [concat $bulk $source $s $bulk]]
+}
+
+# band contents, bottom to top
+set loads [list \
+    [list $load_w $load_l {vss} {vss vss}] \
+    [list $load_w $load_l {nb nb} {vss xla vss}] \
+    [list $load_w $load_l {nb nb} {vss xlb vss}] \
+    [list $load_w $load_l {vss} {vss vss}]]
+
+set cascodes [list \
+    [list $casc_w $casc_l {vss} {vss vss}] \
+    [list $casc_w $casc_l {vc vc} {xla xa xla}] \
+    [list $casc_w $casc_l {vc vc} {xlb xb xlb}] \
+    [list $casc_w $casc_l {vss} {vss vss}]]
+
+set second [list \
+    [list $diode_w $diode_l {nb} {nb vss}] \
+    [list $cmpair_w $cmpair_l {cms vocm} {cmc ct cmd}] \
+    [list $out_w $out_l {xa xb} {outp vss outn}] \
+    [list $tailref_w $tailref_l {nc nc nc} {nc vss ct vss}] \
+    [list $cascref_w $cascref_l {vc} {vc vcr}]]
+
+lassign [pair_row [interleave $pair_units 0 1] {xa xb} {inp inn} tail tail] gates stripes
+set pair [list [list $pair_w $pair_l $gates $stripes]]
+
+# mb4, mb1, mt1 and mb2 in one row of shared sources, mb3 alone, then
+# the cmfb diodes either side of mt2
+set mirrors [list \
+    [list $mirror_w $mirror_l [lrepeat 6 ibias] {vc vdd ibias vdd tail vdd nb}] \
+    [list $mirror_w $mirror_l {ibias} {vdd nc}] \
+    [list $cmfbp_w $cmfbp_l {cmc cmc cmc cmd} {cmc vdd tail vdd cmd}]]
+
+lassign [pair_row {0 1 1 0} {outp outn} {ibias ibias} vdd vdd] gates stripes
+set outputs [list [list $mirror_w $mirror_l $gates $stripes]]
+
+# strap channels, outer to inner on the left and inner to outer on the
+# right, so that each p-side net faces its n-side twin
+set left_straps {outp za xa xla cms vss tail nb vc vcr}
+set right_straps {cmd cmc nc ibias vdd cms xlb xb zb outn}
+
+# resistor field geometry
+set segment_l [expr {double($rsense_l) / $rsense_segments}]
+set lower {cms outp xa za vss vcr}
+set row {cms 0 outp 1 outn 1 xa 2 xb 2 za 3 zb 3 vss 4 vcr 5}
+set rbase 2.0
+set rstart [expr {$rbase + [llength $lower] * 1.2 + 1.0}]
+
+# x plan: rn3, rsa and rza, left straps, bands, right straps, rzb and rsb
+proc series_width {w segments} { return [expr {$segments * ($w + 0.7) - 0.7}] }
+set x_left_straps [expr {1.0 + [series_width $rn3_w $rn3_segments] + 1.0 \
+    + [series_width $rsense_w $rsense_segments] + 1.0 \
+    + [series_width $rz_w $rz_segments] + 2.0}]
+set x $x_left_straps
+foreach net $left_straps {
+    dict lappend straps $net $x
+    set x [expr {$x + $strap_pitch}]
+}
+set bands_width 0
+foreach {type groups} [list nmos $loads nmos $cascodes nmos $second pmos $pair pmos $mirrors pmos $outputs] {
+    set bands_width [expr {max($bands_width, [band_width $type $groups])}]
+}
+set axis [expr {$x - $strap_pitch + 2.0 + $bands_width / 2.0}]
+set x [expr {$axis + $bands_width / 2.0 + 2.0}]
+foreach net $right_straps {
+    dict lappend straps $net $x
+    set x [expr {$x + $strap_pitch}]
+}
+set x_right_field [expr {$x - $strap_pitch + 2.0}]
+
+# bands
+set gap 2.0
+set y 0
+set y [band loads nmos vss $y {vss xla xlb} {vss nb} $loads]
+set y [band cascodes nmos vss [expr {$y + $gap}] {vss xla xa xlb xb} {vss vc} $cascodes]
+set y [band second nmos vss [expr {$y + $gap}] {vss nb cmc ct cmd outp outn nc vc vcr} \
+    {nb cms vocm xa xb nc vc} $second]
+set y [band pair pmos tail [expr {$y + $gap}] {tail xa xb} {inp inn tail} $pair]
+set y [band mirrors pmos vdd [expr {$y + $gap}] {vdd vc ibias tail nb nc cmc cmd} \
+    {ibias cmc cmd} $mirrors]
+set y [band outputs pmos vdd [expr {$y + $gap}] {vdd outp outn} {ibias vdd} $outputs]
+set top $y
+
+# resistors, vertical segments in series, both ends hooked down to the
+# m5 tracks below the field
+proc resistor {name w l x y} {
+    box values [on_grid $x] [on_grid $y] [on_grid $x] [on_grid $y]
+    magic::gencell sg13g2::rppd $name w $w l $l bar 0 guard 0
+    select cell $name
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {$y1 + 0.15}] [expr {$y2 - 0.15}] $x2]
+}
+
+proc stack_hook {net x yterm ytrack} {
+    global hooks
+    rect metal2 [expr {$x - 0.18}] [expr {min($yterm, $ytrack) - 0.18}] \
+        [expr {$x + 0.18}] [expr {max($yterm, $ytrack) + 0.18}]
+    square via2 $x $ytrack 0.4
+    square via3 $x $ytrack 0.4
+    square via4 $x $ytrack 0.4
+    lappend hooks [list metal5 $net $ytrack $x]
+}
+
+proc track_y {net} {
+    global rbase row
+    return [expr {$rbase + [dict get $row $net] * 1.2}]
+}
+
+proc serpentine {name w l segments a b x} {
+    global rstart
+    set ends {}
+    for {set i 0} {$i < $segments} {incr i} {
+        lassign [resistor ${name}_$i $w [expr {double($l) / $segments}] $x $rstart] xc yb yt x2
+        lappend ends [list $xc $yb $yt]
+        set x [expr {$x2 + 0.7}]
+    }
+    for {set i 0} {$i < $segments - 1} {incr i} {
+        lassign [lindex $ends $i] x1 y1 y2
+        set x2 [lindex $ends [expr {$i + 1}] 0]
+        set ye [expr {$i % 2 == 0 ? $y2 : $y1}]
+        rect metal2 [expr {$x1 - 0.18}] [expr {$ye - 0.18}] [expr {$x2 + 0.18}] [expr {$ye + 0.18}]
+    }
+    lassign [lindex $ends 0] xc yb
+    stack_hook $a $xc $yb [track_y $a]
+    lassign [lindex $ends end] xc yb
+    stack_hook $b $xc $yb [track_y $b]
+    return [expr {$x - 0.7 + 1.0}]
+}
+
+set x 1.0
+set x [serpentine rn3 $rn3_w $rn3_l $rn3_segments vss vcr $x]
+set x [serpentine rsa $rsense_w $rsense_l $rsense_segments outp cms $x]
+set x [serpentine rza $rz_w $rz_l $rz_segments za xa $x]
+set x $x_right_field
+set x [serpentine rzb $rz_w $rz_l $rz_segments xb zb $x]
+set x [serpentine rsb $rsense_w $rsense_l $rsense_segments cms outn $x]
+set top [expr {max($top, $rstart + $segment_l + 1.0)}]
+
+# capacitors over their own side's sense resistor, top plate out on m6,
+# bottom plate on an m5 tab, both to the straps beside the field
+proc capacitor {name side top bottom edge y} {
+    global hooks straps
+    set strap_top [lindex [dict get $straps $top] 0]
+    set strap_bottom [lindex [dict get $straps $bottom] 0]
+    set to_right [expr {$strap_top > $edge}]
+    set x [expr {$to_right ? $edge - $side - 1.2 : $edge}]
+    box values [on_grid $x] [on_grid $y] [on_grid $x] [on_grid $y]
+    magic::gencell sg13g2::cap_cmim $name w $side l $side wmax 40 lmax 40
+    select cell $name
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    set yb [expr {$y1 + 1.0}]
+    if {$to_right} {
+        set xt [expr {$strap_top - 1.4}]
+        rect metal6 $cx [expr {$cy - 0.9}] [expr {$xt + 0.9}] [expr {$cy + 0.9}]
+        rect metal5 [expr {$xt - 0.4}] [expr {$cy - 0.4}] [expr {$strap_top + 0.3}] [expr {$cy + 0.4}]
+        rect metal5 [expr {$x2 - 0.5}] [expr {$yb - 0.3}] [expr {$strap_bottom + 0.3}] [expr {$yb + 0.3}]
+    } else {
+        set xt [expr {$strap_top + 1.4}]
+        rect metal6 [expr {$xt - 0.9}] [expr {$cy - 0.9}] $cx [expr {$cy + 0.9}]
+        rect metal5 [expr {$strap_top - 0.3}] [expr {$cy - 0.4}] [expr {$xt + 0.4}] [expr {$cy + 0.4}]
+        rect metal5 [expr {$strap_bottom - 0.3}] [expr {$yb - 0.3}] [expr {$x1 + 0.5}] [expr {$yb + 0.3}]
+    }
+    square via5 $xt $cy 0.8
+    lappend hooks [list metal5 $top $cy $strap_top]
+    lappend hooks [list metal5 $bottom $yb $strap_bottom]
+    return $y2
+}
+
+set edge_left [expr {$x_left_straps - 3.0}]
+set edge_right [expr {[lindex [dict get $straps outn] 0] + 3.0}]
+set y [expr {$rstart + 2.0}]
+set y [capacitor cca $cc_side za outp $edge_left $y]
+capacitor csa $cs_side outp cms $edge_left [expr {$y + 3.0}]
+set y [expr {$rstart + 2.0}]
+set y [capacitor ccb $cc_side zb outn $edge_right $y]
+capacitor csb $cs_side outn cms $edge_right [expr {$y + 3.0}]
+
+# tracks to straps and to the left edge; a track goes to its net's
+# nearest strap and takes a via at every strap that it passes
+set left_ports {inp inn vocm ibias}
+set tracks {}
+foreach h $hooks {
+    lassign $h layer net ytrack x
+    dict lappend tracks [list $layer $net $ytrack] $x
+}
+set reach {}
+foreach key [dict keys $tracks] {
+    lassign $key layer net ytrack
+    set xs [dict get $tracks $key]
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [tcl::mathfunc::max {*}$xs]
+    if {[dict exists $straps $net]} {
+        set near {}
+        foreach xs [dict get $straps $net] {
+            set distance [expr {$xs < $x1 ? $x1 - $xs : ($xs > $x2 ? $xs - $x2 : 0)}]
+            lappend near [list $distance $xs]
+        }
+        set near [lsort -real -index 0 $near]
+        set xs [lindex $near 0 1]
+        set x1 [expr {min($x1, $xs)}]
+        set x2 [expr {max($x2, $xs)}]
+        foreach xs [dict get $straps $net] {
+            if {$xs < $x1 || $xs > $x2} continue
+            if {$layer eq "metal3"} { square via3 $xs $ytrack 0.4 } else { square via4 $xs $ytrack 0.4 }
+            dict lappend reach $net,$xs $ytrack
+        }
+    }
+    if {$layer eq "metal3" && [lsearch $left_ports $net] >= 0 && ![dict exists $reach port_$net]} {
+        set x1 0.2
+        dict set reach port_$net $ytrack
+    }
+    set h [expr {$layer eq "metal3" ? 0.2 : 0.25}]
+    rect $layer [expr {$x1 - 0.2}] [expr {$ytrack - $h}] [expr {$x2 + 0.2}] [expr {$ytrack + $h}]
+}
+
+dict for {net xs} $straps {
+    foreach x $xs {
+        if {![dict exists $reach $net,$x]} continue
+        set ys [dict get $reach $net,$x]
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+        if {$net eq "vss"} { set y1 0 }
+        if {$net in {vdd outp outn}} { set y2 $top }
+        rect metal4 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+    }
+}
+
+proc port_label {net layer x1 y1 x2 y2 index} {
+    box values [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2]
+    label $net c $layer
+    port make $index
+}
+set index 1
+foreach net {inp inn outp outn vocm ibias vdd vss} {
+    if {[lsearch $left_ports $net] >= 0} {
+        set yp [dict get $reach port_$net]
+        port_label $net metal3 0 [expr {$yp - 0.2}] 0.4 [expr {$yp + 0.2}] $index
+    } elseif {$net eq "vss"} {
+        set x [lindex [dict get $straps vss] 0]
+        port_label vss metal4 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 0.4 $index
+    } else {
+        set x [lindex [dict get $straps $net] 0]
+        port_label $net metal4 [expr {$x - 0.3}] [expr {$top - 0.4}] [expr {$x + 0.3}] $top $index
+    }
+    incr index
+}
+
+select top cell
+lassign [select bbox] x1 y1 x2 y2
+puts [format "ota2 area %.1f x %.1f um = %.0f um2" [expr {$x2 - $x1}] [expr {$y2 - $y1}] \
+    [expr {($x2 - $x1) * ($y2 - $y1)}]]
+gds write ota2.gds
+
+# Magic writes no EXTBlock (111/0) over rppd, so add it here: the poly
+# heads and body of each resistor cell, grown by 0.18 um.
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+exec $python -c {
+import klayout.db as db
+layout = db.Layout()
+layout.read("ota2.gds")
+poly = layout.layer(5, 0)
+body = layout.layer(128, 0)
+block = layout.layer(111, 0)
+for cell in layout.each_cell():
+    if cell.name.startswith("rppd"):
+        region = db.Region(cell.begin_shapes_rec(poly))
+        region += db.Region(cell.begin_shapes_rec(body))
+        region.merge()
+        cell.shapes(block).insert(region.sized(int(0.18 / layout.dbu)))
+layout.write("ota2.gds")
+}
+quit -noprompt
