@@ -38,8 +38,12 @@ set half {
     {IN IP SN RP SP RN SN IP IN}
 }
 
-# name type w gate drain source; the two sides alternate
+# name type w gate drain source; the two sides alternate. The output
+# shorts have out2n left and out2p right, each pair between two quiet
+# nodes, and the reset inverter stands at the row ends: its rstb riser
+# beside out2n alone put 2 fF more on out2n than on out2p.
 set devices [list \
+    [list MRSTN n $width_reset rst rstb vss] \
     [list MSAPN n $width_switch_n p1d lp v1p] \
     [list MSANN n $width_switch_n p1d ln v1n] \
     [list MSBPN n $width_switch_n p2d lp vcm] \
@@ -55,10 +59,9 @@ set devices [list \
     [list MSBP n $width_switch_n p2 rp sp] \
     [list MSBN n $width_switch_n p2 rn sn] \
     [list MZP n $width_reset rst sp vcmota] \
-    [list MZN n $width_reset rst sn vcmota] \
     [list MZOPN n $width_reset rst out2n out2p] \
-    [list MZONN n $width_reset rst out2p out2n] \
-    [list MRSTN n $width_reset rst rstb vss] \
+    [list MZONN n $width_reset rst out2n out2p] \
+    [list MZN n $width_reset rst vcmota sn] \
     [list MSAPP p $width_switch_p p1db lp v1p] \
     [list MSANP p $width_switch_p p1db ln v1n] \
     [list MSBPP p $width_switch_p p2db lp vcm] \
@@ -70,8 +73,8 @@ set devices [list \
     [list MRNPP p $width_switch_p dnb lrp vrefn] \
     [list MRNNP p $width_switch_p dnb lrn vrefp] \
     [list MZOPP p $width_reset_p rstb out2n out2p] \
-    [list MZONP p $width_reset_p rstb out2p out2n] \
-    [list MRSTP p $width_reset_p rst rstb vdd] \
+    [list MZONP p $width_reset_p rstb out2n out2p] \
+    [list MRSTP p $width_reset_p rst vdd rstb] \
 ]
 
 proc rect {layer x1 y1 x2 y2} {
@@ -163,7 +166,13 @@ rect via1 $tie 0.0 [expr {$tie + 0.4}] 0.4
 rect via2 $tie 0.0 [expr {$tie + 0.4}] 0.4
 riser $tie [expr {$tie + 0.4}] 0.0 vdd
 
-# switch channel tracks, each to its last riser; shields run the full row
+# switch channel tracks, each to its last riser and both sides' alike;
+# shields run the full row
+foreach {positive negative} {v1p v1n vrefp vrefn rp rn sp sn lp ln lrp lrn out2n out2p} {
+    set end [expr {max($switch_reach($positive), $switch_reach($negative))}]
+    set switch_reach($positive) $end
+    set switch_reach($negative) $end
+}
 for {set index 0} {$index < [llength $switch_nets]} {incr index} {
     set net [lindex $switch_nets $index]
     set y [expr {$channel_bottom + $index * $track_pitch}]
@@ -219,7 +228,10 @@ for {set channel 0} {$channel < $rows / 2} {incr channel} {
         }
     }
 
-    # each signal track ends just past the last unit that uses it
+    # Each signal track ends just past the last unit that uses it, and the
+    # two sides' tracks of a net end together: one column more on out2n
+    # than on out2p gave sc2 7 fF of output imbalance, which turns the
+    # second integrator's slow common-mode tail into a differential error.
     array unset reach
     set reach(vss) [expr {$columns * $column_pitch}]
     foreach r [list $lower_row $upper_row] {
@@ -230,6 +242,13 @@ for {set channel 0} {$channel < $rows / 2} {incr channel} {
                     set reach($net) $end
                 }
             }
+        }
+    }
+    foreach {positive negative} {rp rn sp sn lp ln lrp lrn out2n out2p} {
+        if {[info exists reach($positive)] && [info exists reach($negative)]} {
+            set end [expr {max($reach($positive), $reach($negative))}]
+            set reach($positive) $end
+            set reach($negative) $end
         }
     }
 
