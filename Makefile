@@ -5,7 +5,7 @@ export TMPDIR := /tmp
 CELLS := bias clkgen ota1 sc1 ota2 sc2 comparator
 NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile xschemrc -o build
-LAYOUTS := ota1 sc1 integ1 ota2 sc2
+LAYOUTS := ota1 sc1 integ1 ota2 sc2 integ2
 GDS := $(LAYOUTS:%=build/layout/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIGS := $(wildcard signoff/*.toml)
@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 .PHONY: all layout plots layout-plots model-plots circuit-plots sim sim-transistor check test signoff spectrum crossings testmode datasheet offset-folding clean
 .SECONDARY: build/extracted/ota1.spice build/extracted/ota2.spice
 
-all: $(NETLISTS) build/integ1.spice layout build/reduced/ota1.spice
+all: $(NETLISTS) build/integ1.spice build/integ2.spice layout build/reduced/ota1.spice
 
 layout: $(GDS)
 
@@ -25,6 +25,7 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
 build/layout/integ1.gds: build/layout/ota1.gds build/layout/sc1.gds
+build/layout/integ2.gds: build/layout/ota2.gds build/layout/sc2.gds
 
 # magic's extraction of a drawn cell, matched against its schematic
 build/extracted/%.spice: build/layout/%.gds build/%.spice signoff/%.toml
@@ -47,6 +48,9 @@ layout-plots: layout
 # schematic of the assembled first integrator, for its layout's lvs
 build/integ1.spice: spice/integ1.spice build/sc1.spice build/ota1.spice
 	cat build/sc1.spice build/ota1.spice spice/integ1.spice > $@
+
+build/integ2.spice: spice/integ2.spice build/sc2.spice build/ota2.spice
+	cat build/sc2.spice build/ota2.spice spice/integ2.spice > $@
 
 build/%.spice: cells/%.sch cells/%.sym xschemrc
 	@mkdir -p build $(HOME)/.xschem

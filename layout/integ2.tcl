@@ -1,0 +1,238 @@
+set gap 14.0
+set stub_room 4.5
+set riser_pitch 1.0
+set wire 0.4
+
+# sc2 port, ota2 port, integ2 port; the integrator inverts, so sc2's out2p is integ2's outn
+set joins {
+    {sp inp {}}
+    {sn inn {}}
+    {out2p outp outn}
+    {out2n outn outp}
+    {vcm vocm vcm}
+    {vdd vdd vdd}
+    {vss vss vss}
+}
+set sc2_ports {v1p v1n vrefp vrefn vcmota p1 p1d p1db p2 p2d p2db dp dpb dn dnb rst}
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc port_label {name layer x1 y1 x2 y2} {
+    global port_index
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make [incr port_index]
+}
+
+proc bounds {cell} {
+    load $cell
+    box 0 0 0 0
+    select top cell
+    set values [box values]
+    select clear
+    return $values
+}
+
+proc pin {cell name} {
+    load $cell
+    box 0 0 0 0
+    if {[catch {findlabel $name}]} {
+        error "$cell has no label $name"
+    }
+    set values [box values]
+    select clear
+    select area label
+    set layer [setlabel layer]
+    select clear
+    return [concat $values [list $layer]]
+}
+
+# vias from a pin's metal to metal2
+proc drop {layer x1 y1 x2 y2} {
+    set stacks {metal1 via1 metal2 {} metal3 via2 metal4 {via3 via2} metal5 {via4 via3 via2}}
+    if {![dict exists $stacks $layer]} {
+        error "pin on $layer"
+    }
+    foreach via [dict get $stacks $layer] {
+        rect $via $x1 $y1 $x2 $y2
+    }
+}
+
+drc off
+snap internal
+units microns
+
+# Both cells are written back as they were read, because Magic would drop
+# the EXTBlock layer over ota2's rppd resistors.
+gds readonly true
+gds read sc2.gds
+gds read ota2.gds
+
+foreach join $joins {
+    lassign $join sc2_name ota2_name
+    set sc2_pin($sc2_name) [pin sc2 $sc2_name]
+    set ota2_pin($ota2_name) [pin ota2 $ota2_name]
+}
+foreach name $sc2_ports {
+    set sc2_pin($name) [pin sc2 $name]
+}
+set ota2_pin(ibias) [pin ota2 ibias]
+lassign [bounds sc2] sc2_left sc2_bottom
+lassign [bounds ota2] ota2_x1 ota2_y1 ota2_x2 ota2_y2
+
+# ota2 left of sc2, mirrored so that its inputs face sc2 and lie in its
+# lower half as the summing-node tracks do. It sits on sc2's bottom edge
+# with room for the stubs of its outputs and vdd below it, so the summing
+# nodes rise about 30 um in the gap: levelling the inputs with the tracks,
+# as integ1 does, would add that much to the whole cell's height.
+lassign $ota2_pin(inp) x1 y1 x2 y2
+set flip [expr {$x1 - $ota2_x1 < $ota2_x2 - $x2}]
+set upside [expr {$ota2_y2 - $y2 < $y1 - $ota2_y1}]
+set right [expr {$sc2_left - $gap}]
+set left [expr {$right - ($ota2_x2 - $ota2_x1)}]
+set bottom [expr {$sc2_bottom + $stub_room}]
+set top [expr {$bottom + $ota2_y2 - $ota2_y1}]
+
+load integ2
+box 0 0 0 0
+getcell sc2 child 0 0
+identify xsc
+box ${left}um ${bottom}um ${left}um ${bottom}um
+getcell ota2 child ll
+identify xota
+if {$flip} {
+    sideways
+}
+if {$upside} {
+    upsidedown
+}
+lassign [select bbox] x1 y1
+move by [expr {$left - $x1}]um [expr {$bottom - $y1}]um
+select clear
+
+# ota2 pins in integ2 coordinates
+foreach name [array names ota2_pin] {
+    lassign $ota2_pin($name) x1 y1 x2 y2 layer
+    if {$flip} {
+        lassign [list [expr {$ota2_x1 + $ota2_x2 - $x2}] [expr {$ota2_x1 + $ota2_x2 - $x1}]] x1 x2
+    }
+    if {$upside} {
+        lassign [list [expr {$ota2_y1 + $ota2_y2 - $y2}] [expr {$ota2_y1 + $ota2_y2 - $y1}]] y1 y2
+    }
+    set ota2_pin($name) [list [expr {$left + $x1 - $ota2_x1}] [expr {$bottom + $y1 - $ota2_y1}] \
+        [expr {$left + $x2 - $ota2_x1}] [expr {$bottom + $y2 - $ota2_y1}] $layer]
+}
+
+# a pin's stub out of ota2 to a point on metal2 just outside its edge
+set slot_above 0
+set slot_below 0
+proc stub {name} {
+    global ota2_pin left right bottom top wire slot_above slot_below
+    lassign $ota2_pin($name) x1 y1 x2 y2 layer
+    set xc [expr {($x1 + $x2) / 2.0}]
+    set yc [expr {($y1 + $y2) / 2.0}]
+    set distances [list [expr {$right - $x2}] [expr {$top - $y2}] [expr {$y1 - $bottom}] [expr {$x1 - $left}]]
+    set edge [lindex {right top bottom left} [lsearch -real $distances [tcl::mathfunc::min {*}$distances]]]
+    set half [expr {$wire / 2.0}]
+    switch $edge {
+        right {
+            set qx [expr {$right + 1.0}]
+            set qy $yc
+            rect $layer $x1 [expr {$qy - $half}] [expr {$qx + $half}] [expr {$qy + $half}]
+        }
+        top {
+            set qx $xc
+            set qy [expr {$top + 1.0 + [incr slot_above] * 1.0}]
+            rect $layer [expr {$qx - $half}] $y1 [expr {$qx + $half}] [expr {$qy + $half}]
+        }
+        bottom {
+            set qx $xc
+            set qy [expr {$bottom - 1.0 - [incr slot_below] * 1.0}]
+            rect $layer [expr {$qx - $half}] [expr {$qy - $half}] [expr {$qx + $half}] $y2
+        }
+        left {
+            error "ota2 pin $name faces away from sc2"
+        }
+    }
+    drop $layer [expr {$qx - $half}] [expr {$qy - $half}] [expr {$qx + $half}] [expr {$qy + $half}]
+    return [list $qx $qy]
+}
+
+# Top and bottom pins nearest the channel take the slots nearest ota2, so
+# no stub crosses another pin's metal2 run.
+set order {}
+foreach name [concat [lmap join $joins {lindex $join 1}] ibias] {
+    lappend order [list $name [lindex $ota2_pin($name) 0]]
+}
+set order [lsort -real -decreasing -index 1 $order]
+foreach item $order {
+    set name [lindex $item 0]
+    set exit($name) [stub $name]
+}
+
+# The output nearer the gap gets its metal2 run lengthened away from the
+# gap to match the other's: ota2's outputs lie 47 and 123 um from its edge,
+# and the 10 fF that this left between the outputs turned ota2's slow
+# common-mode tail into 0.03 % of differential settling error.
+set index 0
+foreach join $joins {
+    lassign $join sc2_name ota2_name
+    set run($ota2_name) [expr {$right + 2.0 + $index * $riser_pitch - [lindex $exit($ota2_name) 0]}]
+    incr index
+}
+set longest [expr {max($run(outp), $run(outn))}]
+foreach name {outp outn} {
+    set extra($name) [expr {$longest - $run($name)}]
+}
+foreach name [array names ota2_pin] {
+    if {[lindex $ota2_pin($name) 4] eq "metal2"} {
+        error "ota2 pin $name on metal2 would meet a lengthened output run"
+    }
+}
+
+# risers on Metal3 between the cells, joined to the sc2 tracks on Metal4
+set port_index 0
+set index 0
+foreach join $joins {
+    lassign $join sc2_name ota2_name integ2_name
+    set x1 [expr {$right + 2.0 + $index * $riser_pitch}]
+    set x2 [expr {$x1 + $wire}]
+    lassign $exit($ota2_name) qx qy
+    lassign $sc2_pin($sc2_name) px1 py1 px2 py2
+    set ty [expr {($py1 + $py2) / 2.0}]
+    set half [expr {$wire / 2.0}]
+    if {[info exists extra($ota2_name)]} {
+        set qx_end [expr {$qx - $extra($ota2_name)}]
+    } else {
+        set qx_end $qx
+    }
+
+    rect m2 [expr {min($qx_end, $x1) - $half}] [expr {$qy - $half}] [expr {max($qx, $x2) + $half}] [expr {$qy + $half}]
+    rect via2 $x1 [expr {$qy - $half}] $x2 [expr {$qy + $half}]
+    rect m3 $x1 [expr {min($qy, $ty) - $half}] $x2 [expr {max($qy, $ty) + $half}]
+    rect via3 $x1 [expr {$ty - $half}] $x2 [expr {$ty + $half}]
+    rect m4 $x1 [expr {$ty - $half}] [expr {$px1 + 0.5}] [expr {$ty + $half}]
+    if {$integ2_name ne ""} {
+        port_label $integ2_name m4 [expr {$px1 - 1.0}] [expr {$ty - $half}] $px1 [expr {$ty + $half}]
+    }
+    incr index
+}
+
+# the other ports: sc2's tracks and ota2's bias input
+foreach name $sc2_ports {
+    lassign $sc2_pin($name) px1 py1 px2 py2
+    rect m4 [expr {$px1 - 1.0}] $py1 [expr {$px1 + 0.5}] $py2
+    port_label $name m4 [expr {$px1 - 1.0}] $py1 $px1 $py2
+}
+lassign $exit(ibias) qx qy
+rect m2 [expr {$qx - 0.2}] [expr {$qy - 0.2}] [expr {$qx + 0.2}] [expr {$qy + 0.2}]
+port_label ibias m2 [expr {$qx - 0.2}] [expr {$qy - 0.2}] [expr {$qx + 0.2}] [expr {$qy + 0.2}]
+
+select top cell
+puts "integ2 size [box size]"
+puts "integ2 area [format %.0f [expr {[lindex [box size] 0] * [lindex [box size] 1]}]] um2"
+gds write integ2.gds
+quit -noprompt
