@@ -174,9 +174,8 @@ foreach item $order {
 }
 
 # The output nearer the gap gets its metal2 run lengthened away from the
-# gap to match the other's: ota2's outputs lie 47 and 123 um from its edge,
-# and the 10 fF that this left between the outputs turned ota2's slow
-# common-mode tail into 0.03 % of differential settling error.
+# gap to match the other's. ota2's outputs lie 47 and 123 um from its edge,
+# which left them 10 fF apart.
 set index 0
 foreach join $joins {
     lassign $join sc2_name ota2_name

@@ -230,8 +230,7 @@ for {set channel 0} {$channel < $rows / 2} {incr channel} {
 
     # Each signal track ends just past the last unit that uses it, and the
     # two sides' tracks of a net end together: one column more on out2n
-    # than on out2p gave sc2 7 fF of output imbalance, which turns the
-    # second integrator's slow common-mode tail into a differential error.
+    # than on out2p left sc2's outputs 7 fF apart.
     array unset reach
     set reach(vss) [expr {$columns * $column_pitch}]
     foreach r [list $lower_row $upper_row] {
