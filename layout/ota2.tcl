@@ -4,17 +4,17 @@ set load_w 4;      set load_l 4
 set casc_w 4;      set casc_l 0.5
 set mirror_w 10;   set mirror_l 2
 set cmfbp_w 5;     set cmfbp_l 1
-set out_w 9;       set out_l 3
+set out_w 4.5;     set out_l 3
 set tailref_w 2;   set tailref_l 1
 set cmpair_w 2;    set cmpair_l 0.5
 set diode_w 4;     set diode_l 4
-set cascref_w 8;   set cascref_l 0.5
+set cascref_w 4;   set cascref_l 0.5
 set cc_side 25.8;  set cs_side 8.2
 set rz_w 1;        set rz_l 75;       set rz_segments 2
 set rn3_w 0.5;     set rn3_l 140;     set rn3_segments 2
 
 # segment length sets the field's height, which is matched to the bands
-set rsense_w 0.5;  set rsense_l 3840; set rsense_segments 32
+set rsense_w 0.5;  set rsense_l 3840; set rsense_segments 38
 
 set track_pitch 0.9
 set strap_pitch 1.2
@@ -182,14 +182,12 @@ proc pair_row {pattern drains gates source bulk} {
     return [list [concat $bulk $g $bulk] [concat $bulk $source $s $bulk]]
 }
 
-# band contents, bottom to top
+# band contents, bottom to top; the loads and their cascodes share a row
 set loads [list \
     [list $load_w $load_l {vss} {vss vss}] \
     [list $load_w $load_l {nb nb} {vss xla vss}] \
     [list $load_w $load_l {nb nb} {vss xlb vss}] \
-    [list $load_w $load_l {vss} {vss vss}]]
-
-set cascodes [list \
+    [list $load_w $load_l {vss} {vss vss}] \
     [list $casc_w $casc_l {vss} {vss vss}] \
     [list $casc_w $casc_l {vc vc} {xla xa xla}] \
     [list $casc_w $casc_l {vc vc} {xlb xb xlb}] \
@@ -198,9 +196,9 @@ set cascodes [list \
 set second [list \
     [list $diode_w $diode_l {nb} {nb vss}] \
     [list $cmpair_w $cmpair_l {cms vocm} {cmc ct cmd}] \
-    [list $out_w $out_l {xa xb} {outp vss outn}] \
+    [list $out_w $out_l {xa xa xb xb} {vss outp vss outn vss}] \
     [list $tailref_w $tailref_l {nc nc nc} {nc vss ct vss}] \
-    [list $cascref_w $cascref_l {vc} {vc vcr}]]
+    [list $cascref_w $cascref_l {vc vc} {vcr vc vcr}]]
 
 lassign [pair_row [interleave $pair_units 0 1] {xa xb} {inp inn} tail tail] gates stripes
 set pair [list [list $pair_w $pair_l $gates $stripes]]
@@ -238,7 +236,7 @@ foreach net $left_straps {
     set x [expr {$x + $strap_pitch}]
 }
 set bands_width 0
-foreach {type groups} [list nmos $loads nmos $cascodes nmos $second pmos $pair pmos $mirrors pmos $outputs] {
+foreach {type groups} [list nmos $loads nmos $second pmos $pair pmos $mirrors pmos $outputs] {
     set bands_width [expr {max($bands_width, [band_width $type $groups])}]
 }
 set axis [expr {$x - $strap_pitch + 2.0 + $bands_width / 2.0}]
@@ -252,8 +250,7 @@ set x_right_field [expr {$x - $strap_pitch + 2.0}]
 # bands
 set gap 2.0
 set y 0
-set y [band loads nmos vss $y {vss xla xlb} {vss nb} $loads]
-set y [band cascodes nmos vss [expr {$y + $gap}] {vss xla xa xlb xb} {vss vc} $cascodes]
+set y [band loads nmos vss $y {vss xla xlb xa xb} {vss nb vc} $loads]
 set y [band second nmos vss [expr {$y + $gap}] {vss nb cmc ct cmd outp outn nc vc vcr} \
     {nb cms vocm xa xb nc vc} $second]
 set y [band pair pmos tail [expr {$y + $gap}] {tail xa xb} {inp inn tail} $pair]
