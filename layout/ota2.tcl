@@ -1,4 +1,5 @@
-# device sizes in um, per finger where a device has fingers
+# device sizes in um, per finger where a device has fingers; m5, m6 and
+# mn3 are drawn as two fingers each so that their row stays low
 set pair_w 5;      set pair_l 2;   set pair_units 4
 set load_w 4;      set load_l 4
 set casc_w 4;      set casc_l 0.5
@@ -13,7 +14,9 @@ set cc_side 25.8;  set cs_side 8.2
 set rz_w 1;        set rz_l 75;       set rz_segments 2
 set rn3_w 0.5;     set rn3_l 140;     set rn3_segments 2
 
-# segment length sets the field's height, which is matched to the bands
+# The segment count sets the field's height, matched to the bands. 38
+# segments of 101.05 um come 0.1 um short of 3840 um, well inside the
+# match tolerance.
 set rsense_w 0.5;  set rsense_l 3840; set rsense_segments 38
 
 set track_pitch 0.9
@@ -218,12 +221,11 @@ set outputs [list [list $mirror_w $mirror_l $gates $stripes]]
 set left_straps {outp za xa xla cms vss tail nb vc vcr}
 set right_straps {cmd cmc nc ibias vdd cms xlb xb zb outn}
 
-# resistor field geometry
-set segment_l [expr {double($rsense_l) / $rsense_segments}]
-set lower {cms outp xa za vss vcr}
+# m5 track rows below the resistor field, twins of the two sides sharing one
 set row {cms 0 outp 1 outn 1 xa 2 xb 2 za 3 zb 3 vss 4 vcr 5}
 set rbase 2.0
-set rstart [expr {$rbase + [llength $lower] * 1.2 + 1.0}]
+set rstart [expr {$rbase + ([tcl::mathfunc::max {*}[dict values $row]] + 1) * 1.2 + 1.0}]
+set segment_l [expr {double($rsense_l) / $rsense_segments}]
 
 # x plan: rn3, rsa and rza, left straps, bands, right straps, rzb and rsb
 proc series_width {w segments} { return [expr {$segments * ($w + 0.7) - 0.7}] }
@@ -373,18 +375,17 @@ foreach key [dict keys $tracks] {
     set x2 [tcl::mathfunc::max {*}$xs]
     if {[dict exists $straps $net]} {
         set near {}
-        foreach xs [dict get $straps $net] {
-            set distance [expr {$xs < $x1 ? $x1 - $xs : ($xs > $x2 ? $xs - $x2 : 0)}]
-            lappend near [list $distance $xs]
+        foreach strap [dict get $straps $net] {
+            set distance [expr {$strap < $x1 ? $x1 - $strap : ($strap > $x2 ? $strap - $x2 : 0)}]
+            lappend near [list $distance $strap]
         }
-        set near [lsort -real -index 0 $near]
-        set xs [lindex $near 0 1]
-        set x1 [expr {min($x1, $xs)}]
-        set x2 [expr {max($x2, $xs)}]
-        foreach xs [dict get $straps $net] {
-            if {$xs < $x1 || $xs > $x2} continue
-            if {$layer eq "metal3"} { square via3 $xs $ytrack 0.4 } else { square via4 $xs $ytrack 0.4 }
-            dict lappend reach $net,$xs $ytrack
+        set strap [lindex [lsort -real -index 0 $near] 0 1]
+        set x1 [expr {min($x1, $strap)}]
+        set x2 [expr {max($x2, $strap)}]
+        foreach strap [dict get $straps $net] {
+            if {$strap < $x1 || $strap > $x2} continue
+            if {$layer eq "metal3"} { square via3 $strap $ytrack 0.4 } else { square via4 $strap $ytrack 0.4 }
+            dict lappend reach $net,$strap $ytrack
         }
     }
     if {$layer eq "metal3" && [lsearch $left_ports $net] >= 0 && ![dict exists $reach port_$net]} {
