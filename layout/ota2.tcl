@@ -185,14 +185,16 @@ proc pair_row {pattern drains gates source bulk} {
     return [list [concat $bulk $g $bulk] [concat $bulk $source $s $bulk]]
 }
 
-# band contents, bottom to top; the loads and their cascodes share a row
+# band contents, bottom to top; the loads sit side by side in the middle
+# of their row and each cascode at its own side's end, so that xa and xb
+# see equal track lengths
 set loads [list \
+    [list $casc_w $casc_l {vss} {vss vss}] \
+    [list $casc_w $casc_l {vc vc} {xla xa xla}] \
     [list $load_w $load_l {vss} {vss vss}] \
     [list $load_w $load_l {nb nb} {vss xla vss}] \
     [list $load_w $load_l {nb nb} {vss xlb vss}] \
     [list $load_w $load_l {vss} {vss vss}] \
-    [list $casc_w $casc_l {vss} {vss vss}] \
-    [list $casc_w $casc_l {vc vc} {xla xa xla}] \
     [list $casc_w $casc_l {vc vc} {xlb xb xlb}] \
     [list $casc_w $casc_l {vss} {vss vss}]]
 
