@@ -257,7 +257,7 @@ set y 0
 set y [band loads nmos vss $y {vss xla xlb xa xb} {vss nb vc} $loads]
 set y [band second nmos vss [expr {$y + $gap}] {vss nb cmc ct cmd outp outn nc vc vcr} \
     {nb cms vocm xa xb nc vc} $second]
-set y [band pair pmos tail [expr {$y + $gap}] {tail xa xb} {inp inn tail} $pair]
+set y [band pair pmos tail [expr {$y + $gap}] {xa tail xb} {inp inn tail} $pair]
 set y [band mirrors pmos vdd [expr {$y + $gap}] {vdd vc ibias tail nb nc cmc cmd} \
     {ibias cmc cmd} $mirrors]
 set y [band outputs pmos vdd [expr {$y + $gap}] {vdd outp outn} {ibias vdd} $outputs]
