@@ -1,20 +1,23 @@
-# device sizes in um, per finger where a device has fingers
+# device sizes in um, per finger where a device has fingers; m5, m6 and
+# mn3 are drawn as two fingers each so that their row stays low
 set pair_w 5;      set pair_l 2;   set pair_units 4
 set load_w 4;      set load_l 4
 set casc_w 4;      set casc_l 0.5
 set mirror_w 10;   set mirror_l 2
 set cmfbp_w 5;     set cmfbp_l 1
-set out_w 9;       set out_l 3
+set out_w 4.5;     set out_l 3
 set tailref_w 2;   set tailref_l 1
 set cmpair_w 2;    set cmpair_l 0.5
 set diode_w 4;     set diode_l 4
-set cascref_w 8;   set cascref_l 0.5
+set cascref_w 4;   set cascref_l 0.5
 set cc_side 25.8;  set cs_side 8.2
 set rz_w 1;        set rz_l 75;       set rz_segments 2
 set rn3_w 0.5;     set rn3_l 140;     set rn3_segments 2
 
-# segment length sets the field's height, which is matched to the bands
-set rsense_w 0.5;  set rsense_l 3840; set rsense_segments 32
+# The segment count sets the field's height, matched to the bands. 38
+# segments of 101.05 um come 0.1 um short of 3840 um, well inside the
+# match tolerance.
+set rsense_w 0.5;  set rsense_l 3840; set rsense_segments 38
 
 set track_pitch 0.9
 set strap_pitch 1.2
@@ -182,25 +185,25 @@ proc pair_row {pattern drains gates source bulk} {
     return [list [concat $bulk $g $bulk] [concat $bulk $source $s $bulk]]
 }
 
-# band contents, bottom to top
+# band contents, bottom to top; the loads sit side by side in the middle
+# of their row and each cascode at its own side's end, so that xa and xb
+# see equal track lengths
 set loads [list \
+    [list $casc_w $casc_l {vss} {vss vss}] \
+    [list $casc_w $casc_l {vc vc} {xla xa xla}] \
     [list $load_w $load_l {vss} {vss vss}] \
     [list $load_w $load_l {nb nb} {vss xla vss}] \
     [list $load_w $load_l {nb nb} {vss xlb vss}] \
-    [list $load_w $load_l {vss} {vss vss}]]
-
-set cascodes [list \
-    [list $casc_w $casc_l {vss} {vss vss}] \
-    [list $casc_w $casc_l {vc vc} {xla xa xla}] \
+    [list $load_w $load_l {vss} {vss vss}] \
     [list $casc_w $casc_l {vc vc} {xlb xb xlb}] \
     [list $casc_w $casc_l {vss} {vss vss}]]
 
 set second [list \
     [list $diode_w $diode_l {nb} {nb vss}] \
     [list $cmpair_w $cmpair_l {cms vocm} {cmc ct cmd}] \
-    [list $out_w $out_l {xa xb} {outp vss outn}] \
+    [list $out_w $out_l {xa xa xb xb} {vss outp vss outn vss}] \
     [list $tailref_w $tailref_l {nc nc nc} {nc vss ct vss}] \
-    [list $cascref_w $cascref_l {vc} {vc vcr}]]
+    [list $cascref_w $cascref_l {vc vc} {vcr vc vcr}]]
 
 lassign [pair_row [interleave $pair_units 0 1] {xa xb} {inp inn} tail tail] gates stripes
 set pair [list [list $pair_w $pair_l $gates $stripes]]
@@ -220,12 +223,11 @@ set outputs [list [list $mirror_w $mirror_l $gates $stripes]]
 set left_straps {outp za xa xla cms vss tail nb vc vcr}
 set right_straps {cmd cmc nc ibias vdd cms xlb xb zb outn}
 
-# resistor field geometry
-set segment_l [expr {double($rsense_l) / $rsense_segments}]
-set lower {cms outp xa za vss vcr}
+# m5 track rows below the resistor field, twins of the two sides sharing one
 set row {cms 0 outp 1 outn 1 xa 2 xb 2 za 3 zb 3 vss 4 vcr 5}
 set rbase 2.0
-set rstart [expr {$rbase + [llength $lower] * 1.2 + 1.0}]
+set rstart [expr {$rbase + ([tcl::mathfunc::max {*}[dict values $row]] + 1) * 1.2 + 1.0}]
+set segment_l [expr {double($rsense_l) / $rsense_segments}]
 
 # x plan: rn3, rsa and rza, left straps, bands, right straps, rzb and rsb
 proc series_width {w segments} { return [expr {$segments * ($w + 0.7) - 0.7}] }
@@ -238,7 +240,7 @@ foreach net $left_straps {
     set x [expr {$x + $strap_pitch}]
 }
 set bands_width 0
-foreach {type groups} [list nmos $loads nmos $cascodes nmos $second pmos $pair pmos $mirrors pmos $outputs] {
+foreach {type groups} [list nmos $loads nmos $second pmos $pair pmos $mirrors pmos $outputs] {
     set bands_width [expr {max($bands_width, [band_width $type $groups])}]
 }
 set axis [expr {$x - $strap_pitch + 2.0 + $bands_width / 2.0}]
@@ -252,11 +254,10 @@ set x_right_field [expr {$x - $strap_pitch + 2.0}]
 # bands
 set gap 2.0
 set y 0
-set y [band loads nmos vss $y {vss xla xlb} {vss nb} $loads]
-set y [band cascodes nmos vss [expr {$y + $gap}] {vss xla xa xlb xb} {vss vc} $cascodes]
+set y [band loads nmos vss $y {vss xla xlb xa xb} {vss nb vc} $loads]
 set y [band second nmos vss [expr {$y + $gap}] {vss nb cmc ct cmd outp outn nc vc vcr} \
     {nb cms vocm xa xb nc vc} $second]
-set y [band pair pmos tail [expr {$y + $gap}] {tail xa xb} {inp inn tail} $pair]
+set y [band pair pmos tail [expr {$y + $gap}] {xa tail xb} {inp inn tail} $pair]
 set y [band mirrors pmos vdd [expr {$y + $gap}] {vdd vc ibias tail nb nc cmc cmd} \
     {ibias cmc cmd} $mirrors]
 set y [band outputs pmos vdd [expr {$y + $gap}] {vdd outp outn} {ibias vdd} $outputs]
@@ -376,18 +377,17 @@ foreach key [dict keys $tracks] {
     set x2 [tcl::mathfunc::max {*}$xs]
     if {[dict exists $straps $net]} {
         set near {}
-        foreach xs [dict get $straps $net] {
-            set distance [expr {$xs < $x1 ? $x1 - $xs : ($xs > $x2 ? $xs - $x2 : 0)}]
-            lappend near [list $distance $xs]
+        foreach strap [dict get $straps $net] {
+            set distance [expr {$strap < $x1 ? $x1 - $strap : ($strap > $x2 ? $strap - $x2 : 0)}]
+            lappend near [list $distance $strap]
         }
-        set near [lsort -real -index 0 $near]
-        set xs [lindex $near 0 1]
-        set x1 [expr {min($x1, $xs)}]
-        set x2 [expr {max($x2, $xs)}]
-        foreach xs [dict get $straps $net] {
-            if {$xs < $x1 || $xs > $x2} continue
-            if {$layer eq "metal3"} { square via3 $xs $ytrack 0.4 } else { square via4 $xs $ytrack 0.4 }
-            dict lappend reach $net,$xs $ytrack
+        set strap [lindex [lsort -real -index 0 $near] 0 1]
+        set x1 [expr {min($x1, $strap)}]
+        set x2 [expr {max($x2, $strap)}]
+        foreach strap [dict get $straps $net] {
+            if {$strap < $x1 || $strap > $x2} continue
+            if {$layer eq "metal3"} { square via3 $strap $ytrack 0.4 } else { square via4 $strap $ytrack 0.4 }
+            dict lappend reach $net,$strap $ytrack
         }
     }
     if {$layer eq "metal3" && [lsearch $left_ports $net] >= 0 && ![dict exists $reach port_$net]} {
