@@ -5,14 +5,14 @@ export TMPDIR := /tmp
 CELLS := bias clkgen ota1 sc1 ota2 sc2 comparator
 NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile xschemrc -o build
-LAYOUTS := ota1 sc1 integ1
+LAYOUTS := ota1 sc1 integ1 comparator
 GDS := $(LAYOUTS:%=build/layout/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all layout plots layout-plots model-plots circuit-plots sim sim-transistor check test signoff spectrum crossings testmode datasheet offset-folding clean
-.SECONDARY: build/extracted/ota1.spice
+.SECONDARY: build/extracted/ota1.spice build/extracted/comparator.spice
 
 all: $(NETLISTS) build/integ1.spice layout build/reduced/ota1.spice
 

@@ -1,0 +1,280 @@
+set track_pitch 0.8
+set track_width 0.4
+set device_pitch 2.8
+set device_gap 0.6
+set pmos_bottom 16.0
+
+# name w l, then the nets of the left terminal, gate and right terminal.
+# Both rows are mirrored about x = 0 (M1, and between M6 and M7), with
+# each drain of a pair on its outer side.
+set nmos_row {
+    {M25 1 0.13 y rst vss}
+    {M23 1 0.13 y yb y_s}
+    {M24 1 0.13 y_s da vss}
+    {M17 0.5 0.13 da sa vss}
+    {M13 1 0.13 sa oa vss}
+    {M4 2 0.2 oa ob xa}
+    {M2 8 1 xa inp tail}
+    {M1 4 0.13 tail strobe vss}
+    {M3 8 1 tail inn xb}
+    {M5 2 0.2 xb oa ob}
+    {M15 1 0.13 vss ob sb}
+    {M19 0.5 0.13 vss sb db}
+    {M29 1 0.13 vss db yb_s}
+    {M28 1 0.13 yb_s y yb}
+}
+set pmos_row {
+    {M22 1 0.13 y rst y_t}
+    {M20 1 0.13 y_t da vdd}
+    {M21 1 0.13 vdd yb y_t}
+    {M16 1 0.13 da sa vdd}
+    {M12 0.3 0.5 sa oa vdd}
+    {M10 1 0.13 xa strobe vdd}
+    {M8 1 0.13 oa strobe vdd}
+    {M6 2 0.2 vdd ob oa}
+    {M7 2 0.2 ob oa vdd}
+    {M9 1 0.13 vdd strobe ob}
+    {M11 1 0.13 vdd strobe xb}
+    {M14 0.3 0.5 vdd ob sb}
+    {M18 1 0.13 vdd sb db}
+    {M26 1 0.13 vdd db yb}
+    {M27 1 0.13 yb y vdd}
+}
+
+# tracks bottom to top; each pair sits mirrored about oa and ob, so the
+# two latch outputs see the same neighbours over the same length
+set tracks {tail y da sa inp xa oa ob xb inn sb db yb y_s yb_s y_t rst strobe}
+set left_ports {inp inn strobe rst}
+set right_ports {y yb}
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc square {layer x y} {
+    rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+proc track_y {net} {
+    global tracks track_pitch
+    return [expr {0.8 + [lsearch $tracks $net] * $track_pitch}]
+}
+
+proc half_width {l} { return [expr {$l / 2.0 + 0.85}] }
+
+# device centres of a row, shifted so that the row's axis falls on x = 0
+proc centres {row axis} {
+    global device_pitch device_gap
+    set x 0
+    set xs {}
+    set previous {}
+    foreach device $row {
+        set l [lindex $device 2]
+        if {$previous ne ""} {
+            set x [expr {$x + max($device_pitch, [half_width $previous] + [half_width $l] + $device_gap)}]
+        }
+        lappend xs $x
+        set previous $l
+    }
+    set shift [expr {([lindex $xs [lindex $axis 0]] + [lindex $xs [lindex $axis 1]]) / 2.0}]
+    set result {}
+    foreach x $xs { lappend result [expr {$x - $shift}] }
+    return $result
+}
+
+# m2 from a source or drain strip to its via2 at x + side; full via
+# height beyond the strip, or a long device leaves a notch beside the via
+proc flag {x y l side} {
+    set inner [expr {$x + ($l / 2.0 + 0.09) * $side}]
+    set outer [expr {$x + ($l / 2.0 + 0.29) * $side}]
+    set xr [expr {$x + $side}]
+    rect m2 [expr {min($inner, $xr)}] [expr {$y - 0.15}] [expr {max($inner, $xr)}] [expr {$y + 0.15}]
+    rect m2 [expr {min($outer, $xr - 0.2)}] [expr {$y - 0.2}] [expr {max($outer, $xr + 0.2)}] [expr {$y + 0.2}]
+    square via2 $xr $y
+}
+
+# Below 1 um of width the generator's gate contact and vias come within
+# M1.b and M2.b of the source and drain, so those devices are drawn
+# without them or a ring: Metal1 flags to stacked vias at x + side, and
+# the gate out to its own contact at y + dir beyond the device.
+proc narrow {type w l} {
+    return [magic::gencell_makecell sg13g2::sg13_lv_$type w $w l $l nf 1 \
+        guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0]
+}
+
+proc narrow_flag {x y l side} {
+    set xr [expr {$x + $side}]
+    set inner [expr {$x + ($l / 2.0 + 0.1) * $side}]
+    rect m1 [expr {min($inner, $xr)}] [expr {$y - 0.15}] [expr {max($inner, $xr)}] [expr {$y + 0.15}]
+    square via1 $xr $y
+    square via2 $xr $y
+}
+
+# returns the centre of the gate pad
+proc narrow_gate {x y w l dir} {
+    set half [expr {max($l, 0.3) / 2.0}]
+    set near [expr {$y + ($w / 2.0 + 0.1) * $dir}]
+    set far [expr {$y + ($w / 2.0 + 0.7) * $dir}]
+    set yc [expr {$y + ($w / 2.0 + 0.55) * $dir}]
+    rect poly [expr {$x - $half}] [expr {min($near, $far)}] [expr {$x + $half}] [expr {max($near, $far)}]
+    rect polycont [expr {$x - 0.08}] [expr {$yc - 0.08}] [expr {$x + 0.08}] [expr {$yc + 0.08}]
+    square m1 $x $yc
+    square via1 $x $yc
+    return $yc
+}
+
+proc place {cell name x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $cell child 0 0
+    identify $name
+}
+
+drc off
+snap internal
+load comparator
+box 0 0 0 0
+
+set nmos_x [centres $nmos_row {7 7}]
+set pmos_x [centres $pmos_row {7 8}]
+set left [expr {min([lindex $nmos_x 0], [lindex $pmos_x 0]) - 1.6}]
+set right [expr {max([lindex $nmos_x end], [lindex $pmos_x end]) + 1.6}]
+set pmos_top [expr {$pmos_bottom + 3.48}]
+
+# reach of each track
+proc reach {net x} {
+    global span
+    if {![info exists span($net)]} {
+        set span($net) [list $x $x]
+    }
+    lassign $span($net) a b
+    set span($net) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+}
+
+# nmos: ring bottoms on y = 0; m3 risers up to the tracks, vss down to the strip
+foreach device $nmos_row x $nmos_x {
+    lassign $device name w l left_net gate right_net
+    set y [expr {$w / 2.0 + 0.74}]
+    if {$w < 1} {
+        place [narrow nmos $w $l] $name $x $y
+    } else {
+        place [magic::gencell_makecell sg13g2::sg13_lv_nmos w $w l $l nf 1 guard 1] $name $x $y
+    }
+    foreach net [list $left_net $right_net] side {-1 1} {
+        set xr [expr {$x + $side}]
+        if {$w < 1} { narrow_flag $x $y $l $side } else { flag $x $y $l $side }
+        if {$net eq "vss"} {
+            rect m3 [expr {$xr - 0.2}] 0 [expr {$xr + 0.2}] [expr {$y + 0.2}]
+            rect via2 [expr {$xr - 0.2}] 0 [expr {$xr + 0.2}] 0.4
+            rect via1 [expr {$xr - 0.2}] 0 [expr {$xr + 0.2}] 0.4
+        } else {
+            set yt [track_y $net]
+            rect m3 [expr {$xr - 0.2}] [expr {min($y - 0.2, $yt)}] [expr {$xr + 0.2}] [expr {max($y + 0.2, $yt + 0.4)}]
+            rect via3 [expr {$xr - 0.2}] $yt [expr {$xr + 0.2}] [expr {$yt + 0.4}]
+            reach $net $xr
+        }
+    }
+    if {$w < 1} {
+        set pad [expr {[narrow_gate $x $y $w $l 1] - 0.2}]
+    } else {
+        set pad [expr {$y + $w / 2.0 + 0.1}]
+        rect m2 [expr {$x - 0.2}] [expr {$y - $w / 2.0 - 0.5}] [expr {$x + 0.2}] [expr {$y - $w / 2.0 - 0.1}]
+    }
+    rect m2 [expr {$x - 0.2}] $pad [expr {$x + 0.2}] [expr {$pad + 0.4}]
+    rect via2 [expr {$x - 0.2}] $pad [expr {$x + 0.2}] [expr {$pad + 0.4}]
+    set yt [track_y $gate]
+    rect m3 [expr {$x - 0.2}] [expr {min($pad, $yt)}] [expr {$x + 0.2}] [expr {max($pad, $yt) + 0.4}]
+    rect via3 [expr {$x - 0.2}] $yt [expr {$x + 0.2}] [expr {$yt + 0.4}]
+    reach $gate $x
+}
+
+# pmos: ring tops on one line; m5 risers down to the tracks, vdd up to the
+# strip on m3, so no pmos riser can meet an nmos one
+foreach device $pmos_row x $pmos_x {
+    lassign $device name w l left_net gate right_net
+    set y [expr {$pmos_top - $w / 2.0 - 0.74}]
+    if {$w < 1} {
+        place [narrow pmos $w $l] $name $x $y
+    } else {
+        place [magic::gencell_makecell sg13g2::sg13_lv_pmos w $w l $l nf 1 guard 1] $name $x $y
+    }
+    foreach net [list $left_net $right_net] side {-1 1} {
+        set xr [expr {$x + $side}]
+        if {$w < 1} { narrow_flag $x $y $l $side } else { flag $x $y $l $side }
+        if {$net eq "vdd"} {
+            rect m3 [expr {$xr - 0.2}] [expr {$y - 0.2}] [expr {$xr + 0.2}] $pmos_top
+            rect via2 [expr {$xr - 0.2}] [expr {$pmos_top - 0.4}] [expr {$xr + 0.2}] $pmos_top
+            rect via1 [expr {$xr - 0.2}] [expr {$pmos_top - 0.4}] [expr {$xr + 0.2}] $pmos_top
+        } else {
+            square via3 $xr $y
+            square via4 $xr $y
+            set yt [track_y $net]
+            rect m5 [expr {$xr - 0.2}] $yt [expr {$xr + 0.2}] [expr {$y + 0.2}]
+            rect via4 [expr {$xr - 0.2}] $yt [expr {$xr + 0.2}] [expr {$yt + 0.4}]
+            reach $net $xr
+        }
+    }
+    if {$w < 1} {
+        set pad [expr {[narrow_gate $x $y $w $l -1] - 0.2}]
+    } else {
+        set pad [expr {$y - $w / 2.0 - 0.5}]
+        rect m2 [expr {$x - 0.2}] [expr {$y + $w / 2.0 + 0.1}] [expr {$x + 0.2}] [expr {$y + $w / 2.0 + 0.5}]
+    }
+    rect m2 [expr {$x - 0.2}] $pad [expr {$x + 0.2}] [expr {$pad + 0.4}]
+    foreach via {via2 via3 via4} {
+        rect $via [expr {$x - 0.2}] $pad [expr {$x + 0.2}] [expr {$pad + 0.4}]
+    }
+    set yt [track_y $gate]
+    rect m5 [expr {$x - 0.2}] $yt [expr {$x + 0.2}] [expr {$pad + 0.4}]
+    rect via4 [expr {$x - 0.2}] $yt [expr {$x + 0.2}] [expr {$yt + 0.4}]
+    reach $gate $x
+}
+
+# one n-well over the pmos row, supply strips over the ring edges
+rect nwell [expr {$left + 0.3}] [expr {$pmos_bottom - 0.31}] [expr {$right - 0.3}] [expr {$pmos_top + 0.31}]
+rect m1 $left 0 $right 0.2
+rect m1 $left [expr {$pmos_top - 0.2}] $right $pmos_top
+
+# inp and inn run to the same length, so that their wiring loads v2p and
+# v2n alike
+lassign $span(inp) a b
+lassign $span(inn) c d
+set span(inp) [list $a $d]
+set span(inn) [list $a $d]
+foreach net $left_ports {
+    set span($net) [list $left [lindex $span($net) 1]]
+}
+foreach net $right_ports {
+    set span($net) [list [lindex $span($net) 0] $right]
+}
+foreach net $tracks {
+    lassign $span($net) a b
+    set y [track_y $net]
+    rect m4 [expr {max($left, $a - 0.5)}] $y [expr {min($right, $b + 0.5)}] [expr {$y + $track_width}]
+}
+
+# ports
+set index 1
+foreach net {inp inn strobe rst y yb vdd vss} {
+    if {$net eq "vdd"} {
+        box ${left}um [expr {$pmos_top - 0.2}]um [expr {$left + 0.5}]um ${pmos_top}um
+        label vdd c metal1
+    } elseif {$net eq "vss"} {
+        box ${left}um 0um [expr {$left + 0.5}]um 0.2um
+        label vss c metal1
+    } else {
+        set y [track_y $net]
+        if {$net in $left_ports} { set x $left } else { set x [expr {$right - 0.5}] }
+        box ${x}um ${y}um [expr {$x + 0.5}]um [expr {$y + $track_width}]um
+        label $net c metal4
+    }
+    port make $index
+    incr index
+}
+
+select top cell
+units microns
+lassign [box size] width height
+puts [format "comparator %.2f x %.2f um, area %.0f um2" $width $height [expr {$width * $height}]]
+gds write comparator.gds
+quit -noprompt
