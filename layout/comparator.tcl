@@ -2,7 +2,7 @@ set track_pitch 0.8
 set track_width 0.4
 set device_pitch 2.8
 set device_gap 0.6
-set pmos_bottom 16.0
+set pmos_bottom 19.4
 
 # name w l, then the nets of the left terminal, gate and right terminal.
 # Both rows are mirrored about x = 0 (M1, and between M6 and M7), with
@@ -41,10 +41,14 @@ set pmos_row {
     {M27 1 0.13 yb y vdd}
 }
 
-# tracks bottom to top; each pair sits mirrored about oa and ob, so the
-# two latch outputs see the same neighbours over the same length
-set tracks {tail y da sa inp xa oa ob xb inn sb db yb y_s yb_s y_t rst strobe}
-set left_ports {inp inn strobe rst}
+# Tracks bottom to top, all above the input pair. Nets of the two halves
+# share a track (xa left, xb right), and oa and ob swap tracks at the axis,
+# so every riser of one half has its mirror of the same length and both
+# latch outputs see the same neighbours.
+set tracks {tail strobe xab inner outer sab dab yab y yb y_t rst}
+set track_base 9.8
+set shared {xa xab xb xab sa sab sb sab da dab db dab y_s yab yb_s yab}
+set left_ports {strobe rst}
 set right_ports {y yb}
 
 proc rect {layer x1 y1 x2 y2} {
@@ -56,9 +60,17 @@ proc square {layer x y} {
     rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
-proc track_y {net} {
-    global tracks track_pitch
-    return [expr {0.8 + [lsearch $tracks $net] * $track_pitch}]
+proc track {net x} {
+    global shared
+    if {$net eq "oa"} { return [expr {$x < 0 ? "outer" : "inner"}] }
+    if {$net eq "ob"} { return [expr {$x > 0 ? "outer" : "inner"}] }
+    if {[dict exists $shared $net]} { return [dict get $shared $net] }
+    return $net
+}
+
+proc track_y {name} {
+    global tracks track_pitch track_base
+    return [expr {$track_base + [lsearch $tracks $name] * $track_pitch}]
 }
 
 proc half_width {l} { return [expr {$l / 2.0 + 0.85}] }
@@ -141,14 +153,15 @@ set left [expr {min([lindex $nmos_x 0], [lindex $pmos_x 0]) - 1.6}]
 set right [expr {max([lindex $nmos_x end], [lindex $pmos_x end]) + 1.6}]
 set pmos_top [expr {$pmos_bottom + 3.48}]
 
-# reach of each track
+# reach of each net's piece of a track
 proc reach {net x} {
     global span
-    if {![info exists span($net)]} {
-        set span($net) [list $x $x]
+    set key [list $net [track $net $x]]
+    if {![info exists span($key)]} {
+        set span($key) [list $x $x]
     }
-    lassign $span($net) a b
-    set span($net) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+    lassign $span($key) a b
+    set span($key) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
 }
 
 # nmos: ring bottoms on y = 0; m3 risers up to the tracks, vss down to the strip
@@ -168,7 +181,7 @@ foreach device $nmos_row x $nmos_x {
             rect via2 [expr {$xr - 0.2}] 0 [expr {$xr + 0.2}] 0.4
             rect via1 [expr {$xr - 0.2}] 0 [expr {$xr + 0.2}] 0.4
         } else {
-            set yt [track_y $net]
+            set yt [track_y [track $net $xr]]
             rect m3 [expr {$xr - 0.2}] [expr {min($y - 0.2, $yt)}] [expr {$xr + 0.2}] [expr {max($y + 0.2, $yt + 0.4)}]
             rect via3 [expr {$xr - 0.2}] $yt [expr {$xr + 0.2}] [expr {$yt + 0.4}]
             reach $net $xr
@@ -182,7 +195,14 @@ foreach device $nmos_row x $nmos_x {
     }
     rect m2 [expr {$x - 0.2}] $pad [expr {$x + 0.2}] [expr {$pad + 0.4}]
     rect via2 [expr {$x - 0.2}] $pad [expr {$x + 0.2}] [expr {$pad + 0.4}]
-    set yt [track_y $gate]
+    if {$gate in {inp inn}} {
+        rect via3 [expr {$x - 0.2}] $pad [expr {$x + 0.2}] [expr {$pad + 0.4}]
+        rect via4 [expr {$x - 0.2}] $pad [expr {$x + 0.2}] [expr {$pad + 0.4}]
+        rect m5 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] [expr {$pad + 0.4}]
+        set input_x($gate) $x
+        continue
+    }
+    set yt [track_y [track $gate $x]]
     rect m3 [expr {$x - 0.2}] [expr {min($pad, $yt)}] [expr {$x + 0.2}] [expr {max($pad, $yt) + 0.4}]
     rect via3 [expr {$x - 0.2}] $yt [expr {$x + 0.2}] [expr {$yt + 0.4}]
     reach $gate $x
@@ -208,7 +228,7 @@ foreach device $pmos_row x $pmos_x {
         } else {
             square via3 $xr $y
             square via4 $xr $y
-            set yt [track_y $net]
+            set yt [track_y [track $net $xr]]
             rect m5 [expr {$xr - 0.2}] $yt [expr {$xr + 0.2}] [expr {$y + 0.2}]
             rect via4 [expr {$xr - 0.2}] $yt [expr {$xr + 0.2}] [expr {$yt + 0.4}]
             reach $net $xr
@@ -224,7 +244,7 @@ foreach device $pmos_row x $pmos_x {
     foreach via {via2 via3 via4} {
         rect $via [expr {$x - 0.2}] $pad [expr {$x + 0.2}] [expr {$pad + 0.4}]
     }
-    set yt [track_y $gate]
+    set yt [track_y [track $gate $x]]
     rect m5 [expr {$x - 0.2}] $yt [expr {$x + 0.2}] [expr {$pad + 0.4}]
     rect via4 [expr {$x - 0.2}] $yt [expr {$x + 0.2}] [expr {$yt + 0.4}]
     reach $gate $x
@@ -235,22 +255,34 @@ rect nwell [expr {$left + 0.3}] [expr {$pmos_bottom - 0.31}] [expr {$right - 0.3
 rect m1 $left 0 $right 0.2
 rect m1 $left [expr {$pmos_top - 0.2}] $right $pmos_top
 
-# inp and inn run to the same length, so that their wiring loads v2p and
-# v2n alike
-lassign $span(inp) a b
-lassign $span(inn) c d
-set span(inp) [list $a $d]
-set span(inn) [list $a $d]
+# oa and ob swap tracks at the axis, oa on Metal5 and ob on Metal3, each
+# path the mirror image of the other
+set outer [track_y outer]
+set inner [track_y inner]
+rect m5 -0.6 $inner -0.2 $outer
+rect m5 -0.6 $inner 1.6 [expr {$inner + 0.4}]
+square via3 -1.4 [expr {$inner + 0.2}]
+rect m3 -1.6 $inner 0.6 [expr {$inner + 0.4}]
+rect m3 0.2 $inner 0.6 [expr {$outer + 0.4}]
+square via3 0.4 [expr {$outer + 0.2}]
+
 foreach net $left_ports {
-    set span($net) [list $left [lindex $span($net) 1]]
+    set key [list $net $net]
+    set span($key) [list [expr {$left + 0.25}] [lindex $span($key) 1]]
 }
+
+# strobe runs across the whole cell, or its port end would pass oa's
+# risers and not ob's
+set span([list strobe strobe]) [list [expr {$left + 0.25}] [expr {$right - 0.25}]]
 foreach net $right_ports {
-    set span($net) [list [lindex $span($net) 0] $right]
+    set key [list $net $net]
+    set span($key) [list [lindex $span($key) 0] [expr {$right - 0.25}]]
 }
-foreach net $tracks {
-    lassign $span($net) a b
-    set y [track_y $net]
-    rect m4 [expr {max($left, $a - 0.5)}] $y [expr {min($right, $b + 0.5)}] [expr {$y + $track_width}]
+foreach key [array names span] {
+    lassign $key net name
+    lassign $span($key) a b
+    set y [track_y $name]
+    rect m4 [expr {$a - 0.25}] $y [expr {$b + 0.25}] [expr {$y + $track_width}]
 }
 
 # ports
@@ -262,6 +294,10 @@ foreach net {inp inn strobe rst y yb vdd vss} {
     } elseif {$net eq "vss"} {
         box ${left}um 0um [expr {$left + 0.5}]um 0.2um
         label vss c metal1
+    } elseif {$net in {inp inn}} {
+        set x $input_x($net)
+        box [expr {$x - 0.2}]um 0um [expr {$x + 0.2}]um 0.4um
+        label $net c metal5
     } else {
         set y [track_y $net]
         if {$net in $left_ports} { set x $left } else { set x [expr {$right - 0.5}] }
