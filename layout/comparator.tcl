@@ -2,7 +2,6 @@ set track_pitch 0.8
 set track_width 0.4
 set device_pitch 2.8
 set device_gap 0.6
-set pmos_bottom 19.4
 
 # name w l, then the nets of the left terminal, gate and right terminal.
 # Both rows are mirrored about x = 0 (M1, and between M6 and M7), with
@@ -44,8 +43,9 @@ set pmos_row {
 # Tracks bottom to top, all above the input pair. Nets of the two halves
 # share a track (xa left, xb right), and oa and ob swap tracks at the axis,
 # so every riser of one half has its mirror of the same length and both
-# latch outputs see the same neighbours.
-set tracks {tail strobe xab inner outer sab dab yab y yb y_t rst}
+# latch outputs see the same neighbours. An offset of 1 to 5 mV was seen
+# while one latch output had 0.13 fF more to the strobe than the other.
+set tracks {strobe tail xab inner middle_b middle_a outer sab dab yab y yb y_t rst}
 set track_base 9.8
 set shared {xa xab xb xab sa sab sb sab da dab db dab y_s yab yb_s yab}
 set left_ports {strobe rst}
@@ -151,6 +151,7 @@ set nmos_x [centres $nmos_row {7 7}]
 set pmos_x [centres $pmos_row {7 8}]
 set left [expr {min([lindex $nmos_x 0], [lindex $pmos_x 0]) - 1.6}]
 set right [expr {max([lindex $nmos_x end], [lindex $pmos_x end]) + 1.6}]
+set pmos_bottom [expr {$track_base + [llength $tracks] * $track_pitch}]
 set pmos_top [expr {$pmos_bottom + 3.48}]
 
 # reach of each net's piece of a track
@@ -255,16 +256,40 @@ rect nwell [expr {$left + 0.3}] [expr {$pmos_bottom - 0.31}] [expr {$right - 0.3
 rect m1 $left 0 $right 0.2
 rect m1 $left [expr {$pmos_top - 0.2}] $right $pmos_top
 
-# oa and ob swap tracks at the axis, oa on Metal5 and ob on Metal3, each
-# path the mirror image of the other
+# oa and ob swap tracks at the axis through a middle track each. The drain
+# risers of M6 and M7 both run down to the lower middle track, so that
+# each crosses the other output's middle piece once.
 set outer [track_y outer]
-set inner [track_y inner]
-rect m5 -0.6 $inner -0.2 $outer
-rect m5 -0.6 $inner 1.6 [expr {$inner + 0.4}]
-square via3 -1.4 [expr {$inner + 0.2}]
-rect m3 -1.6 $inner 0.6 [expr {$inner + 0.4}]
-rect m3 0.2 $inner 0.6 [expr {$outer + 0.4}]
-square via3 0.4 [expr {$outer + 0.2}]
+set upper [track_y middle_a]
+set lower [track_y middle_b]
+rect m4 -0.65 $upper 1.65 [expr {$upper + $track_width}]
+rect m4 -1.65 $lower 0.65 [expr {$lower + $track_width}]
+foreach x {-0.4 0.4} {
+    rect m5 [expr {$x - 0.2}] $lower [expr {$x + 0.2}] $outer
+}
+square via4 -0.4 [expr {$upper + 0.2}]
+square via4 0.4 [expr {$lower + 0.2}]
+square via4 -1.4 [expr {$lower + 0.2}]
+square via4 1.4 [expr {$upper + 0.2}]
+
+# the inner pieces run on to the axis like the outer ones, so that the
+# two middle pieces see the shields through gaps of the same width
+reach ob -0.4
+reach oa 0.4
+
+# Supply shields over and under the four tracks at the axis, in the gaps of
+# xab and sab. Without them the lower middle track (ob) saw 0.036 fF more
+# of the strobe than the upper one (oa), worth 0.4 mV of offset.
+set below [track_y xab]
+set above [track_y sab]
+rect m4 -3.2 $below 3.2 [expr {$below + $track_width}]
+rect m4 -3.2 $above 3.2 [expr {$above + $track_width}]
+rect m3 0.8 2.0 1.2 [expr {$below + 0.4}]
+square via3 1.0 [expr {$below + 0.2}]
+foreach vdd_x [list [expr {[lindex $pmos_x 7] - 1.0}] [expr {[lindex $pmos_x 8] + 1.0}]] {
+    rect m3 [expr {$vdd_x - 0.2}] $above [expr {$vdd_x + 0.2}] [expr {$pmos_top - 1.74}]
+    square via3 $vdd_x [expr {$above + 0.2}]
+}
 
 foreach net $left_ports {
     set key [list $net $net]
