@@ -6,39 +6,38 @@ set device_gap 0.6
 # name w l, then the nets of the left terminal, gate and right terminal.
 # Both rows are mirrored about x = 0 (M1, and between M6 and M7), with
 # each drain of a pair on its outer side.
-set nmos_row {
-    {M25 1 0.13 y rst vss}
-    {M23 1 0.13 y yb y_s}
-    {M24 1 0.13 y_s da vss}
-    {M17 0.5 0.13 da sa vss}
-    {M13 1 0.13 sa oa vss}
-    {M4 2 0.2 oa ob xa}
-    {M2 8 1 xa inp tail}
-    {M1 4 0.13 tail strobe vss}
-    {M3 8 1 tail inn xb}
-    {M5 2 0.2 xb oa ob}
-    {M15 1 0.13 vss ob sb}
-    {M19 0.5 0.13 vss sb db}
-    {M29 1 0.13 vss db yb_s}
-    {M28 1 0.13 yb_s y yb}
-}
-set pmos_row {
-    {M22 1 0.13 y rst y_t}
-    {M20 1 0.13 y_t da vdd}
-    {M21 1 0.13 vdd yb y_t}
-    {M16 1 0.13 da sa vdd}
-    {M12 0.3 0.5 sa oa vdd}
-    {M10 1 0.13 xa strobe vdd}
-    {M8 1 0.13 oa strobe vdd}
-    {M6 2 0.2 vdd ob oa}
-    {M7 2 0.2 ob oa vdd}
-    {M9 1 0.13 vdd strobe ob}
-    {M11 1 0.13 vdd strobe xb}
-    {M14 0.3 0.5 vdd ob sb}
-    {M18 1 0.13 vdd sb db}
-    {M26 1 0.13 vdd db yb}
-    {M27 1 0.13 yb y vdd}
-}
+set nmos_row {}
+lappend nmos_row {M25 1 0.13 y rst vss}       ;# latch gates, minimum
+lappend nmos_row {M23 1 0.13 y yb y_s}
+lappend nmos_row {M24 1 0.13 y_s da vss}
+lappend nmos_row {M17 0.5 0.13 da sa vss}     ;# drives one latch gate
+lappend nmos_row {M13 1 0.13 sa oa vss}       ;# low threshold, ignores the common droop
+lappend nmos_row {M4 2 0.2 oa ob xa}          ;# offset divided by the pair's gain
+lappend nmos_row {M2 8 1 xa inp tail}         ;# 8 um2, offset against kickback
+lappend nmos_row {M1 4 0.13 tail strobe vss}  ;# pulls the pair source low fast
+lappend nmos_row {M3 8 1 tail inn xb}
+lappend nmos_row {M5 2 0.2 xb oa ob}
+lappend nmos_row {M15 1 0.13 vss ob sb}
+lappend nmos_row {M19 0.5 0.13 vss sb db}
+lappend nmos_row {M29 1 0.13 vss db yb_s}
+lappend nmos_row {M28 1 0.13 yb_s y yb}
+
+set pmos_row {}
+lappend pmos_row {M22 1 0.13 y rst y_t}       ;# latch gates, minimum
+lappend pmos_row {M20 1 0.13 y_t da vdd}
+lappend pmos_row {M21 1 0.13 vdd yb y_t}
+lappend pmos_row {M16 1 0.13 da sa vdd}       ;# drives one latch gate
+lappend pmos_row {M12 0.3 0.5 sa oa vdd}      ;# weak, keeps the threshold low
+lappend pmos_row {M10 1 0.13 xa strobe vdd}   ;# precharge within half a clock
+lappend pmos_row {M8 1 0.13 oa strobe vdd}
+lappend pmos_row {M6 2 0.2 vdd ob oa}         ;# matches the nmos latch pair
+lappend pmos_row {M7 2 0.2 ob oa vdd}
+lappend pmos_row {M9 1 0.13 vdd strobe ob}
+lappend pmos_row {M11 1 0.13 vdd strobe xb}
+lappend pmos_row {M14 0.3 0.5 vdd ob sb}
+lappend pmos_row {M18 1 0.13 vdd sb db}
+lappend pmos_row {M26 1 0.13 vdd db yb}
+lappend pmos_row {M27 1 0.13 yb y vdd}
 
 # Tracks bottom to top, all above the input pair. Nets of the two halves
 # share a track (xa left, xb right), and oa and ob swap tracks at the axis,
@@ -291,13 +290,12 @@ foreach vdd_x [list [expr {[lindex $pmos_x 7] - 1.0}] [expr {[lindex $pmos_x 8] 
     square via3 $vdd_x [expr {$above + 0.2}]
 }
 
+# tracks out to the ports; strobe runs across the whole cell, or its port
+# end would pass oa's risers and not ob's
 foreach net $left_ports {
     set key [list $net $net]
     set span($key) [list [expr {$left + 0.25}] [lindex $span($key) 1]]
 }
-
-# strobe runs across the whole cell, or its port end would pass oa's
-# risers and not ob's
 set span([list strobe strobe]) [list [expr {$left + 0.25}] [expr {$right - 0.25}]]
 foreach net $right_ports {
     set key [list $net $net]
