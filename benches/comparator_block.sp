@@ -40,7 +40,8 @@ let low = 0.1*vsup
 let high = 0.9*vsup
 let half = 0.5*vsup
 
-* y must follow the sign; the time counts only where y changes
+* y must follow the sign; the time counts only where y changes, and a
+* change not seen counts as the whole half clock
 compose expect values 0 1 1 0 0 1
 let wrong = 0
 let decide = 0
@@ -73,6 +74,7 @@ while k < 7
     end
     if ts < 0 | ty < 0
       let wrong = wrong + 1
+      let decide = period/2
     else
       if ty - ts > decide
         let decide = ty - ts
