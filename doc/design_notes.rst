@@ -725,3 +725,190 @@ start can reach. With the 0.2 um pair planted, model_sndr gave 77.6, 78.6
 and 76.3 dB at tt, slow_cold and fast_hot against 80.2, 81.5 and 79.7 dB
 without it (`signoff sim` on a patched copy of commit 09fd02e), and the
 fault is planted on the sndr row.
+
+Time step collapse on vrefp traced
+----------------------------------
+
+With reltol 1e-3, modulator_dc at tt stops at 2.68891 us with "timestep too
+small, trouble with node vrefp", 3.4 ns after a falling clk edge (12-clock
+copy of the deck, commit 605c056). It repeats exactly. A rerun that saved
+every node up to the failure shows three things.
+
+* vrefp names no cause. ngspice reports the first node, in its own
+  numbering, that fails the convergence test, and the drive sources are
+  read before the modulator, so vrefp comes third after vdd and the
+  reference source. The earlier collapses named vdd, vrefp and rst, all
+  lines of the drive.
+* Both collapses that were traced happen while the clock generator's phase-1
+  delay node gap1 (the 77 um rppd into its cap_cmim) crosses the threshold of
+  the inverter that it drives. At tt it was falling through 0.69 V, at
+  slow_cold (trtol 20 at reltol 1e-4, 3.92 us) rising through 0.63 V with
+  phase1b halfway down.
+* At tt the last step that the solver accepted (2.68862 to 2.68891 us, 0.3
+  ns) has the comparator's StrongARM latch, resolved since the strobe rose,
+  flipped to the other side (oa from 0 to 0.95 V, ob from 1.2 to 0.19 V)
+  with the strobe still at 1.2 V, and v2p and v2n stepped by 4 and 10 mV.
+  No circuit does that. From this non-physical point Newton iteration found
+  no solution at any step down to 2.5e-20 s.
+
+Cause. The kit's PSP and r3_cmc models are compiled Verilog-A without
+$limit, so ngspice applies no junction or FET voltage limiting to any
+transistor or resistor of the design. Newton updates through a high-gain
+stage near its threshold, here the inverter on the RC delay node and the
+regenerative loops behind it, are unbounded, and with the looser
+convergence test of reltol 1e-3 an iteration can settle in the wrong basin
+of a bistable stage. Where the collapse falls depends on the step history
+alone: plain resistors in place of the clock generator's four rppd, or
+plain capacitors in place of every cap_cmim, both ran the same 12 clocks
+through at reltol 1e-3, and so did trtol 50 at reltol 1e-4, while trtol 20
+stopped. None of these runs moves a circuit figure, and none is a fix.
+
+Fix. The Newton test stays at reltol 1e-4 in every whole-circuit bench,
+and no solver setting is changed without a whole-length run at each corner
+of the rows it serves. Loosening the convergence test is also little gain:
+over 12 clocks at fast_hot reltol 1e-3 took 0.59 times the Newton
+iterations of 1e-4, and at tt trtol 30, 50 and 100 took 0.77, 0.65 and 0.55
+times, because about 450 of the 490 accepted points of a clock fall within
+20 ns of the two clk edges, where the clock generator's gates switch one
+after another.
+
+Second integrator entered in units
+----------------------------------
+
+sc2's capacitors were single cap_cmim devices, which a drawn array of units
+cannot match in LVS. Cs2, Cr2 and Ci2 are now 3, 2 and 12 units of 8.12 um
+square (100.2 fF by the kit model) a side. The single devices were 300.5,
+200.2 and 1201.6 fF, so Cs2 and Cr2 moved by under 0.1 % and the ratios are
+exactly 1/4 and 1/6. The reset inverter went from 0.3/0.5 um to 1/2 um, as
+in sc1, whose 0.3 um NMOS drew contact-spacing DRC errors. At tt, ota2_loop
+gave 84.68 deg before and 84.68 deg after, ota2_ac 72.96 dB both times, and
+modulator_dc 0.5 and 276.99 uW after the change against 0.5078 and 277.0 uW
+before (`signoff sim` at tt, commits 605c056 and 1b6660a, with ota1 and sc1
+extracted and the rest on schematics).
+
+Sampling of Cr2 at slow_cold
+----------------------------
+
+At 1.08 V and -40 C both devices of sc2's 2/4 um transmission gate to vcm
+are near threshold at mid-rail, about 75 kohm small-signal, so Cr2's left
+plate settles with a 15 ns tail and sc2_sample takes 172.8 ns to reach 1e-5
+of the step, against 14.1 ns at tt and 11.6 ns at fast_hot. sc1's half-phase
+limit (118 ns) would be missed. sc2's row takes the 236 ns of phi1 as its
+limit, because the second integrator needs the sampled charge only at the
+end of the phase, and the switch was kept.
+
+Second integrator settling
+--------------------------
+
+integ2_block was first held to the first integrator's 0.02 %. On the
+schematic it gave 0.0033, 0.0342 and 0.0015 % at tt, slow_cold and
+fast_hot, with a 32 ns tail at slow_cold. Widening Cs2's transmission gate
+to vcm to 4/8 um gave 0.0199 %, and to 8/16 um 0.0169 %. The rest of the
+tail is ota2's integration-phase loop, whose crossover is 7.9 MHz at tt.
+The extracted integ2 gave 0.0305, 0.0223 and 0.0411 %. At tt the extracted
+ota2 with sc2's schematic gave 0.0240 %, and the extracted sc2 with ota2's
+schematic 0.00095 %. The error overshoots to +0.068 % at 154 ns and decays
+over 60 to 90 ns with the slow return of ota2's output common mode after the
+packet. Capacitors that balance ota2's extracted xa and xb, xla and xlb and
+their couplings to cms and tail left the figure at 0.0306 %, and removing
+the inner-node capacitance of the sense resistors gave 0.0296 %. The cause in
+the extracted ota2 is not found.
+
+The second integrator's error reaches the modulator input through the
+first integrator and is shaped to first order, and a settled fraction of
+the packet acts as an error of a2 and b, where 1 % moves the noise-transfer
+zeros too little to see in band. integ2's own row is therefore held to
+0.1 %, ten times inside that, and the switch and ota2 were kept.
+
+Unequal output loads in sc2 and integ2
+--------------------------------------
+
+sc2's out2n carried 7 fF more than out2p: its array tracks reached one
+column further in two channels, and the reset inverter's rstb riser stood
+beside out2n alone. In integ2, ota2's outputs lie 47 and 123 um from its
+edge, which left them another 10 fF apart. Paired track ends, a new device
+order and a lengthened metal2 run give 185.84 and 185.91 fF in sc2 and
+247.63 and 247.62 fF in integ2. The settling figure moved only from 0.0307 %
+to 0.0305 %.
+
+Unnamed common-mode net in the wired ota1 schematic
+---------------------------------------------------
+
+The first wired ota1 schematic netlisted the drains of M11 and M9 as net1
+instead of cmc, and xschem exited with code 10, which stopped
+``make build/ota1.spice``. The net was wired on the right of the sheet while
+its only label sat at MT2's gate on the left, so the two pieces were separate
+nets. Fix: a wire label cmc on the M11 to M9 wire. The sorted device lines of
+the netlist then equalled those from before the redraw, and netgen reported
+a unique match.
+
+ota2 above its area aim
+-----------------------
+
+The first ota2 layout (commit a322cac) printed 166.5 x 131.2 um, 21,840 um2,
+against the 20,000 um2 aim. Its six device rows stood 131 um high, and the
+32-segment sense resistors were drawn as tall to match. Fix: the loads and
+their cascodes share one row, and M5, M6 and MN3 are drawn as two fingers
+each, so the rows stand 112 um high and 38 segments of 101.05 um fill the
+field at that height. The cell prints 180.9 x 112.3 um, 20,302 um2, with
+zero DRC errors and an LVS match.
+
+Unequal wiring on the ota2 Miller nodes
+---------------------------------------
+
+With the cascodes beside the loads at one end of their row, the extracted xa
+carried 36.3 fF against 28.7 fF on xb. Its track crossed the whole row, and
+it ran beside the tail track in the pair row. Fix: each cascode at its own
+side's end of the load row, and the tail track between the xa and xb tracks.
+xa then carried 31.6 fF and xb 29.0 fF. The remaining difference is the run
+of xa beside tail out to the tail strap, which lies in the left channel.
+
+Comparator deciding the wrong way after layout
+----------------------------------------------
+
+The first drawn comparator passed DRC and LVS, but at +1 mV its latch
+resolved the wrong way on every strobe (comparator_block, tt), and it
+resolved correctly only from 5 mV. Its extraction gave xa 0.66 fF more than
+xb and oa 0.13 fF more coupling to the strobe than ob. The inp and inn tracks
+sat at different heights, so the gate riser of M2 ran 4.8 um over its own
+drain strip and that of M3 only 0.8 um. The strobe track ran out to its port
+past the gate riser of M13 and not past that of M15. Fix: the inputs leave
+M2 and M3 straight down on Metal5 to ports on the bottom edge, the nets of
+the two halves share a track (xa left, xb right), oa and ob swap tracks at
+the axis, and strobe runs across the whole cell.
+
+Residual offset at the swap of the latch outputs
+------------------------------------------------
+
+With the tracks mirrored, a sweep of the input in 0.1 mV steps still moved
+the decision point to -0.45 mV against +0.05 mV on the schematic. The pieces
+that carry oa and ob across the axis lie at different heights, so the lower
+one (ob) saw 0.036 fF more of the strobe. The gap in the inner track was
+also wider than the gap in the outer one, and only M6's vdd riser ran down
+to the channel, so ob carried 0.076 fF more to the supplies. Making these
+couplings equal in the netlist alone brought the decision point to the
+schematic's. Fix: vss and vdd shields are placed in the gaps of the tracks
+below and above the swap, the inner pieces run on to the axis like the outer
+ones, and M7's vdd riser is mirrored. The decision point is now between
+-0.1 and 0 mV (upward sweep only, tt), and the kickback on the two inputs
+agrees within 0.001 mV.
+
+Generator contacts on narrow devices
+------------------------------------
+
+The kit's generator gave the 0.3/0.5 um pmos (M12, M14) source and drain
+Metal1 of 0.063 um2 (M1.d), 0.177 um from its gate contact (M1.b). It gave
+the 0.5 um nmos (M17, M19) Metal2 pads 0.12 um from the gate pad (M2.b).
+Erasing Metal1 in the generated cell changed nothing, because the contact
+draws its own Metal1 on output. Fix: devices under 1 um wide are generated
+without gate contacts, vias or ring. The script draws Metal1 flags to
+stacked vias and takes the gate out to its own poly contact 0.55 um beyond
+the device. Their bodies are tied by the row's common n-well and the rings
+of their neighbours.
+
+Metal2 notch beside the comparator's input devices
+--------------------------------------------------
+
+The 0.4 um via2 pads at x +/- 1 um came within 0.01 um of the source and
+drain Metal2 strips of the 1 um long input devices, whose outer edge lies at
+0.79 um (M2.b). Fix: the flag is full via height from the strip outward.

@@ -21,10 +21,11 @@ cwsin sin vss 20f
 cwsinb sinb vss 20f
 cwscm scm vss 20f
 cwscmb scmb vss 20f
-* bias and common-mode lines, about 300 um, with 5 fF more on vcm inside integ1
+* bias and common-mode lines, about 300 um, with 5 fF more on vcm inside
+* integ1 and 7 fF inside integ2, read from their extractions
 cwib1 ib1 vss 40f
 cwib2 ib2 vss 40f
-cwvcm vcm vss 45f
+cwvcm vcm vss 52f
 cwvcmota vcmota vss 40f
 * first integrator outputs: 25 fF of integ1's own assembly, read from its
 * extraction, and about 250 um across to the second integrator
@@ -40,5 +41,9 @@ xclk clk rst test bit p1 p1b p1d p1db p2 p2b p2d p2db sin sinb scm scmb dp dpb d
 xint1 vinp vinn vrefp vrefn vcm vcmota v1p v1n p1 p2 sin sinb scm scmb dp dpb dn dnb rst ib1 vdd vss integ1
 xint2 v1p v1n vrefp vrefn vcm vcmota v2p v2n p1 p1d p1db p2 p2d p2db dp dpb dn dnb rst ib2 vdd vss integ2
 xcmp v2p v2n strobe rst bit yb vdd vss comparator
+* second integrator outputs: 20 fF of integ2's own assembly, read from its
+* extraction, and about 100 um across to the comparator
+cwv2p v2p vss 35f
+cwv2n v2n vss 35f
 xwires p1 p1d p1db p2 p2d p2db dp dpb dn dnb sin sinb scm scmb ib1 ib2 vcm vcmota v1p v1n bit vss wires
 .ends vigrel
