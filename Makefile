@@ -118,7 +118,8 @@ crossings: all
 
 # datasheet rows from the figures of the last signoff run; RUN names that run
 RUN ?= the last signoff run in build/signoff
-SHEET_CONFIGS := signoff/vigrel.limits.toml signoff/vigrel.toml signoff/ota1.toml signoff/sc1.toml signoff/integ1.toml
+SHEET_CONFIGS := signoff/vigrel.limits.toml signoff/vigrel.toml signoff/ota1.toml signoff/sc1.toml signoff/integ1.toml \
+	signoff/ota2.toml signoff/sc2.toml signoff/integ2.toml signoff/comparator.toml
 datasheet:
 	tclsh measure/datasheet.tcl "$(RUN)" $(wildcard build/signoff/*/spec/values.csv) -- $(SHEET_CONFIGS) > doc/datasheet_figures.rst.new
 	mv doc/datasheet_figures.rst.new doc/datasheet_figures.rst

@@ -6,9 +6,11 @@ requirements and the plan. Each finding below was shown by hand calculation or
 by short runs of the ideal loop equations. A second set of cases (C1 to C3)
 came from a later reading of the plan and the limits, a third (D1 to D5)
 from a review of the first transistor-level landing and its clean-clone run,
-a fourth (D6 to D8) from a review of the drawn first integrator, and M1 to M5
+a fourth (D6 to D8) from a review of the drawn first integrator, M1 to M5
 from a reading of the model's plan against the landed benches before the
-model was built. The last column names the
+model was built, and T1 to T4 and P1 to P4 from a review of the built
+specification and of the plan to draw the rest of the modulator. The last
+column names the
 test or run that now covers the case, or says plainly that nothing covers it
 yet.
 
@@ -266,4 +268,72 @@ yet.
      - The fault's entry on the sndr row: on a patched copy model_sndr gave
        77.6, 78.6 and 76.3 dB at tt, slow_cold and fast_hot (80.2, 81.5 and
        79.7 dB without it).
-
+   * - T1
+     - integ1_offset ran in test mode with both inputs at vdd/2, the level of
+       vcm, so an input switch left on in test mode would move no figure.
+     - medium
+     - integ1_offset drives +0.3 V and -0.3 V about vdd/2 while test is
+       high, so the offset row holds only if test mode shuts the input out.
+     - offset row. At tt, mismatch samples 1 and 2 gave 0.4567 and
+       -0.1087 mV with the full-scale input (`signoff sim`, commit ecf1ce2).
+   * - T2
+     - The stretch row was printed as unmet without its cause.
+     - low
+     - The README and the datasheet give the model's quantization-only SNDR
+       and the ideal loop's, which leave no room for thermal noise under
+       84 dB at OSR 128.
+     - Text, with quantization_sndr_db of model_sndr from the clean-clone
+       run. The 4 kHz band that would reach 84 dB is not built.
+   * - T3
+     - make sim stopped with "couldn't execute gnuplot" on a fresh machine
+       after printing the SNDR.
+     - medium
+     - make sim's picture step names the SNDR and the spectrum file and
+       draws nothing where gnuplot is missing. The README's set-up installs
+       gnuplot-nox for the pictures.
+     - tcltest cases sim_plot-1 to sim_plot-3, which run the picture step
+       with a PATH that holds tclsh alone, on a good run folder, one without
+       its spectrum and one with a garbled SNDR line.
+   * - T4
+     - CI's simulations took about 684 core-minutes and 91 minutes of wall
+       time on one machine, with every further drawn leaf to come.
+     - high
+     - The time-step collapse at reltol 1e-3 traced (no cause in the
+       circuit; the kit's compiled models carry no Newton limiting), solver
+       settings kept, the offset samples cut from 32 to 8 drift clocks with
+       a recorded comparison, and the cost of each bench in the README.
+     - The README's CI cost table, built from the run folders of the
+       clean-clone run, and the design notes on the collapse and the offset
+       record.
+   * - P1
+     - The plan's area aims lay below the blocks' own devices.
+     - high
+     - Aims set from counted devices: ota2 20,000, sc2 23,000, integ2 45,000
+       and comparator 2,000 um2.
+     - Each layout script prints its area, and the README gives it beside
+       the aim.
+   * - P2
+     - A drawn assembly never enters the models configuration, which lists
+       leaf cells only, so the modulator rows would run without its wiring.
+     - high
+     - integ2's assembly wiring enters the modulator rows as lumped loads
+       read back from its extraction (20 fF on each output, 7 fF on vcm), as
+       integ1's does. integ2's own configuration has one short row.
+     - spice/vigrel.spice and signoff/integ2.toml. The 4 fF that integ2 adds
+       on each summing node is not lumped, about 1 % of that node's
+       capacitance.
+   * - P3
+     - A chopped ota1 cannot be shown by .noise, and chopping disarms the
+       planted model fault.
+     - high
+     - Recorded for the chopped first OTA.
+     - Not covered yet: the chopper is not built.
+   * - P4
+     - sc2's schematic held single capacitors, which an array of units
+       cannot match in LVS.
+     - medium
+     - sc2.sch entered again as 3, 2 and 12 units a side, with ota2_loop,
+       ota2_ac and modulator_dc rerun at tt before it was drawn. By the
+       kit's model the units change Cs2 and Cr2 by under 0.1 %; the
+       2 to 4 % of the finding is netgen's area and perimeter comparison.
+     - sc2's LVS, and the modulator rows on the drawn sc2.

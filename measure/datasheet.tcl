@@ -9,17 +9,21 @@ namespace eval datasheet {
         integ1_offset {extracted ota1 and sc1}
         ota1_ac {extracted ota1}
         ota1_loop {extracted ota1}
-        modulator_dc {transistors, first integrator extracted}
-        modulator_dc_neg {transistors, first integrator extracted}
-        modulator_levels {transistors, first integrator extracted}
-        ota2_ac schematic
-        ota2_loop schematic
+        modulator_dc {transistors, drawn leaves extracted}
+        modulator_dc_neg {transistors, drawn leaves extracted}
+        modulator_levels {transistors, drawn leaves extracted}
+        ota2_ac {extracted ota2}
+        ota2_loop {extracted ota2}
         bias_startup schematic
         clkgen_gap schematic
-        comparator_decide schematic
+        comparator_decide {extracted comparator}
         ota1_block_loop {extracted ota1, ideal bias}
         sc1_sample {extracted sc1}
         integ1_block {extracted integ1, ideal phases}
+        ota2_block_loop {extracted ota2, ideal bias}
+        sc2_sample {extracted sc2}
+        integ2_block {extracted integ2, ideal phases}
+        comparator_block {extracted comparator}
     }
 }
 

@@ -10,14 +10,17 @@ of the input so that a counter can read the untrimmed offset.
 
 ```
  vinp, vinn ─►┌──────────────┐ v1 ┌──────────────┐ v2 ┌────────────┐
-              │ integ1       ├───►│ integ2       ├───►│ comparator ├──┬─► bit
- vrefp, vrefn►│ sc1 + ota1   │    │ sc2 + ota2   │    │ StrongARM  │  │
-              └──────▲───────┘    └──────▲───────┘    │ + SR latch │  │
-                     │ dp, dn            │ dp, dn     └────────────┘  │
+              │ integ1 [D]   ├───►│ integ2 [D]   ├───►│ comparator ├──┬─► bit
+ vrefp, vrefn►│ sc1 + ota1   │    │ sc2 + ota2   │    │ [D]        │  │
+              └──────▲───────┘    └──────▲───────┘    │ StrongARM  │  │
+                     │ dp, dn            │ dp, dn     │ + SR latch │  │
+                     │                   │            └────────────┘  │
  clk, rst, test ─►┌──┴───────────────────┴──────────────────────────┐ │
                   │ clkgen: non-overlap phases, strobe, DAC steering│◄┘
                   └─────────────────────────────────────────────────┘
                   bias: constant-gm currents, vcm = vdd/2, vcmota ≈ 0.21 vdd
+
+ [D] drawn in Magic and extracted; clkgen and bias are schematics
 ```
 
 The loop is the Boser-Wooley structure with a1 = 1/3, a2 = 1/4 and b = 2/3,
