@@ -11,7 +11,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PD
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all layout plots layout-plots model-plots circuit-plots sim sim-transistor check test signoff spectrum crossings testmode datasheet offset-folding clean
+.PHONY: all layout plots layout-plots model-plots circuit-plots sim sim-transistor check test signoff spectrum crossings testmode datasheet cost offset-folding clean
 .SECONDARY: build/extracted/ota1.spice build/extracted/ota2.spice build/extracted/comparator.spice
 
 all: $(NETLISTS) build/integ1.spice build/integ2.spice layout build/reduced/ota1.spice build/reduced/ota2.spice
@@ -123,6 +123,10 @@ SHEET_CONFIGS := signoff/vigrel.limits.toml signoff/vigrel.toml signoff/ota1.tom
 datasheet:
 	tclsh measure/datasheet.tcl "$(RUN)" $(wildcard build/signoff/*/spec/values.csv) -- $(SHEET_CONFIGS) > doc/datasheet_figures.rst.new
 	mv doc/datasheet_figures.rst.new doc/datasheet_figures.rst
+
+# core-minutes of each bench in the last signoff run, for the README
+cost:
+	tclsh measure/cost.tcl build/signoff
 
 # ota1 alone under mismatch, 200 samples at tt on the folded and on magic's
 # netlist, outside CI. ota1_offset_integ1 gives ota1 the draws that it takes

@@ -282,12 +282,13 @@ invert, so each exports its OTA's negative output as the positive state.
 ## Use
 
 ```
-make                # netlists every xschem cell and draws ota1, sc1 and integ1 into build/
+make                # netlists every xschem cell and draws every drawn cell into build/
 make check          # tests, then signoff run on every configuration in signoff/
 make sim            # the model at tt with that run's block benches: SNDR and spectrum in build/sim
 make sim-transistor # the whole modulator on transistors at tt: five-level transfer and power
 make plots          # layout, model and circuit pictures in doc/ (gnuplot)
 make datasheet      # the datasheet's row table from the last signoff run
+make cost           # core-minutes by bench from the run folders of the last signoff run
 make crossings      # each block's shortest bench at the crossings, outside CI
 make offset-folding # ota1's offset alone on the folded and on Magic's netlist, outside CI
 make testmode       # transistor-level test mode through the counter, hours on one thread
@@ -295,6 +296,11 @@ make spectrum       # transistor-level spectrum, 8192 clocks, hours on one threa
 ```
 
 CI runs `bash .ci/run`, which calls `make check`.
+
+Set-up on a machine of the kit image: `apt-get install tcl make rsync
+gnuplot-nox`, which .ci/run does too except for gnuplot-nox. `make sim` runs
+without gnuplot: it then prints the SNDR and the spectrum file's path and
+says that no picture was drawn.
 
 The tools needed are ngspice 45 with the kit's OSDI models, xschem 3.4, Magic
 8.3 with the kit's technology, Netgen, KLayout with its Python module
