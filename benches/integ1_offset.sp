@@ -41,10 +41,11 @@ xloadp v1p vcm vcmota p1 p1d p1db p2 p2d p2db vdd 0 sample_load
 xloadn v1n vcm vcmota p1 p1d p1db p2 p2d p2db vdd 0 sample_load
 
 * a 0.1 mV offset moves v1 by 33 uV a clock, below default tolerances;
-* reltol 5e-7, chgtol 5e-21 and a 1 ns step limit move the tt figure by under 0.1 %
+* reltol 5e-7, chgtol 5e-21 and a 1 ns step limit move the tt figure by under
+* 0.1 %, and the default chgtol moves the 30-sample bounds by under 0.2 %
 * a 1 Tohm and 0.1 fF shunt on every node gives the thermal nodes of the kit's
 * resistors a defined path; both lie far below any real leakage or wire load
-.options method=trap reltol=1e-4 vntol=1n chgtol=1e-16 rshunt=1e12 cshunt=1e-16
+.options method=trap reltol=1e-4 vntol=1n rshunt=1e12 cshunt=1e-16
 * eight drift clocks: the drift of each clock pair stays within 1.5 % of
 * the 32-clock fit from the first pair on
 .csparam tstop = {9.2*tclk}

@@ -912,3 +912,50 @@ Metal2 notch beside the comparator's input devices
 The 0.4 um via2 pads at x +/- 1 um came within 0.01 um of the source and
 drain Metal2 strips of the 1 um long input devices, whose outer edge lies at
 0.79 um (M2.b). Fix: the flag is full via height from the strip outward.
+
+Length and tolerance of the offset samples
+------------------------------------------
+
+The offset samples ran 33 clocks, because an earlier netlist drifted 0.46
+mV in its first eight clocks and 0.32 mV in its last eight. On the present
+circuit the drift is steady from the first clock pair on. Over 48 clocks at
+tt with the full-scale input in test mode, the drift of each pair gave 0.4558
+to 0.4578 mV for mismatch sample 1 and -0.1096 to -0.1075 mV for sample 2.
+The bench now stops after 9.2 clocks and fits eight drift clocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting (integ1_offset, tt)
+     - Samples
+     - Figure
+     - Seconds a sample
+   * - 32 drift clocks, chgtol 1e-16
+     - 1 and 2
+     - 0.45734 and -0.10798 mV
+     - 220
+   * - 8 drift clocks, chgtol 1e-16
+     - 1 and 2
+     - 0.45671 and -0.10868 mV
+     - 45
+   * - 8 drift clocks, chgtol 1e-16
+     - 1 to 30
+     - 3-sigma bounds -1.0550 and +1.0214 mV
+     - 51
+   * - 8 drift clocks, default chgtol (1e-14)
+     - 1 to 30
+     - 3-sigma bounds -1.0552 and +1.0201 mV
+     - 23.5
+   * - 8 drift clocks, default chgtol, 20 ns step limit
+     - 1 and 2
+     - 0.45347 and -0.10928 mV
+     - 22
+
+The shorter record moved the two samples by -0.14 % and +0.65 %, and the
+default charge tolerance moved the 30-sample bounds by +0.02 % and -0.13 %,
+against the 5 % that a solver or length change may move the figure. The
+step limit changes nothing and stays at 4 ns. The bench keeps reltol 1e-4,
+which alone had moved the figure by 23 % when loosened to 1e-3. All runs are
+`signoff sim` at tt, seeds 1 to 30, on commits ecf1ce2 and 60e664f (the
+second with sc2's unit capacitors in the bench's load), with six to eight
+runs sharing the machine.

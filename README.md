@@ -39,14 +39,18 @@ integrator uses the same scheme.
 
 ## Results
 
-The first integrator (ota1, sc1 and their assembly integ1) is drawn and
-extracted. Every row of the modulator configuration that uses ota1 or sc1
-simulates their extracted netlists (capacitance only), and every other block
-is its schematic with estimated wire loads. ota1's netlist there is Magic's
-with its identical parallel fingers folded into one instance with m and its
-shorted dummies dropped (layout/reduce.tcl). The SNDR rows are judged on the
-real-number model, whose parameters come from ota1_ac, ota1_loop and ota2_ac
-run at the same corner inside its own bench.
+The signal path is drawn and extracted: ota1, sc1 and their assembly
+integ1, ota2, sc2 and their assembly integ2, and the comparator. Every row of
+the modulator configuration simulates the extracted netlists of the five
+drawn leaves (capacitance only). The clock generator and the bias are still
+schematics with estimated wire loads, and so is the top-level routing between
+the blocks. The wiring of the two assemblies enters as lumped loads read
+back from their extractions, because the configuration lists leaf cells
+only. ota1's and ota2's netlists there are Magic's with their identical
+parallel fingers folded into one instance with m and their shorted dummies
+dropped (layout/reduce.tcl). The SNDR rows are judged on the real-number
+model, whose parameters come from ota1_ac, ota1_loop and ota2_ac run at the
+same corner inside its own bench.
 
 The table below holds every row of the modulator configuration and of the
 three drawn cells' configurations, with its least and greatest value over
@@ -182,6 +186,7 @@ clocks.
 |---|---|---|
 | ota1's Miller capacitors at a quarter, schematic and layout | tests/faults/ota1_miller_quarter.patch | ota1_phase_margin |
 | one Ci1 unit of the sc1 array drawn as a Cs1 unit | tests/faults/sc1_unit_on_cs1.patch | sc1's LVS |
+| one Cr2 unit of the sc2 array joined to Cs2's left plate | tests/faults/sc2_unit_on_cs2.patch | sc2's LVS |
 | ota1's input pair 0.2 um long instead of 2 um, schematic and layout | tests/faults/ota1_pair_short.patch | sndr, through the model |
 | the counter's window typed as 4095 samples | tests/faults/counter_window.patch | counter_bench |
 
@@ -212,14 +217,14 @@ A third, of 0f68390 (the two model benches sharing one deck runner), took
 ## Layout
 
 Each drawn cell is one Magic Tcl script under layout/, run by `make` with
-the kit's device generators. `make plots` draws the pictures in doc/ from
-the GDS with KLayout. Areas and check results are from the clean-clone run of 0afbc63.
+the kit's device generators, and prints its area. `make plots` draws the
+pictures in doc/ from the GDS with KLayout. Areas and check results are from
+the clean-clone run named under CI time; the aims were set from counted
+devices before each cell was drawn.
 
-| cell | size | area | DRC | LVS |
-|---|---|---|---|---|
-| ota1 | 166.8 x 182.1 um | 30,384 um2 | clean | match |
-| sc1 | 139.3 x 350.9 um | 48,876 um2 | clean | match |
-| integ1 | 319.9 x 401.0 um | 128,373 um2 | clean | match |
+| cell | size | area | aim | DRC | LVS |
+|---|---|---|---|---|---|
+@LAYOUT_ROWS@
 
 ota1 has its input pair interdigitated common-centroid (ABBA ABBA ABBA of
 two-finger units) with a dummy at each end, in its own n-well tied to the
@@ -232,14 +237,44 @@ Its switches sit in one guarded row below the array, and shield tracks on
 vss run beside the summing-node tracks. integ1 mirrors ota1 so that its
 inputs face the summing-node tracks of sc1.
 
+ota2 follows ota1: its input pair is ABBA twice with a dummy at each end in
+its own n-well, the loads stand side by side with each cascode at its own
+side's end of the row, and the two sense resistors (38 segments each) and
+Miller capacitors are mirrored about the block's axis. sc2 places the 34
+units of Cs2, Cr2 and Ci2 (100 fF each, 8.12 um square) of both sides in one
+array, interleaved by side and mirrored through its centre, inside one ring
+of dummy units, with its switches in one guarded row below. integ2 mirrors
+ota2 beside sc2 so that its inputs face sc2's summing-node tracks, and its
+two output runs are of equal capacitance within 0.1 fF. The comparator's
+StrongARM pair and both cross-coupled pairs are mirrored about the vertical
+axis, its inputs leave the pair straight down to the bottom edge, and the
+latch outputs swap tracks at the axis with supply shields in the gaps, so
+that both outputs see the same strobe and supply coupling.
+
 Each drawn cell has its own configuration of kind analog, with one row that
-its layout can move: ota1's phase margin alone between Cs1 and Ci1 with an
-ideal bias (at least 60 deg), sc1's input sampling settling (at most
-118 ns) and integ1's own settling error with ideal phases (at most 0.02 %).
-In the clean-clone run their worst extracted figures over tt, slow_cold and fast_hot were 69.7 deg, 49.0 ns and 0.00074 %, with 1,234 fF, 1,959 fF and 3,243 fF of extracted wiring. The planted layout fault types one Ci1 unit of the array as a Cs1
-unit, and sc1's LVS catches it.
+its layout can move:
+
+| cell | row | limit |
+|---|---|---|
+| ota1 | phase margin between Cs1 and Ci1, ideal bias | at least 60 deg |
+| sc1 | input sampling settling to 1e-5 | at most 118 ns |
+| integ1 | settling error of the full-scale packet, ideal phases | at most 0.02 % |
+| ota2 | phase margin between Cs2 + Cr2 and Ci2, ideal bias | at least 60 deg |
+| sc2 | sampling settling to 1e-5 | at most 236 ns |
+| integ2 | settling error of the full-scale packet, ideal phases | at most 0.1 % |
+| comparator | decision time at +1 and -1 mV, and wrong decisions | at most 20 ns, none |
+
+integ2's limit is looser than integ1's because the second integrator's error
+reaches the input through the first integrator's gain and is shaped to first
+order, and a settled fraction of the packet acts as a small error of a2 and
+b. Its first cut was held to 0.02 % and missed it (design notes). The
+planted layout faults type one Ci1 unit of the sc1 array as a Cs1 unit, and
+join one Cr2 unit of the sc2 array to Cs2's plate; each cell's LVS catches
+its fault.
 
 ![ota1](doc/ota1_layout.png) ![sc1](doc/sc1_layout.png) ![integ1](doc/integ1_layout.png)
+![ota2](doc/ota2_layout.png) ![sc2](doc/sc2_layout.png) ![integ2](doc/integ2_layout.png)
+![comparator](doc/comparator_layout.png)
 
 ## Blocks
 
