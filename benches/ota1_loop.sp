@@ -28,17 +28,20 @@ xszn out vss vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xszp out vdd vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 .ends
 
-* off sampling switch of the second integrator and wire, at each output
-.subckt phi2_load1 out vdd vss vcm
-xsn out vss vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xsp out vdd vcm vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+* v1 wire at each output
+.subckt phi2_load1 out vss
 xcw out vss cap_cmim w=5.77u l=5.77u m=1
 .ends
 
 xnetp refa sp outn vdd 0 vcm vcmota phi2_side1
 xnetn refb sn outp vdd 0 vcm vcmota phi2_side1
-xloadp outp vdd 0 vcm phi2_load1
-xloadn outn vdd 0 vcm phi2_load1
+xloadp outp 0 phi2_load1
+xloadn outn 0 phi2_load1
+
+* the second integrator as the load, in its integration phase with its
+* reset on: its input switches are open and its own nodes have a DC path
+xsc2 outp outn vcm vcm vcm vcmota s2p s2n o2n o2p 0 0 vdd vdd vdd 0 0 vdd vdd 0 vdd vdd 0 sc2
+xota2 s2p s2n o2n o2p vcm ib2 vdd 0 ota2
 
 * Loop break after the OTA outputs (Tian): a series voltage and a shunt
 * current injection, run one at a time, give the loop gain with every load
@@ -84,14 +87,15 @@ xota_step ssp ssn sop son vcm_step ib_step vdd_step 0 ota1
 xsc_step vcm_step vcm_step stepb stepa vcm_step vcmota_step ssp ssn sop son
 + 0 high 0 high 0 high 0 high high 0 0 vdd_step 0 sc1
 
-* v1 wire and the second integrator's open sampling switch
-.subckt v1_load out vdd vss vcm
-xsn out vss vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xsp out vdd vcm vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+* v1 wire, and the second integrator as above
+.subckt v1_load out vss
 xcw out vss cap_cmim w=6.06u l=6.06u m=1
 .ends
-xloadp_step sop vdd_step 0 vcm_step v1_load
-xloadn_step son vdd_step 0 vcm_step v1_load
+xloadp_step sop 0 v1_load
+xloadn_step son 0 v1_load
+xsc2_step sop son vcm_step vcm_step vcm_step vcmota_step s2p_step s2n_step o2n_step o2p_step
++ 0 0 high high high 0 0 high high 0 high vdd_step 0 sc2
+xota2_step s2p_step s2n_step o2n_step o2p_step vcm_step ib2_step vdd_step 0 ota2
 
 * bench-only servo of the summing nodes, as above
 bservop_step sservop 0 v=max(0.05, v(vcmota_step) - 0.5*(v(sop) - v(son)))
