@@ -14,9 +14,10 @@ set device_pitch 3.4
 # Each channel serves the unit row below it and the unit row above it.
 # Summing-node tracks sit apart with vss shields and empty slots, and every
 # order is mirrored about its middle so that both sides see the same
-# coupling, as in sc1.
+# coupling, as in sc1. v1p and v1n each run between two vss shields: side
+# by side they shared 11 fF, and v1n carried 9 fF more than v1p.
 set array_nets {vss - rp sp - vss - sn rn - vss lrp lp out2n vss out2p ln lrn vss}
-set switch_nets {v1p v1n vrefp vrefn vcm vdd p1 p1d p1db p2 p2d p2db dp dpb dn dnb rst rstb lrp lp out2n out2p ln lrn vss rp - sp - vss - sn - rn vss vcmota}
+set switch_nets {vss v1p vss v1n vss vrefp vrefn vcm vdd p1 p1d p1db p2 p2d p2db dp dpb dn dnb rst rstb lrp lp out2n out2p ln lrn vss rp - sp - vss - sn - rn vss vcmota}
 set spine_nets {vss - rp sp - vss - sn rn - vss lrp lp out2n out2p ln lrn vss}
 set ports {v1p v1n vrefp vrefn vcm vcmota sp sn out2p out2n p1 p1d p1db p2 p2d p2db dp dpb dn dnb rst vdd vss}
 
