@@ -28,20 +28,20 @@ xszn out vss vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xszp out vdd vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 .ends
 
-* v1 wire at each output
-.subckt phi2_load1 out vss
+* off sampling switch of the second integrator and wire, at each output,
+* with the wiring that sc2's extraction puts on its inputs
+.param sc2_v1p = 30.9f sc2_v1n = 31.4f
+.subckt phi2_load1 out vdd vss vcm cinput=0
+xsn out vss vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xsp out vdd vcm vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 xcw out vss cap_cmim w=5.77u l=5.77u m=1
+cinput out vss {cinput}
 .ends
 
 xnetp refa sp outn vdd 0 vcm vcmota phi2_side1
 xnetn refb sn outp vdd 0 vcm vcmota phi2_side1
-xloadp outp 0 phi2_load1
-xloadn outn 0 phi2_load1
-
-* the second integrator as the load, in its integration phase with its
-* reset on: its input switches are open and its own nodes have a DC path
-xsc2 outp outn vcm vcm vcm vcmota s2p s2n o2n o2p 0 0 vdd vdd vdd 0 0 vdd vdd 0 vdd vdd 0 sc2
-xota2 s2p s2n o2n o2p vcm ib2 vdd 0 ota2
+xloadp outp vdd 0 vcm phi2_load1 cinput={sc2_v1n}
+xloadn outn vdd 0 vcm phi2_load1 cinput={sc2_v1p}
 
 * Loop break after the OTA outputs (Tian): a series voltage and a shunt
 * current injection, run one at a time, give the loop gain with every load
@@ -87,15 +87,16 @@ xota_step ssp ssn sop son vcm_step ib_step vdd_step 0 ota1
 xsc_step vcm_step vcm_step stepb stepa vcm_step vcmota_step ssp ssn sop son
 + 0 high 0 high 0 high 0 high high 0 0 vdd_step 0 sc1
 
-* v1 wire, and the second integrator as above
-.subckt v1_load out vss
+* v1 wire and the second integrator's open sampling switch, with sc2's
+* input wiring as above
+.subckt v1_load out vdd vss vcm cinput=0
+xsn out vss vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xsp out vdd vcm vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 xcw out vss cap_cmim w=6.06u l=6.06u m=1
+cinput out vss {cinput}
 .ends
-xloadp_step sop 0 v1_load
-xloadn_step son 0 v1_load
-xsc2_step sop son vcm_step vcm_step vcm_step vcmota_step s2p_step s2n_step o2n_step o2p_step
-+ 0 0 high high high 0 0 high high 0 high vdd_step 0 sc2
-xota2_step s2p_step s2n_step o2n_step o2p_step vcm_step ib2_step vdd_step 0 ota2
+xloadp_step sop vdd_step 0 vcm_step v1_load cinput={sc2_v1n}
+xloadn_step son vdd_step 0 vcm_step v1_load cinput={sc2_v1p}
 
 * bench-only servo of the summing nodes, as above
 bservop_step sservop 0 v=max(0.05, v(vcmota_step) - 0.5*(v(sop) - v(son)))

@@ -959,3 +959,36 @@ which alone had moved the figure by 23 % when loosened to 1e-3. All runs are
 `signoff sim` at tt, seeds 1 to 30, on commits ecf1ce2 and 60e664f (the
 second with sc2's unit capacitors in the bench's load), with six to eight
 runs sharing the machine.
+
+Unequal first-integrator loads in sc2
+-------------------------------------
+
+The switch channel of sc2 ran v1p and v1n on neighbouring Metal4 tracks,
+with v1p at the channel's edge and v1n below vrefp, so the extraction
+showed 11.45 fF from v1p straight to v1n and 30.8 fF on v1n against
+22.1 fF on v1p. The channel now runs the order vss v1p vss v1n vss, as
+sc1 shields its sensitive tracks, and both sides end at the same column:
+v1p carries 30.9 fF and v1n 31.4 fF, 0.08 fF of it between them, and the
+cell grew by three track pitches (2.4 um, 21114 to 21439 um2).
+
+Model agreement with the drawn second integrator
+------------------------------------------------
+
+With sc2 drawn, model_agreement read 10.7, 17.8 and 33.5 % at tt,
+slow_cold and fast_hot against the locked 25 % (`signoff sim` after the
+merge of the drawn blocks, commit 3264a68 with the modulator configuration
+on the drawn leaves). Runs at fast_hot with one drawn leaf at a time gave
+22.7 % with neither ota2 nor sc2 extracted, 22.7 % with ota2 alone and
+33.4 % with sc2 alone. The extracted integ1 settled more slowly because
+sc2's input tracks loaded v1 with 11.45 fF from v1p to v1n and 8.7 fF more
+on v1n than on v1p, while ota1_loop, whose decay sets the model's time
+constant, still loaded ota1 with an off switch and the v1 wire alone.
+Loading ota1_loop with the whole extracted integ2 took 5.2 minutes a run
+against about 0.4, and ota1_loop runs fifteen times in CI.
+
+Fix: sc2's inputs are shielded (previous note), and ota1_loop adds the
+capacitance that sc2's extraction puts on each input (30.9 fF on v1p,
+31.4 fF on v1n) to its off switch and wire, as the modulator configuration
+lumps the assemblies' wiring. Both changes were made together and were not
+run apart. model_agreement then read 4.8, 9.3 and 17.5 %
+(`signoff sim`, before the commit that carries them).
