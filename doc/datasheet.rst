@@ -124,22 +124,26 @@ Characteristics
 
 Each row of the specification and of the project is listed with its least
 and greatest value over the three corners and its value at tt. The view
-names what was simulated: the real-number model, the schematic, the
-extracted first integrator (ota1 and sc1 drawn and extracted, capacitance
-only, every other block on its schematic with estimated wire loads), or the
-whole transistor circuit with the first integrator extracted. The model
-takes its parameters from the OTA benches run at the same corner inside its
-own bench. OTA noise from .noise is an estimate, because ngspice has no
-periodic noise analysis.
+names what was simulated: the real-number model, the schematic, a drawn
+cell extracted (capacitance only) with ideal sources around it, or the whole
+transistor circuit with its five drawn leaves extracted (ota1, sc1, ota2,
+sc2 and the comparator) and the clock generator and bias on their
+schematics. The model takes its parameters from the OTA benches run at the
+same corner inside its own bench. OTA noise from .noise is an estimate,
+because ngspice has no periodic noise analysis.
 
 .. include:: datasheet_figures.rst
 
-The table was generated from the clean-clone ``.ci/run`` of commit 0afbc63
-(2026-12-24). The ota1 noise row is not met at fast_hot, and the stretch SNDR
-row (84 dB) is printed only. A typical value is left out where a row has no
-single tt figure. The block rows at the end (block_phase_margin,
-sample_settling, block_settling) are the drawn cells' own checks with ideal
-sources around them.
+The table was generated from the clean-clone ``.ci/run`` of commit 0034418
+(2026-12-24). The ota1 noise row is not met at fast_hot. A typical value is
+left out where a row has no single tt figure. The block rows at the end are
+the drawn cells' own checks with ideal sources around them.
+
+The stretch SNDR row (84 dB) is printed only, and it cannot be met in the
+8 kHz band. The model's quantization alone gives 83.60 dB at tt and 84.28 dB
+at fast_hot in the same run, and the ideal loop 84.9 dB at -6 dBFS, which
+leaves no room under 84 dB for the kT/C noise of Cs1 or the OTA's noise at
+OSR 128.
 
 SNDR at -6 dBFS (model, same run):
 
@@ -151,17 +155,17 @@ SNDR at -6 dBFS (model, same run):
      - slow_cold
      - fast_hot
    * - SNDR
-     - 80.25 dB
-     - 81.48 dB
-     - 79.68 dB
+     - 80.73 dB
+     - 81.71 dB
+     - 80.02 dB
    * - in-band noise and distortion
-     - 20.7 uV
-     - 17.9 uV
-     - 22.1 uV
+     - 19.6 uV
+     - 17.5 uV
+     - 21.2 uV
    * - quantization within the noisy run
-     - 13.7 uV
-     - 12.4 uV
+     - 11.9 uV
      - 11.7 uV
+     - 10.0 uV
    * - kT/C of Cs1
      - 9.3 uV
      - 7.9 uV
@@ -180,21 +184,21 @@ SNDR at -6 dBFS (model, same run):
      - -1.43 dBFS
 
 Peak SNDR and overload come from a 25-level sweep of the model on the
-parameters of the model_sndr runs of commit 8acdb5c, whose circuits are
-those of this release.
+parameters of the model_sndr runs of commit 8acdb5c, with the first
+integrator drawn and every other block on its schematic. The sweep was not
+run again on the drawn second integrator and comparator.
 
 Power and offset
 ~~~~~~~~~~~~~~~~
 
-The modulator draws 277 uW at tt (1.2 V, running, transistors with the
-first integrator extracted). Power is specified at tt only. In the same
-run it drew 151 uW at slow_cold and 516 uW at fast_hot.
+The modulator draws 278 uW at tt (1.2 V, running, transistors with the
+five drawn leaves extracted). Power is specified at tt only.
 
 The untrimmed input-referred offset of the first integrator over 30
-mismatch samples at tt has a mean of -0.016 mV and 3 sigma of 1.04 mV
-(-1.05 to 1.02 mV). It is the OTA's offset, about 1.1 times ota1's own,
-plus a small switch charge-injection term, and it reads on the offset
-counter as about 3.5 counts at 3 sigma.
+mismatch samples at tt has 3-sigma bounds of -1.055 and +1.020 mV about its
+mean, with a full-scale input that test mode shuts out. It is the OTA's
+offset, about 1.1 times ota1's own, plus a small switch charge-injection
+term, and it reads on the offset counter as about 3.5 counts at 3 sigma.
 
 Test mode and offset counter
 ----------------------------

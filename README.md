@@ -53,34 +53,34 @@ model, whose parameters come from ota1_ac, ota1_loop and ota2_ac run at the
 same corner inside its own bench.
 
 The table below holds every row of the modulator configuration and of the
-three drawn cells' configurations, with its least and greatest value over
-tt, slow_cold and fast_hot and its value at tt. The figures come from the `signoff run` inside `.ci/run` on a clean clone of
-commit 0afbc63 (2026-12-24) with an empty HOME, and the table was written by
+seven drawn cells' configurations, with its least and greatest value over
+tt, slow_cold and fast_hot and its value at tt. The figures come from the
+`signoff run` inside `.ci/run` on a clean clone of commit 0034418
+(2026-12-24) with an empty HOME, and the table was written by
 `tclsh measure/datasheet.tcl --markdown` from that run's values. The view
-column says what was simulated: the model, the schematic, the extracted
-ota1 and sc1 with every other block on its schematic, or the whole circuit on
-transistors with the first integrator extracted. A typical value is left
-out (-) where a row has no single tt figure (the offset's 3-sigma bounds and
-the five conversion levels).
+column says what was simulated: the model, a schematic, an extracted cell,
+or the whole circuit on transistors with the five drawn leaves extracted. A
+typical value is left out (-) where a row has no single tt figure (the
+offset's 3-sigma bounds and the five conversion levels).
 
 | row | min | typ (tt) | max | limit | unit | view | bench |
 |---|---|---|---|---|---|---|---|
-| sndr | 79.68 | 80.25 | 81.48 | at least 78 | dB | model | model_sndr |
-| sndr_stretch | 79.68 | 80.25 | 81.48 | at least 84 (stretch) | dB | model | model_sndr |
-| settling_error | 0.000283 | 0.000283 | 0.002028 | at most 0.02 | % | extracted ota1 and sc1 | integ1_settle |
+| sndr | 80.02 | 80.73 | 81.71 | at least 78 | dB | model | model_sndr |
+| sndr_stretch | 80.02 | 80.73 | 81.71 | at least 84 (stretch) | dB | model | model_sndr |
+| settling_error | 0.000237 | 0.000237 | 0.002166 | at most 0.02 | % | extracted ota1 and sc1 | integ1_settle |
 | ota1_dc_gain | 64.79 | 69.56 | 70.77 | at least 60 | dB | extracted ota1 | ota1_ac |
-| ota1_phase_margin | 82.58 | 89.4 | 92.32 | at least 60 | deg | extracted ota1 | ota1_loop |
-| bitstream_half_scale | 0.5 | 0.5078 | 0.5078 | at least 0.48 at most 0.52 |  | transistors, first integrator extracted | modulator_dc |
-| offset | -1.052 | - | 1.021 | at least -3 at most 3 | mV | extracted ota1 and sc1 | integ1_offset |
-| power | 277 | 277 | 277 | at most 360 | uW | transistors, first integrator extracted | modulator_dc |
-| model_agreement | 4.612 | 4.612 | 22.68 | at most 25 | % | model against extracted ota1 and sc1 | model_agreement |
-| conversion_typical | 0 | - | 0.007812 | at most 0.02 |  | transistors, first integrator extracted | modulator_levels |
-| bitstream_negative_half_scale | -0.5078 | -0.4922 | -0.4922 | at least -0.52 at most -0.48 |  | transistors, first integrator extracted | modulator_dc_neg |
-| ota2_phase_margin | 77.92 | 84.69 | 89.51 | at least 60 | deg | schematic | ota2_loop |
-| ota2_dc_gain | 64.79 | 72.96 | 73.46 | at least 60 | dB | schematic | ota2_ac |
-| ota1_cm_phase_margin | 61.14 | 66.41 | 70.8 | at least 45 | deg | extracted ota1 | ota1_loop |
-| ota2_cm_phase_margin | 68.95 | 70.68 | 70.68 | at least 45 | deg | schematic | ota2_loop |
-| bias_startup | 0.2283 | 0.2472 | 0.4274 | at most 10 | us | schematic | bias_startup |
+| ota1_phase_margin | 82.24 | 89.08 | 92.05 | at least 60 | deg | extracted ota1 | ota1_loop |
+| bitstream_half_scale | 0.5078 | 0.5078 | 0.5078 | at least 0.48 at most 0.52 |  | transistors, drawn leaves extracted | modulator_dc |
+| offset | -1.055 | - | 1.02 | at least -3 at most 3 | mV | extracted ota1 and sc1 | integ1_offset |
+| power | 277.9 | 277.9 | 277.9 | at most 360 | uW | transistors, drawn leaves extracted | modulator_dc |
+| model_agreement | 4.777 | 4.777 | 17.45 | at most 25 | % | model against extracted ota1 and sc1 | model_agreement |
+| conversion_typical | 0 | - | 0.007812 | at most 0.02 |  | transistors, drawn leaves extracted | modulator_levels |
+| bitstream_negative_half_scale | -0.5 | -0.5 | -0.4922 | at least -0.52 at most -0.48 |  | transistors, drawn leaves extracted | modulator_dc_neg |
+| ota2_phase_margin | 80.28 | 86.46 | 90.64 | at least 60 | deg | extracted ota2 | ota2_loop |
+| ota2_dc_gain | 65.69 | 73.55 | 74.83 | at least 60 | dB | extracted ota2 | ota2_ac |
+| ota1_cm_phase_margin | 60.9 | 66.21 | 70.65 | at least 45 | deg | extracted ota1 | ota1_loop |
+| ota2_cm_phase_margin | 67.36 | 71.66 | 71.66 | at least 45 | deg | extracted ota2 | ota2_loop |
+| bias_startup | 0.2302 | 0.25 | 0.4187 | at most 10 | us | schematic | bias_startup |
 | counter_bench | 0 | 0 | 0 | at most 0 |  | logic, Icarus | counter_bench |
 | counter_reset | 0 | 0 | 0 | at most 0 |  | logic, Icarus | counter_bench |
 | counter_setup_slack | 201.8 | 201.8 | 201.8 | at least 0 | ns | logic, stock flow | counter_flow |
@@ -89,15 +89,27 @@ the five conversion levels).
 | clock_gap | 2.707 | 3.364 | 4.649 | at least 1 | ns | schematic | clkgen_gap |
 | dac_exclusive | 1 | 1 | 1 | at least 1 |  | schematic | clkgen_gap |
 | reset_idle | 1 | 1 | 1 | at least 1 |  | schematic | clkgen_gap |
-| comparator_decision | 0.9934 | 1.282 | 1.974 | at most 20 | ns | schematic | comparator_decide |
-| comparator_wrong | 0 | 0 | 0 | at most 0 |  | schematic | comparator_decide |
+| comparator_decision | 1.919 | 2.482 | 3.848 | at most 20 | ns | extracted comparator | comparator_decide |
+| comparator_wrong | 0 | 0 | 0 | at most 0 |  | extracted comparator | comparator_decide |
 | ota1_noise | 10.98 | 13.08 | 15.67 | at most 13.4 | uV | extracted ota1 | ota1_ac |
 | block_phase_margin | 69.74 | 83.83 | 91.84 | at least 60 | deg | extracted ota1, ideal bias | ota1_block_loop |
 | sample_settling | 29.52 | 36 | 49.05 | at most 118 | ns | extracted sc1 | sc1_sample |
 | block_settling | 2.02e-06 | 0.000313 | 0.000745 | at most 0.02 | % | extracted integ1, ideal phases | integ1_block |
+| ota2_block_phase_margin | 72.13 | 86.14 | 97.67 | at least 60 | deg | extracted ota2, ideal bias | ota2_block_loop |
+| sc2_sample_settling | 11.65 | 14.17 | 174.1 | at most 236 | ns | extracted sc2 | sc2_sample |
+| integ2_block_settling | 0.01847 | 0.03187 | 0.03983 | at most 0.1 | % | extracted integ2, ideal phases | integ2_block |
+| comparator_block_decision | 1.919 | 2.482 | 3.848 | at most 20 | ns | extracted comparator | comparator_block |
+| comparator_block_wrong | 0 | 0 | 0 | at most 0 |  | extracted comparator | comparator_block |
 
-The stretch row (84 dB) is printed and gates nothing. The ota1 noise row is
-the one row not met, and it stands in signoff/pending (below).
+The stretch row (84 dB) is printed and gates nothing, and it cannot be met
+in the 8 kHz band. The model's quantization alone, with every noise source
+off, gives 83.60 dB at tt and 84.28 dB at fast_hot (quantization_sndr_db of
+model_sndr, same run), and the ideal loop gives 84.9 dB at -6 dBFS (tcltest
+model-loop-1, within 0.5 dB). A second-order single-bit loop at OSR 128
+therefore leaves no room under 84 dB for the kT/C of Cs1 (8 to 11 uV in
+band) or ota1's noise. A 4 kHz band (OSR 256) is where 84 dB can be reached,
+and it is not built. The ota1 noise row is the one row not met, and it
+stands in signoff/pending (below).
 
 ### SNDR by cause
 
@@ -106,24 +118,26 @@ model_sndr runs the model for 65536 clocks with a coherent 2 kHz tone at
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| SNDR at -6 dBFS | 80.25 dB | 81.48 dB | 79.68 dB |
-| in-band noise and distortion | 20.7 uV | 17.9 uV | 22.1 uV |
-| quantization, within the noisy run | 13.7 uV | 12.4 uV | 11.7 uV |
+| SNDR at -6 dBFS | 80.73 dB | 81.71 dB | 80.02 dB |
+| in-band noise and distortion | 19.6 uV | 17.5 uV | 21.2 uV |
+| quantization, within the noisy run | 11.9 uV | 11.7 uV | 10.0 uV |
 | kT/C of Cs1 | 9.3 uV | 7.9 uV | 11.3 uV |
 | ota1 noise (.noise estimate) | 12.4 uV | 10.3 uV | 14.9 uV |
-| settling of integrator 1 | 0.0015 uV | 0.088 uV | 8e-8 uV |
-| model against extracted settling, largest disagreement | 4.6 % | 6.7 % | 22.7 % |
+| settling of integrator 1 | 0.0015 uV | 0.097 uV | 6e-8 uV |
+| model against extracted settling, largest disagreement | 4.8 % | 9.3 % | 17.5 % |
 
 These are the model_sndr and model_agreement runs of the same clean-clone
 run. model_agreement compares three cuts of phi2 at each corner, chosen from
 the model for 1e-2 to 1e-4 of the step, and prints the full phase as left
-out with the long phase's drift (5e-7 to 3.4e-6 of the step).
+out with the long phase's drift.
 
 The model's SNDR against input level peaks at 81.8 dB (-4 dBFS) at tt,
 82.1 dB (-3 dBFS) at slow_cold and 81.0 dB (-4 dBFS) at fast_hot, and it
 overloads at -1.5, -1.6 and -1.4 dBFS (25-level sweep of model/plots.tcl on
-the parameters of the model_sndr runs of commit 8acdb5c, whose circuits are
-those of this release). The model itself is described in doc/model.rst.
+the parameters of the model_sndr runs of commit 8acdb5c, with the first
+integrator alone drawn; the sweep and the pictures were not made again on
+the drawn second integrator). The model itself is described in
+doc/model.rst.
 
 ![spectrum at tt](doc/model_spectrum_tt.png) ![SNDR against level](doc/model_sndr_level.png)
 
@@ -148,15 +162,18 @@ first stage is the remaining remedy. The design notes give the runs.
 ### Offset
 
 The first integrator's input-referred offset over 30 mismatch samples at tt
-(integ1_offset, extracted, the same clean-clone run) has a mean of
--0.016 mV and 3 sigma of 1.04 mV (-1.05 to 1.02 mV), against 3 mV. A
-30-sample run on Magic's unfolded ota1 netlist once gave 3 sigma of 1.89 mV
-(`signoff sim`, commit 16c264d, outside CI). The two sets are different
-chips, not a property of the folding: ngspice draws mismatch in netlist
-order, so a seed gives sc1 the same draws on both netlists and ota1 other
-ones. ota1 alone with its integ1_offset draws reproduces both spreads from
-seeds 1 to 30 and gives sigmas of 0.440 and 0.443 mV over 200 seeds
-(`make offset-folding`, commit 97ec704). The design notes give the runs.
+(integ1_offset, extracted, the same clean-clone run) has 3-sigma bounds of
+-1.055 and +1.020 mV about its mean, against 3 mV. Each sample runs in
+test mode with a full-scale input (+0.3 V and -0.3 V about vdd/2) that test
+mode must shut out, and fits the drift of eight clocks, which stays within
+1.5 % of a 32-clock fit (design notes). A 30-sample run on Magic's unfolded
+ota1 netlist once gave 3 sigma of 1.89 mV (`signoff sim`, commit 16c264d,
+outside CI). The two sets are different chips, not a property of the
+folding: ngspice draws mismatch in netlist order, so a seed gives sc1 the
+same draws on both netlists and ota1 other ones. ota1 alone with its
+integ1_offset draws reproduces both spreads from seeds 1 to 30 and gives
+sigmas of 0.440 and 0.443 mV over 200 seeds (`make offset-folding`, commit
+97ec704).
 
 ### Offset counter
 
@@ -193,38 +210,88 @@ clocks.
 On patched copies outside CI, the short pair gave 77.6, 78.6 and 76.3 dB at
 tt, slow_cold and fast_hot against 80.2, 81.5 and 79.7 dB without it (commit
 09fd02e), and the window fault gave 729 failed checks (commit b9b8315).
-In the clean-clone run signoff planted each on a copy and every one was
-caught (three on the modulator configuration, one on sc1's).
+In the clean-clone run of 0034418 signoff planted each on a copy and every
+one was caught (three on the modulator configuration, one on sc1's and one
+on sc2's).
 
 ### CI time
 
-`.ci/run` on a clean clone of commit 0afbc63 took 41 min 20 s (2480 s) on 8
-cores with an empty HOME and ended "161 passed, 0 failed": 157 tcltest
-cases and the four configurations, with SIGNOFF PASS for ota1, sc1 and
-integ1 and SIGNOFF OPEN for vigrel, where the ota1 noise row is the one
-open item. The modulator configuration's spec check took 2212 s, most of it
-the eleven whole-modulator runs, and its faults 157 s. model_sndr takes
-about 1.5 minutes a corner and model_agreement about 2, and the counter's
-flow about 90 s. About 300 core-minutes went into the run, so a 2-core
-machine would need about two and a half hours; that is estimated from this
-run, not run.
-A second clean-clone run, of 83af079 (documentation and the datasheet's
-view names since 0afbc63), took 42 min 38 s, ended the same way and gave
-the same values to the last digit.
-A third, of 0f68390 (the two model benches sharing one deck runner), took
-43 min 4 s, ended "161 passed, 0 failed" and gave the same values.
+`.ci/run` on a clean clone of commit 0034418 took 51 min 12 s (3072 s) on
+8 cores with an empty HOME and ended "174 passed, 0 failed": 166 tcltest
+cases and the eight configurations, with SIGNOFF PASS for ota1, sc1,
+integ1, ota2, sc2, integ2 and the comparator and SIGNOFF OPEN for vigrel,
+where the ota1 noise row is the one open item. That is inside the 60
+minutes that CI is held to, and above the 45 minutes aimed at.
+
+The simulations summed 291.2 core-minutes against a budget of 300. The
+table was written by `make cost` (measure/cost.tcl) from the run folders of
+that run: each folder is one ngspice thread or one command bench, timed
+from its first command file to its last written file, with eight runs
+sharing the machine.
+
+| configuration | bench | runs | minutes a run | core-minutes |
+|---|---|---|---|---|
+| vigrel | modulator_levels | 5 | 22.5 | 112.3 |
+| vigrel | modulator_dc | 3 | 22.6 | 67.9 |
+| vigrel | modulator_dc_neg | 3 | 21.9 | 65.6 |
+| vigrel | integ1_offset | 30 | 0.4 | 13.2 |
+| vigrel | model_agreement | 3 | 2.2 | 6.6 |
+| vigrel | model_sndr | 3 | 1.4 | 4.3 |
+| vigrel fault ota1_pair_short | model_sndr | 3 | 1.2 | 3.6 |
+| vigrel | ota2_loop | 3 | 1.1 | 3.3 |
+| vigrel | integ1_settle | 3 | 0.9 | 2.6 |
+| integ1 | integ1_block | 3 | 0.7 | 1.9 |
+| integ2 | integ2_block | 3 | 0.6 | 1.8 |
+| vigrel | ota1_loop | 3 | 0.5 | 1.5 |
+| vigrel fault ota1_miller_quarter | ota1_loop | 3 | 0.5 | 1.4 |
+| vigrel | counter_flow | 1 | 1.2 | 1.2 |
+| vigrel | clkgen_gap | 3 | 0.3 | 1.0 |
+| vigrel | ota1_ac | 3 | 0.3 | 0.9 |
+| vigrel | bias_startup | 3 | 0.2 | 0.6 |
+| vigrel | comparator_decide | 3 | 0.1 | 0.4 |
+| comparator | comparator_block | 3 | 0.1 | 0.3 |
+| sc1 | sc1_sample | 3 | 0.0 | 0.1 |
+| sc2 | sc2_sample | 3 | 0.0 | 0.1 |
+| ota2 | ota2_block_loop | 3 | 0.0 | 0.1 |
+| vigrel | ota2_ac | 3 | 0.0 | 0.1 |
+| ota1 | ota1_block_loop | 3 | 0.0 | 0.1 |
+| vigrel fault counter_window | counter_bench | 1 | 0.1 | 0.1 |
+| vigrel | counter_bench | 1 | 0.1 | 0.1 |
+| all | | | | 291.2 |
+
+The eleven whole-circuit runs take 246 of the 291 core-minutes. Each runs
+290.5 clocks, so modulator_dc took 4.7 s a clock, modulator_dc_neg 4.5 and
+modulator_levels 4.6, against 5.7 s alone and 8.4 s shared in the
+clean-clone run of 605c056 on another machine, with the first integrator
+alone drawn, and 4.4 s for a 20-clock start
+at slow_cold with the drawn leaves on this machine before the run. The offset
+samples went from 33 clocks at chgtol 1e-16 to 9.2 clocks at the default
+charge tolerance, from about 6 minutes each in that run to 0.4. Solver settings of the
+whole-circuit benches were not changed: each trial that loosened them
+stopped with a collapsed time step within the 290 clocks (design notes). A
+2-core machine would need about two and a half hours for the same run,
+estimated from this one and not run.
 
 ## Layout
 
 Each drawn cell is one Magic Tcl script under layout/, run by `make` with
 the kit's device generators, and prints its area. `make plots` draws the
-pictures in doc/ from the GDS with KLayout. Areas and check results are from
-the clean-clone run named under CI time; the aims were set from counted
-devices before each cell was drawn.
+pictures in doc/ from the GDS with KLayout. Areas (signoff's, from the GDS) and check results are
+from the clean-clone run of 0034418; the aims were set from counted devices
+before each cell was drawn. ota2 is 2 % over its aim, and integ2 16 % over:
+its summing nodes rise about 30 um on Metal3 in the gap between ota2 and
+sc2, because levelling ota2's inputs with sc2's tracks would have added
+about 8,000 um2 more.
 
 | cell | size | area | aim | DRC | LVS |
 |---|---|---|---|---|---|
-@LAYOUT_ROWS@
+| ota1 | 166.8 x 182.1 um | 30,384 um2 | as drawn earlier | clean | match |
+| sc1 | 139.3 x 350.9 um | 48,876 um2 | as drawn earlier | clean | match |
+| integ1 | 319.9 x 401.0 um | 128,373 um2 | as drawn earlier | clean | match |
+| ota2 | 181.1 x 112.3 um | 20,337 um2 | 20,000 um2 | clean | match |
+| sc2 | 135.7 x 158.0 um | 21,439 um2 | 23,000 um2 | clean | match |
+| integ2 | 330.6 x 158.0 um | 52,257 um2 | 45,000 um2 | clean | match |
+| comparator | 42.4 x 25.1 um | 1,052 um2 | 2,000 um2 | clean | match |
 
 ota1 has its input pair interdigitated common-centroid (ABBA ABBA ABBA of
 two-finger units) with a dummy at each end, in its own n-well tied to the
@@ -285,10 +352,11 @@ its fault.
 | ota1 | xschem, drawn | two-stage Miller, PMOS pair 60/2 µm in its own n-well, cascoded and degenerated NMOS loads, Rz-Cc (5.7 kΩ, 2 pF), resistive CMFB acting on part of the tail |
 | sc1 | xschem, drawn | Cs1 6 and Ci1 18 units of 250 fF a side, CMOS input, test and reference switches, NMOS right-plate switches, reset switches |
 | integ1 | SPICE, drawn | sc1 and ota1 |
-| ota2 | xschem | ota1's topology at about a third of its current, 40/2 µm pair, cascoded loads, 2 MΩ common-mode sense |
-| sc2 | xschem | Cs2 0.3 pF, Cr2 0.2 pF, Ci2 1.2 pF a side |
-| comparator | xschem | NMOS-input StrongARM latch, matched buffers, NAND set-reset latch that rst forces low |
-| integ2, vigrel | SPICE | the levels above; vigrel adds the top-level wire loads |
+| ota2 | xschem, drawn | ota1's topology at about a third of its current, 40/2 µm pair, cascoded loads, 2 MΩ common-mode sense |
+| sc2 | xschem, drawn | Cs2, Cr2 and Ci2 of 3, 2 and 12 units of 100 fF a side, CMOS sampling, reference and vcm switches, NMOS right-plate switches, reset switches |
+| comparator | xschem, drawn | NMOS-input StrongARM latch, matched buffers, NAND set-reset latch that rst forces low |
+| integ2 | SPICE, drawn | sc2 and ota2 |
+| vigrel | SPICE | the top; it adds the top-level wire loads and the assemblies' lumped wiring |
 | offset_counter | SystemVerilog | test-mode counter, every register on the falling clk edge |
 | vigrel_model | SystemVerilog | real-number model of the modulator and test mode |
 
@@ -353,7 +421,7 @@ package the project uses was served.
 |---|---|
 | cells | xschem schematics and symbols of the leaf cells |
 | spice | hand-written levels: integ1, integ2 and the vigrel top |
-| layout | Magic Tcl scripts of ota1, sc1 and integ1, the finger folding of extracted netlists, and the picture script |
+| layout | Magic Tcl scripts of the seven drawn cells, the finger folding of extracted netlists, and the picture script |
 | benches | ngspice testbenches, the model and counter testbenches and the command benches |
 | measure | Tcl measurement code run after the benches, and the model's run and analysis |
 | model | the real-number model and its plots |
