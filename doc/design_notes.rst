@@ -992,3 +992,34 @@ capacitance that sc2's extraction puts on each input (30.9 fF on v1p,
 lumps the assemblies' wiring. Both changes were made together and were not
 run apart. model_agreement then read 4.8, 9.3 and 17.5 %
 (`signoff sim`, before the commit that carries them).
+
+Cost of CI with the drawn leaves
+--------------------------------
+
+CI's simulations must stay within 300 core-minutes. Three changes were
+tried and recorded.
+
+1. Looser solver settings on the whole-circuit benches. Over 12 clocks,
+   reltol 1e-3 and trtol 30, 50 and 100 took 0.55 to 0.77 times the Newton
+   iterations of the kept setting. Over the whole 290 clocks of modulator_dc
+   at tt and slow_cold, trtol 30 stopped at 30.3 and 75.0 us and trtol 50 at
+   65.2 and 71.0 us, each with a collapsed time step (previous notes on the
+   collapse), while the kept setting ran through in 19.5 minutes a run. Not
+   adopted.
+2. The offset samples cut from 32 to 8 drift clocks (note on the offset
+   record): 220 to 45 s a sample, with the figure moved by under 1 %.
+   Adopted.
+3. The offset samples at the default charge tolerance: 51 to 23.5 s a
+   sample, with the 30-sample bounds moved by under 0.2 %. Adopted.
+
+A 20-clock start of modulator_dc at slow_cold with ota2, sc2 and the
+comparator drawn and extracted took 83 s, about 4.3 s a clock after the
+cheap reset clocks, against 3.9 s on the first-integrator netlist (19.1
+minutes for the whole run, six runs sharing the machine). That projected
+about 21 minutes for each of the eleven whole-circuit runs, 230
+core-minutes in all, and about 275 for CI with the other benches at their
+measured cost. The clean-clone run of 0034418 summed 291.2 core-minutes, of
+which 246 went to the whole-circuit runs, at 4.5 to 4.7 s a clock with
+eight runs sharing the machine. The margin to 300 is small: a further drawn
+block adds parasitics to all eleven runs, so the clock generator and the
+bias, when drawn, must come with another cut.
