@@ -403,7 +403,9 @@ CI runs `bash .ci/run`, which calls `make check`.
 Set-up on a machine of the kit image: `apt-get install tcl make rsync
 gnuplot-nox`, which .ci/run does too except for gnuplot-nox. `make sim` runs
 without gnuplot: it then prints the SNDR and the spectrum file's path and
-says that no picture was drawn.
+says that no picture was drawn. On the clean clone of c5cf38b, after that
+clone's CI build, with an empty HOME and no gnuplot, `make sim` ended with
+exit 0 in 76 s and printed SNDR 80.73 dB at tt and the spectrum's path.
 
 The tools needed are ngspice 45 with the kit's OSDI models, xschem 3.4, Magic
 8.3 with the kit's technology, Netgen, KLayout with its Python module
