@@ -95,3 +95,77 @@ test reduce-3.5 {the command writes the reduced netlist} -body {
 if {![info exists ::tests_from_runner]} {
     cleanupTests
 }
+
+# rppd chains in four sections
+
+proc chain {} {
+    set handle [open [file join $::kept reduce_chain.spice]]
+    set lines [split [string trimright [read $handle] \n] \n]
+    close $handle
+    return [fold $lines 4]
+}
+
+proc resistance {lines} {
+    set total 0.0
+    foreach line $lines {
+        if {[string match Xfold0_* $line]} {
+            set l [parameter $line l]
+            set w [parameter $line w]
+            set total [expr {$total + 260.0 * $l / $w + 2 * 35e-6 / $w}]
+        }
+    }
+    return $total
+}
+
+test reduce-4.1 {six segments become four sections between the same ends} -body {
+    set lines [chain]
+    set ends {}
+    foreach line $lines {
+        if {[string match Xfold0_* $line]} {
+            lappend ends [lindex $line 1] [lindex $line 2]
+        }
+    }
+    list [llength [lsearch -all $lines Xfold0_*]] [lindex $ends 0] [lindex $ends end] \
+        [device $lines X1] [device $lines X6]
+} -result {4 a b {} {}}
+
+test reduce-4.2 {the sections keep the chain's resistance} -body {
+    expr {abs([resistance [chain]] / (6 * (260.0 * 20 + 140)) - 1) < 1e-6}
+} -result 1
+
+test reduce-4.3 {the sections and the added capacitance keep the body capacitance} -body {
+    set lines [chain]
+    set total 0.0
+    foreach line $lines {
+        if {[string match Xfold0_* $line]} {
+            set total [expr {$total + [body_af [parameter $line l] 5e-7]}]
+        }
+        if {[string match Cfold0_* $line]} {
+            set total [expr {$total + [value [lindex $line 3]] * 1e18}]
+        }
+    }
+    set expected [expr {6 * (90.0 * 10.86 * 0.5 + 50.0 * (10.86 + 0.5))}]
+    expr {abs($total / $expected - 1) < 1e-6}
+} -result 1
+
+test reduce-4.4 {inner wiring moves to the nearest section node, and a cap inside one node goes} -body {
+    set lines [chain]
+    set inner {}
+    foreach line $lines {
+        if {[string match Xfold0_* $line]} {
+            lappend inner [lindex $line 2]
+        }
+    }
+    set inner [lrange $inner 0 end-1]
+    list [expr {[lsearch $inner [lindex [device $lines C1] 1]] >= 0}] \
+        [lindex [device $lines C2] 2] [device $lines C3] [llength [lsearch -all $lines C*]]
+} -result {1 c {} 8}
+
+test reduce-4.5 {a chain of three and a lone resistor stay as drawn} -body {
+    set lines [chain]
+    list [device $lines X7] [device $lines X9] [device $lines X10]
+} -result {{X7 b m1 vss rppd l=20u w=1u} {X9 m2 c vss rppd l=20u w=1u} {X10 a c vss rppd l=5u w=2u}}
+
+test reduce-4.6 {a segment without its length fails} -body {
+    fold {{.subckt cell a b vss} {X1 a b vss rppd w=0.5u} .ends} 4
+} -returnCodes error -result {X1 has no l}
