@@ -19,11 +19,13 @@ vinp psrc 0 pwl(0 {vdd/2+dv} {ta} {vdd/2+dv} {ta+1n} {vdd/2-dv} {tb} {vdd/2-dv} 
 vinn nsrc 0 pwl(0 {vdd/2-dv} {ta} {vdd/2-dv} {ta+1n} {vdd/2+dv} {tb} {vdd/2+dv} {tb+1n} {vdd/2-dv}
 + {tc} {vdd/2-dv} {tc+1n} {vdd/2+dv} {td} {vdd/2+dv} {td+1n} {vdd/2-dv})
 
-* second integrator outputs, about 1 kohm and 1 pf
-xrp psrc inp 0 rppd w=1e-6 l=3.8e-6 m=1 b=0
-xrn nsrc inn 0 rppd w=1e-6 l=3.8e-6 m=1 b=0
-xcp inp 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
-xcn inn 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
+* second integrator outputs holding in phi1: above 50 MHz the extracted ota2
+* with ci2 to its summing nodes looks like 0.46 pf behind about 5 kohm (ac
+* run at tt), and the assembly adds about 0.25 pf of wiring
+xrp psrc inp 0 rppd w=1e-6 l=18.7e-6 m=1 b=0
+xrn nsrc inn 0 rppd w=1e-6 l=18.7e-6 m=1 b=0
+xcp inp 0 cap_cmim w=21.8e-6 l=21.8e-6 m=1
+xcn inn 0 cap_cmim w=21.8e-6 l=21.8e-6 m=1
 
 xdut inp inn strobe rst y yb vdd 0 comparator
 

@@ -195,3 +195,13 @@ N 1360 -10 1360 10 {lab=yb}
 N 1360 10 1360 70 {lab=yb}
 N 1220 10 1700 10 {lab=yb}
 N 1360 130 1360 170 {lab=yb_s}
+C {lab_wire.sym} 360 -210 3 0 {name=l60 sig_type=std_logic lab=xa}
+C {lab_wire.sym} 440 -210 3 0 {name=l61 sig_type=std_logic lab=xb}
+C {lab_wire.sym} 360 -75 3 0 {name=l62 sig_type=std_logic lab=tail}
+C {lab_wire.sym} 920 -400 3 0 {name=l63 sig_type=std_logic lab=sa}
+C {lab_wire.sym} 1040 -400 3 0 {name=l64 sig_type=std_logic lab=da}
+C {lab_wire.sym} 920 60 3 0 {name=l65 sig_type=std_logic lab=sb}
+C {lab_wire.sym} 1040 60 3 0 {name=l66 sig_type=std_logic lab=db}
+C {lab_wire.sym} 1220 -460 3 0 {name=l67 sig_type=std_logic lab=y_t}
+C {lab_wire.sym} 1360 -250 3 0 {name=l68 sig_type=std_logic lab=y_s}
+C {lab_wire.sym} 1360 150 3 0 {name=l69 sig_type=std_logic lab=yb_s}
