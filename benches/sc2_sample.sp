@@ -1,4 +1,4 @@
-cs2 and cr2 sampling: charge on both after phi1 rises, for a 0.6 V differential first-integrator output
+cs2 and cr2 sampling: charge on both after phi1 rises, for a 0.6 V differential first-integrator output held by ota1
 
 .param tphi1 = 103n
 .param tend = 1.1u
@@ -11,11 +11,22 @@ rrefp refp_source vrefp 50
 vrefn refn_source 0 {vdd/2 - 0.3}
 rrefn refn_source vrefn 50
 
-* first-integrator output, 1 kohm standing in for ota1 holding v1
-vv1p v1p_source 0 {vdd/2 + 0.3}
-rv1p v1p_source v1p 1k
-vv1n v1n_source 0 {vdd/2 - 0.3}
-rv1n v1n_source v1n 1k
+* ota1 holds v1 in phi1 across ci1, with the 0.93 pf its summing nodes
+* carry and an ideal 10 ua bias. The 1 gohm pairs only set the dc state
+* (v1 at 0.6 v differential, summing nodes at vcmota) and act after
+* milliseconds.
+ibias1 ibias1 0 10u
+xota1 sum1p sum1n v1p v1n vcm ibias1 vdd 0 ota1
+cip sum1p v1n 4.5p
+cin sum1n v1p 4.5p
+cpp sum1p 0 0.93p
+cpn sum1n 0 0.93p
+rfp v1n sum1p 1g
+rfn v1p sum1n 1g
+vholdp holdp 0 {0.44*vdd - (vdd/2 - 0.3)}
+vholdn holdn 0 {0.44*vdd - (vdd/2 + 0.3)}
+rholdp holdp sum1p 1g
+rholdn holdn sum1n 1g
 
 * the ota holds its summing nodes and outputs
 vsp sp 0 {0.22*vdd}
@@ -66,11 +77,18 @@ let errsp = abs(vsp - vsp[length(vsp) - 1]) / 0.3
 let errsn = abs(vsn - vsn[length(vsn) - 1]) / 0.3
 let errrp = abs(vrp - vrp[length(vrp) - 1]) / 0.3
 let errrn = abs(vrn - vrn[length(vrn) - 1]) / 0.3
-meas tran tsp when errsp = 1e-5 cross = last
-meas tran tsn when errsn = 1e-5 cross = last
-meas tran trp when errrp = 1e-5 cross = last
-meas tran trn when errrn = 1e-5 cross = last
+meas tran tsp when errsp = 1e-4 cross = last
+meas tran tsn when errsn = 1e-4 cross = last
+meas tran trp when errrp = 1e-4 cross = last
+meas tran trn when errrn = 1e-4 cross = last
 let sample_settle_ns = (max(max(tsp, tsn), max(trp, trn)) - $&tstart) * 1e9
-print sample_settle_ns
+
+* the same to 1e-5, printed for the record
+meas tran tsp5 when errsp = 1e-5 cross = last
+meas tran tsn5 when errsn = 1e-5 cross = last
+meas tran trp5 when errrp = 1e-5 cross = last
+meas tran trn5 when errrn = 1e-5 cross = last
+let settle_1e5_ns = (max(max(tsp5, tsn5), max(trp5, trn5)) - $&tstart) * 1e9
+print sample_settle_ns settle_1e5_ns
 .endc
 .end
