@@ -18,7 +18,7 @@ rinn inn_source vinn 1k
 cinp vinp 0 10p
 cinn vinn 0 10p
 
-xdut vdd 0 vinp vinn vrefp vrefn clk rst test bit vigrel
+xdut vdd 0 vinp vinn vrefp vrefn clk rst test bit vigrel_wired
 * bit drives the offset counter and about 200 um of wire
 cbit bit 0 30f
 
@@ -27,7 +27,9 @@ cbit bit 0 30f
 * abstol 1 nA: with the extracted first integrator, Newton iteration failed at
 * every step size a few ns after some clk edges at slow_cold, at the default
 * and at 100 pA; the bit decisions do not depend on currents of that size
-.options method=gear reltol=1e-4 abstol=1e-9 rshunt=1e12 cshunt=1e-16
+* klu and trtol 10: 0.86 and 0.91 of the iterations' time on a 14-clock
+* copy at tt; both were run whole at every corner against the defaults
+.options klu trtol=10 method=gear reltol=1e-4 abstol=1e-9 rshunt=1e12 cshunt=1e-16
 .csparam tstop = {290.5*tclk}
 .control
 set wr_singlescale
