@@ -50,14 +50,7 @@ set shared {xa xab xb xab sa sab sb sab da dab db dab y_s yab yb_s yab}
 set left_ports {strobe rst}
 set right_ports {y yb}
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc square {layer x y} {
-    rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 proc track {net x} {
     global shared
@@ -102,7 +95,7 @@ proc flag {x y l side} {
     set xr [expr {$x + $side}]
     rect m2 [expr {min($inner, $xr)}] [expr {$y - 0.15}] [expr {max($inner, $xr)}] [expr {$y + 0.15}]
     rect m2 [expr {min($outer, $xr - 0.2)}] [expr {$y - 0.2}] [expr {max($outer, $xr + 0.2)}] [expr {$y + 0.2}]
-    square via2 $xr $y
+    square via2 $xr $y 0.4
 }
 
 # Below 1 um of width the generator's gate contact and vias come within
@@ -118,8 +111,8 @@ proc narrow_flag {x y l side} {
     set xr [expr {$x + $side}]
     set inner [expr {$x + ($l / 2.0 + 0.1) * $side}]
     rect m1 [expr {min($inner, $xr)}] [expr {$y - 0.15}] [expr {max($inner, $xr)}] [expr {$y + 0.15}]
-    square via1 $xr $y
-    square via2 $xr $y
+    square via1 $xr $y 0.4
+    square via2 $xr $y 0.4
 }
 
 # returns the centre of the gate pad
@@ -130,15 +123,9 @@ proc narrow_gate {x y w l dir} {
     set yc [expr {$y + ($w / 2.0 + 0.55) * $dir}]
     rect poly [expr {$x - $half}] [expr {min($near, $far)}] [expr {$x + $half}] [expr {max($near, $far)}]
     rect polycont [expr {$x - 0.08}] [expr {$yc - 0.08}] [expr {$x + 0.08}] [expr {$yc + 0.08}]
-    square m1 $x $yc
-    square via1 $x $yc
+    square m1 $x $yc 0.4
+    square via1 $x $yc 0.4
     return $yc
-}
-
-proc place {cell name x y} {
-    box ${x}um ${y}um ${x}um ${y}um
-    getcell $cell child 0 0
-    identify $name
 }
 
 drc off
@@ -226,8 +213,8 @@ foreach device $pmos_row x $pmos_x {
             rect via2 [expr {$xr - 0.2}] [expr {$pmos_top - 0.4}] [expr {$xr + 0.2}] $pmos_top
             rect via1 [expr {$xr - 0.2}] [expr {$pmos_top - 0.4}] [expr {$xr + 0.2}] $pmos_top
         } else {
-            square via3 $xr $y
-            square via4 $xr $y
+            square via3 $xr $y 0.4
+            square via4 $xr $y 0.4
             set yt [track_y [track $net $xr]]
             rect m5 [expr {$xr - 0.2}] $yt [expr {$xr + 0.2}] [expr {$y + 0.2}]
             rect via4 [expr {$xr - 0.2}] $yt [expr {$xr + 0.2}] [expr {$yt + 0.4}]
@@ -266,10 +253,10 @@ rect m4 -1.65 $lower 0.65 [expr {$lower + $track_width}]
 foreach x {-0.4 0.4} {
     rect m5 [expr {$x - 0.2}] $lower [expr {$x + 0.2}] $outer
 }
-square via4 -0.4 [expr {$upper + 0.2}]
-square via4 0.4 [expr {$lower + 0.2}]
-square via4 -1.4 [expr {$lower + 0.2}]
-square via4 1.4 [expr {$upper + 0.2}]
+square via4 -0.4 [expr {$upper + 0.2}] 0.4
+square via4 0.4 [expr {$lower + 0.2}] 0.4
+square via4 -1.4 [expr {$lower + 0.2}] 0.4
+square via4 1.4 [expr {$upper + 0.2}] 0.4
 
 # the inner pieces run on to the axis like the outer ones, so that the
 # two middle pieces see the shields through gaps of the same width
@@ -284,10 +271,10 @@ set above [track_y sab]
 rect m4 -3.2 $below 3.2 [expr {$below + $track_width}]
 rect m4 -3.2 $above 3.2 [expr {$above + $track_width}]
 rect m3 0.8 2.0 1.2 [expr {$below + 0.4}]
-square via3 1.0 [expr {$below + 0.2}]
+square via3 1.0 [expr {$below + 0.2}] 0.4
 foreach vdd_x [list [expr {[lindex $pmos_x 7] - 1.0}] [expr {[lindex $pmos_x 8] + 1.0}]] {
     rect m3 [expr {$vdd_x - 0.2}] $above [expr {$vdd_x + 0.2}] [expr {$pmos_top - 1.74}]
-    square via3 $vdd_x [expr {$above + 0.2}]
+    square via3 $vdd_x [expr {$above + 0.2}] 0.4
 }
 
 # tracks out to the ports; strobe runs across the whole cell, or its port

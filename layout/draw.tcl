@@ -40,10 +40,93 @@ proc place {cell name x y} {
     identify $name
 }
 
-proc port_label {net layer x1 y1 x2 y2 index} {
+# with no index, ports are numbered in the order they are labelled
+proc port_label {net layer x1 y1 x2 y2 {index ""}} {
+    global port_index
+    if {$index eq ""} {
+        set index [incr port_index]
+    }
     box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
     label $net c $layer
     port make $index
+}
+
+# Switch row: guard-ringed devices {name type w gate drain source} of one
+# length, ring bottoms on y = 0, the n devices first. Each device's drain,
+# gate and source rise to the switch channel through riser, which needs the
+# globals channel_bottom, track_pitch and switch_nets, and records how far
+# each track must reach in switch_reach. Returns the device centres and the
+# row's end.
+proc track_y {net} {
+    global channel_bottom track_pitch switch_nets
+    return [expr {$channel_bottom + [lsearch $switch_nets $net] * $track_pitch}]
+}
+
+proc riser {x1 x2 y_from net} {
+    global switch_reach
+    if {![info exists switch_reach($net)] || $x2 > $switch_reach($net)} {
+        set switch_reach($net) $x2
+    }
+    set y [track_y $net]
+    rect m3 $x1 $y_from $x2 [expr {$y + 0.4}]
+    rect via3 $x1 $y $x2 [expr {$y + 0.4}]
+}
+
+proc switch_row {devices length device_pitch ring_margin} {
+    set x 2.0
+    set previous n
+    set device_x {}
+    foreach device $devices {
+        lassign $device name type w gate drain source
+        if {$type ne $previous} {
+            set x [expr {$x + 3.0}]
+            set previous $type
+        }
+        set cell [magic::gencell_makecell sg13g2::sg13_lv_${type}mos w $w l $length nf 1 guard 1]
+        set y [expr {$w / 2.0 + $ring_margin}]
+        place $cell $name $x $y
+        lappend device_x $x
+        set x [expr {$x + $device_pitch}]
+    }
+    set row_end $x
+
+    # ring ties along the row bottom
+    set first_p [lsearch -index 1 $devices p]
+    set last_n [lindex $device_x [expr {$first_p - 1}]]
+    set first_p_x [lindex $device_x $first_p]
+    set last_p [lindex $device_x end]
+    rect m1 -1.6 0.0 [expr {$last_n + 0.6}] 0.2
+    rect m1 [expr {$first_p_x - 0.6}] 0.0 [expr {$last_p + 2.2}] 0.2
+    return [list $device_x $row_end]
+}
+
+# drain left, gate centre, source right, then the ring ties up to vss and vdd
+proc switch_risers {devices device_x ring_margin} {
+    foreach device $devices x $device_x {
+        lassign $device name type w gate drain source
+        set y [expr {$w / 2.0 + $ring_margin}]
+        set flag [expr {$y - 0.15}]
+        rect m2 [expr {$x - 1.2}] $flag [expr {$x - 0.155}] [expr {$flag + 0.3}]
+        rect via2 [expr {$x - 1.2}] $flag [expr {$x - 0.8}] [expr {$flag + 0.4}]
+        riser [expr {$x - 1.2}] [expr {$x - 0.8}] $flag $drain
+        rect m2 [expr {$x + 0.155}] $flag [expr {$x + 1.2}] [expr {$flag + 0.3}]
+        rect via2 [expr {$x + 0.8}] $flag [expr {$x + 1.2}] [expr {$flag + 0.4}]
+        riser [expr {$x + 0.8}] [expr {$x + 1.2}] $flag $source
+        set pad [expr {$y + $w / 2.0 + 0.1}]
+        rect m2 [expr {$x - 0.2}] $pad [expr {$x + 0.2}] [expr {$pad + 0.4}]
+        rect via2 [expr {$x - 0.2}] $pad [expr {$x + 0.2}] [expr {$pad + 0.4}]
+        riser [expr {$x - 0.2}] [expr {$x + 0.2}] $pad $gate
+        set pad [expr {$y - $w / 2.0 - 0.5}]
+        rect m2 [expr {$x - 0.2}] $pad [expr {$x + 0.2}] [expr {$pad + 0.4}]
+    }
+
+    rect via1 -1.6 0.0 -1.2 0.4
+    rect via2 -1.6 0.0 -1.2 0.4
+    riser -1.6 -1.2 0.0 vss
+    set tie [expr {[lindex $device_x end] + 1.8}]
+    rect via1 $tie 0.0 [expr {$tie + 0.4}] 0.4
+    rect via2 $tie 0.0 [expr {$tie + 0.4}] 0.4
+    riser $tie [expr {$tie + 0.4}] 0.0 vdd
 }
 
 # bounding box of a loaded cell
@@ -69,6 +152,84 @@ proc pin {cell name} {
     set layer [setlabel layer]
     select clear
     return [concat $values [list $layer]]
+}
+
+# vias from a pin's metal to metal2
+proc drop {layer x1 y1 x2 y2} {
+    set stacks {metal1 via1 metal2 {} metal3 via2 metal4 {via3 via2} metal5 {via4 via3 via2}}
+    if {![dict exists $stacks $layer]} {
+        error "pin on $layer"
+    }
+    foreach via [dict get $stacks $layer] {
+        rect $via $x1 $y1 $x2 $y2
+    }
+}
+
+# a child cell with its lower left corner at left, bottom, mirrored as asked
+proc place_oriented {cell name left bottom flip upside} {
+    box ${left}um ${bottom}um ${left}um ${bottom}um
+    getcell $cell child ll
+    identify $name
+    if {$flip} {
+        sideways
+    }
+    if {$upside} {
+        upsidedown
+    }
+    lassign [select bbox] x1 y1
+    move by [expr {$left - $x1}]um [expr {$bottom - $y1}]um
+    select clear
+}
+
+# a child's pin in its parent's coordinates, for place_oriented
+proc moved_pin {pin cellbox left bottom flip upside} {
+    lassign $pin x1 y1 x2 y2 layer
+    lassign $cellbox cx1 cy1 cx2 cy2
+    if {$flip} {
+        lassign [list [expr {$cx1 + $cx2 - $x2}] [expr {$cx1 + $cx2 - $x1}]] x1 x2
+    }
+    if {$upside} {
+        lassign [list [expr {$cy1 + $cy2 - $y2}] [expr {$cy1 + $cy2 - $y1}]] y1 y2
+    }
+    return [list [expr {$left + $x1 - $cx1}] [expr {$bottom + $y1 - $cy1}] \
+        [expr {$left + $x2 - $cx1}] [expr {$bottom + $y2 - $cy1}] $layer]
+}
+
+# A pin's stub out of a placed child (left right bottom top) to a point on
+# metal2 just outside the nearest edge other than the left one. Stubs on the
+# top and bottom edges take the next slot out, counted in slots(above) and
+# slots(below).
+proc edge_stub {pin name edges wire slots_name} {
+    upvar $slots_name slots
+    lassign $pin x1 y1 x2 y2 layer
+    lassign $edges left right bottom top
+    set xc [expr {($x1 + $x2) / 2.0}]
+    set yc [expr {($y1 + $y2) / 2.0}]
+    set distances [list [expr {$right - $x2}] [expr {$top - $y2}] [expr {$y1 - $bottom}] [expr {$x1 - $left}]]
+    set edge [lindex {right top bottom left} [lsearch -real $distances [tcl::mathfunc::min {*}$distances]]]
+    set half [expr {$wire / 2.0}]
+    switch $edge {
+        right {
+            set qx [expr {$right + 1.0}]
+            set qy $yc
+            rect $layer $x1 [expr {$qy - $half}] [expr {$qx + $half}] [expr {$qy + $half}]
+        }
+        top {
+            set qx $xc
+            set qy [expr {$top + 1.0 + [incr slots(above)] * 1.0}]
+            rect $layer [expr {$qx - $half}] $y1 [expr {$qx + $half}] [expr {$qy + $half}]
+        }
+        bottom {
+            set qx $xc
+            set qy [expr {$bottom - 1.0 - [incr slots(below)] * 1.0}]
+            rect $layer [expr {$qx - $half}] [expr {$qy - $half}] [expr {$qx + $half}] $y2
+        }
+        left {
+            error "pin $name faces away from the channel"
+        }
+    }
+    drop $layer [expr {$qx - $half}] [expr {$qy - $half}] [expr {$qx + $half}] [expr {$qy + $half}]
+    return [list $qx $qy]
 }
 
 # Magic writes no EXTBlock (111/0) over rppd, so it is added to the written

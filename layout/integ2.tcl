@@ -15,51 +15,7 @@ set joins {
 }
 set sc2_ports {v1p v1n vrefp vrefn vcmota p1 p1d p1db p2 p2d p2db dp dpb dn dnb rst}
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    global port_index
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make [incr port_index]
-}
-
-proc bounds {cell} {
-    load $cell
-    box 0 0 0 0
-    select top cell
-    set values [box values]
-    select clear
-    return $values
-}
-
-proc pin {cell name} {
-    load $cell
-    box 0 0 0 0
-    if {[catch {findlabel $name}]} {
-        error "$cell has no label $name"
-    }
-    set values [box values]
-    select clear
-    select area label
-    set layer [setlabel layer]
-    select clear
-    return [concat $values [list $layer]]
-}
-
-# vias from a pin's metal to metal2
-proc drop {layer x1 y1 x2 y2} {
-    set stacks {metal1 via1 metal2 {} metal3 via2 metal4 {via3 via2} metal5 {via4 via3 via2}}
-    if {![dict exists $stacks $layer]} {
-        error "pin on $layer"
-    }
-    foreach via [dict get $stacks $layer] {
-        rect $via $x1 $y1 $x2 $y2
-    }
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 drc off
 snap internal
@@ -100,65 +56,18 @@ load integ2
 box 0 0 0 0
 getcell sc2 child 0 0
 identify xsc
-box ${left}um ${bottom}um ${left}um ${bottom}um
-getcell ota2 child ll
-identify xota
-if {$flip} {
-    sideways
-}
-if {$upside} {
-    upsidedown
-}
-lassign [select bbox] x1 y1
-move by [expr {$left - $x1}]um [expr {$bottom - $y1}]um
-select clear
+place_oriented ota2 xota $left $bottom $flip $upside
 
 # ota2 pins in integ2 coordinates
 foreach name [array names ota2_pin] {
-    lassign $ota2_pin($name) x1 y1 x2 y2 layer
-    if {$flip} {
-        lassign [list [expr {$ota2_x1 + $ota2_x2 - $x2}] [expr {$ota2_x1 + $ota2_x2 - $x1}]] x1 x2
-    }
-    if {$upside} {
-        lassign [list [expr {$ota2_y1 + $ota2_y2 - $y2}] [expr {$ota2_y1 + $ota2_y2 - $y1}]] y1 y2
-    }
-    set ota2_pin($name) [list [expr {$left + $x1 - $ota2_x1}] [expr {$bottom + $y1 - $ota2_y1}] \
-        [expr {$left + $x2 - $ota2_x1}] [expr {$bottom + $y2 - $ota2_y1}] $layer]
+    set ota2_pin($name) [moved_pin $ota2_pin($name) [list $ota2_x1 $ota2_y1 $ota2_x2 $ota2_y2] $left $bottom $flip $upside]
 }
 
 # a pin's stub out of ota2 to a point on metal2 just outside its edge
-set slot_above 0
-set slot_below 0
+array set slots {above 0 below 0}
 proc stub {name} {
-    global ota2_pin left right bottom top wire slot_above slot_below
-    lassign $ota2_pin($name) x1 y1 x2 y2 layer
-    set xc [expr {($x1 + $x2) / 2.0}]
-    set yc [expr {($y1 + $y2) / 2.0}]
-    set distances [list [expr {$right - $x2}] [expr {$top - $y2}] [expr {$y1 - $bottom}] [expr {$x1 - $left}]]
-    set edge [lindex {right top bottom left} [lsearch -real $distances [tcl::mathfunc::min {*}$distances]]]
-    set half [expr {$wire / 2.0}]
-    switch $edge {
-        right {
-            set qx [expr {$right + 1.0}]
-            set qy $yc
-            rect $layer $x1 [expr {$qy - $half}] [expr {$qx + $half}] [expr {$qy + $half}]
-        }
-        top {
-            set qx $xc
-            set qy [expr {$top + 1.0 + [incr slot_above] * 1.0}]
-            rect $layer [expr {$qx - $half}] $y1 [expr {$qx + $half}] [expr {$qy + $half}]
-        }
-        bottom {
-            set qx $xc
-            set qy [expr {$bottom - 1.0 - [incr slot_below] * 1.0}]
-            rect $layer [expr {$qx - $half}] [expr {$qy - $half}] [expr {$qx + $half}] $y2
-        }
-        left {
-            error "ota2 pin $name faces away from sc2"
-        }
-    }
-    drop $layer [expr {$qx - $half}] [expr {$qy - $half}] [expr {$qx + $half}] [expr {$qy + $half}]
-    return [list $qx $qy]
+    global ota2_pin left right bottom top wire slots
+    return [edge_stub $ota2_pin($name) $name [list $left $right $bottom $top] $wire slots]
 }
 
 # Top and bottom pins nearest the channel take the slots nearest ota2, so

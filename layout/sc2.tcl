@@ -78,94 +78,19 @@ set devices [list \
     [list MRSTP p $width_reset_p rst vdd rstb] \
 ]
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc place {cell name x y} {
-    box ${x}um ${y}um ${x}um ${y}um
-    getcell $cell child 0 0
-    identify $name
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 drc off
 snap internal
 load sc2
 box 0 0 0 0
 
-# switch row: guard-ringed devices, ring bottoms on y = 0
+# switch row and its channel
 set ring_margin 0.74
-set x 2.0
-set previous n
-set device_x {}
-foreach device $devices {
-    lassign $device name type w gate drain source
-    if {$type ne $previous} {
-        set x [expr {$x + 3.0}]
-        set previous $type
-    }
-    set cell [magic::gencell_makecell sg13g2::sg13_lv_${type}mos w $w l $length nf 1 guard 1]
-    set y [expr {$w / 2.0 + $ring_margin}]
-    place $cell $name $x $y
-    lappend device_x $x
-    set x [expr {$x + $device_pitch}]
-}
-set row_end $x
-
-# ring ties along the row bottom
-set first_p [lsearch -index 1 $devices p]
-set last_n [lindex $device_x [expr {$first_p - 1}]]
-set first_p_x [lindex $device_x $first_p]
-set last_p [lindex $device_x end]
-rect m1 -1.6 0.0 [expr {$last_n + 0.6}] 0.2
-rect m1 [expr {$first_p_x - 0.6}] 0.0 [expr {$last_p + 2.2}] 0.2
-
-# switch channel
+lassign [switch_row $devices $length $device_pitch $ring_margin] device_x row_end
 set channel_bottom 10.0
-proc track_y {net} {
-    global channel_bottom track_pitch switch_nets
-    return [expr {$channel_bottom + [lsearch $switch_nets $net] * $track_pitch}]
-}
 set spine_left [expr {-2.0 - [llength $spine_nets] * $track_pitch}]
-
-proc riser {x1 x2 y_from net} {
-    global switch_reach
-    if {![info exists switch_reach($net)] || $x2 > $switch_reach($net)} {
-        set switch_reach($net) $x2
-    }
-    set y [track_y $net]
-    rect m3 $x1 $y_from $x2 [expr {$y + 0.4}]
-    rect via3 $x1 $y $x2 [expr {$y + 0.4}]
-}
-
-# device risers: drain left, gate centre, source right
-foreach device $devices x $device_x {
-    lassign $device name type w gate drain source
-    set y [expr {$w / 2.0 + $ring_margin}]
-    set flag [expr {$y - 0.15}]
-    rect m2 [expr {$x - 1.2}] $flag [expr {$x - 0.155}] [expr {$flag + 0.3}]
-    rect via2 [expr {$x - 1.2}] $flag [expr {$x - 0.8}] [expr {$flag + 0.4}]
-    riser [expr {$x - 1.2}] [expr {$x - 0.8}] $flag $drain
-    rect m2 [expr {$x + 0.155}] $flag [expr {$x + 1.2}] [expr {$flag + 0.3}]
-    rect via2 [expr {$x + 0.8}] $flag [expr {$x + 1.2}] [expr {$flag + 0.4}]
-    riser [expr {$x + 0.8}] [expr {$x + 1.2}] $flag $source
-    set pad [expr {$y + $w / 2.0 + 0.1}]
-    rect m2 [expr {$x - 0.2}] $pad [expr {$x + 0.2}] [expr {$pad + 0.4}]
-    rect via2 [expr {$x - 0.2}] $pad [expr {$x + 0.2}] [expr {$pad + 0.4}]
-    riser [expr {$x - 0.2}] [expr {$x + 0.2}] $pad $gate
-    set pad [expr {$y - $w / 2.0 - 0.5}]
-    rect m2 [expr {$x - 0.2}] $pad [expr {$x + 0.2}] [expr {$pad + 0.4}]
-}
-
-# ring ties up to vss and vdd
-rect via1 -1.6 0.0 -1.2 0.4
-rect via2 -1.6 0.0 -1.2 0.4
-riser -1.6 -1.2 0.0 vss
-set tie [expr {$last_p + 1.8}]
-rect via1 $tie 0.0 [expr {$tie + 0.4}] 0.4
-rect via2 $tie 0.0 [expr {$tie + 0.4}] 0.4
-riser $tie [expr {$tie + 0.4}] 0.0 vdd
+switch_risers $devices $device_x $ring_margin
 
 # switch channel tracks, each to its last riser and both sides' alike;
 # shields run the full row
