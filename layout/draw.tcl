@@ -129,6 +129,34 @@ proc switch_risers {devices device_x ring_margin} {
     riser $tie [expr {$tie + 0.4}] 0.0 vdd
 }
 
+# Metal3 spines left of the switch row, each from the switch channel through
+# every array channel where its net has a track ("-" keeps a slot empty)
+proc spines {spine_nets tracks_name track_width} {
+    global track_pitch switch_nets channel_bottom
+    upvar $tracks_name array_tracks
+    set index 0
+    foreach net $spine_nets {
+        set x2 [expr {-2.0 - $index * $track_pitch}]
+        set x1 [expr {$x2 - $track_width}]
+        if {$net eq "-"} {
+            incr index
+            continue
+        }
+        set levels $array_tracks($net)
+        for {set i 0} {$i < [llength $switch_nets]} {incr i} {
+            if {[lindex $switch_nets $i] eq $net} {
+                lappend levels [expr {$channel_bottom + $i * $track_pitch}]
+            }
+        }
+        set levels [lsort -real $levels]
+        rect m3 $x1 [lindex $levels 0] $x2 [expr {[lindex $levels end] + $track_width}]
+        foreach y $levels {
+            rect via3 $x1 $y $x2 [expr {$y + $track_width}]
+        }
+        incr index
+    }
+}
+
 # bounding box of a loaded cell
 proc bounds {cell} {
     load $cell

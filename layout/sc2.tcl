@@ -241,35 +241,13 @@ for {set channel 0} {$channel < $rows / 2} {incr channel} {
 }
 
 # spines on Metal3 from the switch channel through every array channel
-set index 0
-foreach net $spine_nets {
-    set x2 [expr {-2.0 - $index * $track_pitch}]
-    set x1 [expr {$x2 - $track_width}]
-    if {$net eq "-"} {
-        incr index
-        continue
-    }
-    set levels $array_tracks($net)
-    for {set i 0} {$i < [llength $switch_nets]} {incr i} {
-        if {[lindex $switch_nets $i] eq $net} {
-            lappend levels [expr {$channel_bottom + $i * $track_pitch}]
-        }
-    }
-    set levels [lsort -real $levels]
-    rect m3 $x1 [lindex $levels 0] $x2 [expr {[lindex $levels end] + $track_width}]
-    foreach y $levels {
-        rect via3 $x1 $y $x2 [expr {$y + $track_width}]
-    }
-    incr index
-}
+spines $spine_nets array_tracks $track_width
 
 # port labels on the switch channel tracks
 set index 1
 foreach net $ports {
     set y [track_y $net]
-    box [expr {$spine_left - 0.5}]um ${y}um [expr {$spine_left + 0.5}]um [expr {$y + $track_width}]um
-    label $net c metal4
-    port make $index
+    port_label $net metal4 [expr {$spine_left - 0.5}] $y [expr {$spine_left + 0.5}] [expr {$y + $track_width}] $index
     incr index
 }
 
