@@ -1,5 +1,5 @@
 first integrator input-referred offset in test mode, y alternating
-.include spice/vigrel.spice
+.include spice/vigrel_wired.spice
 .include benches/drive.spice
 
 .param tclk = 488.28125n

@@ -1,5 +1,5 @@
 first integrator settling for the full-scale packet, against a long integration phase
-.include spice/vigrel.spice
+.include spice/vigrel_wired.spice
 .include benches/drive.spice
 
 .param tclk = 488.28125n

@@ -1,5 +1,5 @@
 first integrator settling with its summing-node common mode moved by dvcmota
-.include spice/vigrel.spice
+.include spice/vigrel_wired.spice
 .include benches/drive.spice
 
 .param tclk = 488.28125n

@@ -1,5 +1,5 @@
 vigrel at +0.3 V differential dc input, from reset, with its supply power
-.include spice/vigrel.spice
+.include spice/vigrel_wired.spice
 .include benches/drive.spice
 
 .param tclk = 488.28125n

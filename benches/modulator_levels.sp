@@ -1,5 +1,5 @@
 vigrel transfer at one dc level, from reset
-.include spice/vigrel.spice
+.include spice/vigrel_wired.spice
 .include benches/drive.spice
 
 .param tclk = 488.28125n

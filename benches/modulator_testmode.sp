@@ -1,5 +1,5 @@
 vigrel in test mode from reset, its bitstream for the offset counter
-.include spice/vigrel.spice
+.include spice/vigrel_wired.spice
 .include benches/drive.spice
 
 .param tclk = 488.28125n
