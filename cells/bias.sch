@@ -13,11 +13,12 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 200 -270 0 0 {name=M1 l=4u w=4u ng=1 m=1 model=sg
 T {four units: k = 4, gm of m1 = ln(k)/r1} 560 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -270 0 0 {name=M2 l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {35 kohm, 75 mv at 2.1 ua, 1 um wide,} 560 -200 0 0 0.2 0.2 {}
-T {four equal sections as drawn} 560 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 -150 0 0 {name=R1a w=1e-6 l=33.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 520 -50 0 0 {name=R1b w=1e-6 l=33.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 520 50 0 0 {name=R1c w=1e-6 l=33.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 520 150 0 0 {name=R1d w=1e-6 l=33.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {four equal sections as drawn, each 33.545 um so that} 560 -180 0 0 0.2 0.2 {}
+T {their extra heads leave the current as one 135 um piece} 560 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 -150 0 0 {name=R1a w=1e-6 l=33.545e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 -50 0 0 {name=R1b w=1e-6 l=33.545e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 50 0 0 {name=R1c w=1e-6 l=33.545e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 150 0 0 {name=R1d w=1e-6 l=33.545e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {weak pull-up, 0.65 to 0.96 ua, m6 wins} 860 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -500 0 0 {name=M5 l=20u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {m1 copy, holds st below 30 mv live} 860 -290 0 0 0.2 0.2 {}

@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] draw.tcl]
 set unit_w 4;      set unit_l 4
 set kick_w 1;      set kick_l 1
 set pullup_w 0.5;  set pullup_l 20
-set rcore_w 1;     set rcore_l 135;   set rcore_segments 4
+set rcore_w 1;     set rcore_l 134.18; set rcore_segments 4
 set divider_w 1;   set divider_l 33
 set cap_side 70
 
