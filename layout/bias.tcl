@@ -1,8 +1,5 @@
 source [file join [file dirname [info script]] draw.tcl]
 
-set unit_w 4;      set unit_l 4
-set kick_w 1;      set kick_l 1
-set pullup_w 0.5;  set pullup_l 20
 set rcore_w 1;     set rcore_l 134.18; set rcore_segments 4
 set divider_w 1;   set divider_l 33
 set cap_side 70
@@ -10,7 +7,7 @@ set cap_side 70
 set track_pitch 0.8
 set resistor_pitch 2.0
 set device_gap 1.0
-set cap_gap 8.0
+set cap_gap 6.6
 
 # name type w l, then left terminal, gate and right terminal. The twelve
 # n1 gates are mirrored about the row's middle (m1 and m6), with a dummy
@@ -46,13 +43,13 @@ set pmos_tracks {vdd n1 p2 st}
 set pmos_gates {p2 vss vdd}
 
 # Divider segments in series order run vdd, six to vcm, four to vcmota,
-# three to vss. Their places in the row interleave the three groups about
-# its middle, and every other segment is turned over so that each joint
-# is one track above or below the row.
+# three to vss. They lie on their side in one column, where their places
+# interleave the three groups about its middle, and every other segment is
+# turned over so that each joint is one track left or right of the column.
 set chain {vdd da1 da2 da3 da4 da5 da6 vcm db1 db2 db3 vcmota dc1 dc2 vss}
 set divider_order {0 7 1 11 2 8 3 12 9 4 13 5 10 6}
-set divider_top {vdd da2 da4 da6 db1 db3 dc1 vss}
-set divider_bottom {da1 da3 da5 vcm db2 vcmota dc2}
+set divider_left {da1 da3 da5 db2 dc2}
+set divider_right {da2 da4 da6 db1 db3 dc1}
 
 # caps by column, vcmota row below and vcm row above, with the net of
 # each bottom plate
@@ -92,11 +89,6 @@ proc hook {net x yterm ytrack} {
 proc ring_hook {net x yring ytrack} {
     square via1 $x $yring 0.4
     hook $net $x $yring $ytrack
-}
-
-proc device_width {device} {
-    lassign $device name type w l
-    return [expr {$l + 0.68}]
 }
 
 # a device row in its tap ring: source and drain tracks below, gate
@@ -187,11 +179,11 @@ proc gap_left {index} {
     return [expr {$index * $pitch - $cap_gap}]
 }
 foreach index {1 3} {
-    set line(vss,$index) [expr {[gap_left $index] + 2.2}]
-    set line(vdd,$index) [expr {[gap_left $index] + 5.8}]
+    set line(vss,$index) [expr {[gap_left $index] + 1.8}]
+    set line(vdd,$index) [expr {[gap_left $index] + 4.8}]
 }
-set vcmota_riser [expr {[gap_left 2] + 2.0}]
-set vcm_riser [expr {[gap_left 2] + 6.0}]
+set vcmota_riser [expr {[gap_left 2] + 1.8}]
+set vcm_riser [expr {[gap_left 2] + 4.8}]
 
 # device strip
 set strip [expr {$array_height + 3.0}]
@@ -210,7 +202,7 @@ lassign [mos_band $pmos_row pmos $rows_x [expr {$nmos_top + 1.0}] $pmos_tracks $
 # constant-gm resistor: one serpentine, both ends at its foot on the
 # nmos row's tracks
 set rcore_x [expr {$nmos_right + 2.0}]
-set rcore_foot [expr {[dict get $nmos_y gate_vss] + 1.5}]
+set rcore_foot [expr {[dict get $nmos_y sd_nr] + 0.8}]
 set rcore [resistor_row rcore $rcore_segments $rcore_w [expr {double($rcore_l) / $rcore_segments}] $rcore_x $rcore_foot]
 for {set i 0} {$i < $rcore_segments - 1} {incr i} {
     lassign [lindex $rcore $i] xa bottom top
@@ -224,36 +216,68 @@ lassign [lindex $rcore end] x bottom
 hook vss $x $bottom [dict get $nmos_y sd_vss]
 set rcore_top [lindex $rcore 0 2]
 
-# divider: tracks below, the row, tracks above
-set divider_x [expr {$vcm_riser + 4.0}]
+# divider column: each segment's ends on m2 stubs, left to the m3 track
+# of its joint or on to the vcm and vcmota risers, right to its track or
+# on to the gap's supply lines
+set divider_x [expr {$vcm_riser + 2.0 + [llength $divider_left] * $track_pitch + 1.0}]
+set x [expr {$vcm_riser + 2.0}]
+foreach net $divider_left {
+    dict set divider_track $net $x
+    set x [expr {$x + $track_pitch}]
+}
+set x [expr {$divider_x + $divider_l + 0.86 + 1.0}]
+foreach net $divider_right {
+    dict set divider_track $net $x
+    set x [expr {$x + $track_pitch}]
+}
+dict set divider_track vcm $vcm_riser
+dict set divider_track vcmota $vcmota_riser
+dict set divider_track vdd $line(vdd,3)
+dict set divider_track vss $line(vss,3)
+
+proc divider_stub {net x y} {
+    global divider_track divider_span
+    set xt [dict get $divider_track $net]
+    rect metal2 [expr {min($x, $xt) - 0.15}] [expr {$y - 0.15}] [expr {max($x, $xt) + 0.15}] [expr {$y + 0.15}]
+    square via2 $xt $y 0.4
+    if {$net in {vcm vcmota}} {
+        square via3 $xt $y 0.4
+        square via4 $xt $y 0.6
+    } elseif {$net in {vdd vss}} {
+        rect via3 [expr {$xt - 0.6}] [expr {$y - 0.2}] [expr {$xt + 0.6}] [expr {$y + 0.2}]
+        rect metal3 [expr {$xt - 0.7}] [expr {$y - 0.2}] [expr {$xt + 0.7}] [expr {$y + 0.2}]
+    } else {
+        dict lappend divider_span $net $y
+    }
+}
+
 set y [expr {$strip + 1.0}]
-foreach net $divider_bottom {
-    dict set divider_y $net $y
-    set y [expr {$y + $track_pitch}]
-}
-set divider_foot [expr {$y + 0.6}]
-set divider [resistor_row divider 14 $divider_w $divider_l $divider_x $divider_foot]
-set y [expr {[lindex $divider 0 2] + 1.2}]
-foreach net $divider_top {
-    dict set divider_y $net $y
-    set y [expr {$y + $track_pitch}]
-}
-set divider_top_y [expr {$y - $track_pitch}]
-foreach place $divider_order segment $divider {
-    lassign $segment x bottom top
+foreach place $divider_order {
+    set name divider_$place
+    box values [on_grid $divider_x] [on_grid $y] [on_grid $divider_x] [on_grid $y]
+    magic::gencell sg13g2::rppd $name w $divider_w l $divider_l bar 0 guard 0
+    select cell $name
+    rotate 90
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    set yc [expr {($y1 + $y2) / 2.0}]
     set a [lindex $chain $place]
     set b [lindex $chain [expr {$place + 1}]]
     if {$place % 2 == 1} { lassign [list $b $a] a b }
-    hook $a $x $top [dict get $divider_y $a]
-    hook $b $x $bottom [dict get $divider_y $b]
+    divider_stub $b [expr {$x1 + 0.19}] $yc
+    divider_stub $a [expr {$x2 - 0.19}] $yc
+    set y [expr {$y + $resistor_pitch}]
 }
+dict for {net ys} $divider_span {
+    set x [dict get $divider_track $net]
+    rect metal3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+        [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+}
+set divider_top_y $y
 
-set strip_top [expr {max($pmos_top, $rcore_top, $divider_top_y) + 1.0}]
-set bus(vcmota) [expr {$strip_top + 1.2}]
-set bus(vcm) [expr {$strip_top + 3.6}]
-set bus(vss) [expr {$strip_top + 6.0}]
-set bus(vdd) [expr {$strip_top + 8.4}]
-set top [expr {$strip_top + 9.8}]
+set top [expr {max($pmos_top, $rcore_top, $divider_top_y) + 1.0}]
+set bus(vcm) [expr {$top - 1.2}]
+set bus(vcmota) [expr {$top - 3.6}]
 
 # m3 tracks, each across its own hooks and on to its line, strap or pin
 set reach {}
@@ -277,18 +301,10 @@ dict for {key span} $reach {
         set pin($net) $y
     }
     if {$net in {vss vdd}} {
-        set index [expr {$b > [gap_left 2] ? 3 : 1}]
-        set x $line($net,$index)
+        set x $line($net,1)
         set a [expr {min($a, $x)}]
         set b [expr {max($b, $x)}]
-        rect via3 [expr {$x - 0.8}] [expr {$y - 0.2}] [expr {$x + 0.8}] [expr {$y + 0.2}]
-    }
-    if {$net in {vcm vcmota}} {
-        set x [set ${net}_riser]
-        set a [expr {min($a, $x)}]
-        rect metal4 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
-        square via3 $x $y 0.4
-        rect via4 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+        rect via3 [expr {$x - 0.6}] [expr {$y - 0.2}] [expr {$x + 0.6}] [expr {$y + 0.2}]
     }
     rect metal3 [expr {$a - 0.2}] [expr {$y - 0.2}] [expr {$b + 0.2}] [expr {$y + 0.2}]
 }
@@ -304,15 +320,16 @@ foreach net $channel {
 # supply lines from edge to edge
 foreach key [array names line] {
     set x $line($key)
-    rect metal4 [expr {$x - 1.2}] 0 [expr {$x + 1.2}] $top
+    rect metal4 [expr {$x - 1.0}] 0 [expr {$x + 1.0}] $top
 }
 
-# the two gaps' lines joined on m5 above the strip
-foreach net {vss vdd} {
-    rect metal5 [expr {$line($net,1) - 1.2}] [expr {$bus($net) - 0.75}] [expr {$line($net,3) + 1.2}] [expr {$bus($net) + 0.75}]
+# the two gaps' lines joined on m3 between the cap rows
+foreach net {vss vdd} offset {1.8 4.8} {
+    set y [expr {$cap_side + 1.2 + $offset}]
+    rect metal3 [expr {$line($net,1) - 1.0}] [expr {$y - 1.0}] [expr {$line($net,3) + 1.0}] [expr {$y + 1.0}]
     foreach index {1 3} {
         set x $line($net,$index)
-        rect via4 [expr {$x - 0.8}] [expr {$bus($net) - 0.55}] [expr {$x + 0.8}] [expr {$bus($net) + 0.55}]
+        rect via3 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
     }
 }
 
@@ -320,7 +337,7 @@ foreach net {vss vdd} {
 # bottom plates on m5 tabs to the supply lines
 proc cap_tab {x1 x2 y net x} {
     rect metal5 $x1 [expr {$y - 4.0}] $x2 [expr {$y + 4.0}]
-    rect via4 [expr {$x - 0.8}] [expr {$y - 3.6}] [expr {$x + 0.8}] [expr {$y + 3.6}]
+    rect via4 [expr {$x - 0.7}] [expr {$y - 3.6}] [expr {$x + 0.7}] [expr {$y + 3.6}]
 }
 foreach name [array names cap] {
     lassign $cap($name) x1 y1 x2 y2 bottom column row_index
@@ -331,11 +348,11 @@ foreach name [array names cap] {
     if {$column in {0 2}} {
         set gap [expr {$column + 1}]
         set x $line($bottom,$gap)
-        cap_tab [expr {$x2 - 1.0}] [expr {$x + 1.2}] [expr {$yc + 15.0}] $bottom $x
+        cap_tab [expr {$x2 - 1.0}] [expr {$x + 1.0}] [expr {$yc + 15.0}] $bottom $x
     } else {
         set gap $column
         set x $line($bottom,$gap)
-        cap_tab [expr {$x - 1.2}] [expr {$x1 + 1.0}] [expr {$yc - 15.0}] $bottom $x
+        cap_tab [expr {$x - 1.0}] [expr {$x1 + 1.0}] [expr {$yc - 15.0}] $bottom $x
     }
 }
 
@@ -355,7 +372,7 @@ foreach net {vcmota vcm} {
 set index 1
 foreach net {vdd vss} {
     set x $line($net,1)
-    port_label $net metal4 [expr {$x - 1.2}] [expr {$top - 1.0}] [expr {$x + 1.2}] $top $index
+    port_label $net metal4 [expr {$x - 1.0}] [expr {$top - 1.0}] [expr {$x + 1.0}] $top $index
     incr index
 }
 foreach net {ib1 ib2} {
