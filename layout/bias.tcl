@@ -10,8 +10,8 @@ set device_gap 1.0
 set cap_gap 6.6
 
 # name type w l, then left terminal, gate and right terminal. The twelve
-# n1 gates are mirrored about the row's middle (m1 and m6), with a dummy
-# at each end; m7 stands apart after them.
+# n1 gates are mirrored about the row's middle, between the reference m1
+# and its copy m6, with a dummy at each end; m7 stands apart after them.
 set nmos_row {
     {D1 nmos 4 4 vss vss vss}
     {M8a nmos 4 4 ib1 n1 vss}
@@ -112,6 +112,9 @@ proc mos_band {row type x0 y0 sdnets gatenets} {
     }
     set y_top [expr {$y - $track_pitch + 0.9 + $margin}]
 
+    # Only the top gate contact is drawn, because the source and drain stubs
+    # run down past the place of the bottom one. The generator puts that
+    # contact's outer edge 0.37 um above the diffusion.
     set x [expr {$x0 + $margin + 1.8}]
     foreach device $row {
         lassign $device name type w l left gate right
@@ -154,8 +157,6 @@ proc resistor_row {prefix count w l x y} {
     return $segments
 }
 
-# layout
-
 # caps first, so that the strip sits on the array's top edge
 set pitch [expr {$cap_side + 1.2 + $cap_gap}]
 set row_index 0
@@ -164,13 +165,13 @@ foreach row $cap_rows {
     foreach {name bottom} $row {
         set x [expr {$column * $pitch}]
         set y [expr {$row_index * $pitch}]
+        # the generator stops at 30 um unless its limits are raised
         lassign [generated $name $x $y sg13g2::cap_cmim $name w $cap_side l $cap_side wmax $cap_side lmax $cap_side] x1 y1 x2 y2
         set cap($name) [list $x1 $y1 $x2 $y2 $bottom $column $row_index]
         incr column
     }
     incr row_index
 }
-set array_width [expr {4 * $pitch - $cap_gap}]
 set array_height [expr {2 * $pitch - $cap_gap}]
 
 # supply lines in the first and third gap, vss left and vdd right
@@ -356,8 +357,8 @@ foreach name [array names cap] {
     }
 }
 
-# vcm and vcmota rise in the second gap on m5 from their row's join to the
-# buses above the strip, which run to the pins on the left edge
+# vcm and vcmota rise in the second gap on m5 from their row's join to
+# buses over the device rows, which run to the pins on the left edge
 set row_centre(vcmota) [expr {$cap_side / 2.0 + 0.6}]
 set row_centre(vcm) [expr {$pitch + $cap_side / 2.0 + 0.6}]
 foreach net {vcmota vcm} {
