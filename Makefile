@@ -12,9 +12,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all layout plots layout-plots model-plots circuit-plots sim sim-transistor check test signoff spectrum crossings testmode datasheet cost offset-folding clean
-.SECONDARY: build/extracted/ota1.spice build/extracted/ota2.spice build/extracted/comparator.spice
+.SECONDARY: build/extracted/ota1.spice build/extracted/ota2.spice build/extracted/comparator.spice build/extracted/bias.spice
 
-all: $(NETLISTS) build/integ1.spice build/integ2.spice layout build/reduced/ota1.spice build/reduced/ota2.spice
+all: $(NETLISTS) build/integ1.spice build/integ2.spice layout build/reduced/ota1.spice build/reduced/ota2.spice build/reduced/bias.spice
 
 layout: $(GDS)
 
@@ -119,7 +119,7 @@ crossings: all
 # datasheet rows from the figures of the last signoff run; RUN names that run
 RUN ?= the last signoff run in build/signoff
 SHEET_CONFIGS := signoff/vigrel.limits.toml signoff/vigrel.toml signoff/ota1.toml signoff/sc1.toml signoff/integ1.toml \
-	signoff/ota2.toml signoff/sc2.toml signoff/integ2.toml signoff/comparator.toml
+	signoff/ota2.toml signoff/sc2.toml signoff/integ2.toml signoff/comparator.toml signoff/bias.toml
 datasheet:
 	tclsh measure/datasheet.tcl "$(RUN)" $(wildcard build/signoff/*/spec/values.csv) -- $(SHEET_CONFIGS) > doc/datasheet_figures.rst.new
 	mv doc/datasheet_figures.rst.new doc/datasheet_figures.rst

@@ -1,6 +1,6 @@
 # fold a flat extracted netlist's identical parallel MOS fingers into one
 # instance with m, drop dummies with all four terminals on one net, and fold
-# each drawn rppd chain into four equal sections
+# each drawn rppd chain of eight or more segments into four equal sections
 #   tclsh layout/reduce.tcl IN OUT
 
 proc value {text} {
@@ -98,7 +98,9 @@ proc body_af {l w} {
     return [expr {90.0 * $lum * $wum + 50.0 * ($lum + $wum)}]
 }
 
-# A chain of series rppd segments is folded into `sections` equal sections.
+# A chain of at least twice `sections` series rppd segments is folded into
+# `sections` equal sections; shorter strings, such as a divider's units
+# between its taps, stay as drawn.
 # The sections keep the chain's resistance at tt (the heads that go are
 # added to the length) and its body capacitance (the heads' share that goes
 # is put back at the section nodes). The wiring capacitance of a node that
@@ -200,7 +202,7 @@ proc fold {lines sections} {
             lassign [dict get $inner $net] one other
             set current [expr {$one eq $current ? $other : $one}]
         }
-        if {[llength $segments] > $sections} {
+        if {[llength $segments] >= 2 * $sections} {
             lappend chains [list $chain $segments]
         }
     }
@@ -267,7 +269,7 @@ proc fold {lines sections} {
             dict set drop $segment 1
         }
         for {set k 0} {$k < $sections} {incr k} {
-            lappend added [format {Xfold%d_%d %s %s %s rppd l=%.6g w=%.6g} $index $k \
+            lappend added [format {Xfold%d_%d %s %s %s rppd l=%.9g w=%.6g} $index $k \
                 [lindex $keep $k] [lindex $keep [expr {$k + 1}]] $body $section_l $width]
         }
         if {$missing_af > 0} {

@@ -105,19 +105,28 @@ proc chain {} {
     return [fold $lines 4]
 }
 
+proc exact {line key} {
+    foreach word $line {
+        if {[regexp "^$key=(\\S+)\$" $word -> text]} {
+            return [value $text]
+        }
+    }
+    return ""
+}
+
 proc resistance {lines} {
     set total 0.0
     foreach line $lines {
         if {[string match Xfold0_* $line]} {
-            set l [parameter $line l]
-            set w [parameter $line w]
+            set l [exact $line l]
+            set w [exact $line w]
             set total [expr {$total + 260.0 * $l / $w + 2 * 35e-6 / $w}]
         }
     }
     return $total
 }
 
-test reduce-4.1 {six segments become four sections between the same ends} -body {
+test reduce-4.1 {twelve segments become four sections between the same ends} -body {
     set lines [chain]
     set ends {}
     foreach line $lines {
@@ -126,11 +135,11 @@ test reduce-4.1 {six segments become four sections between the same ends} -body 
         }
     }
     list [llength [lsearch -all $lines Xfold0_*]] [lindex $ends 0] [lindex $ends end] \
-        [device $lines X1] [device $lines X6]
+        [device $lines X1] [device $lines X12]
 } -result {4 a b {} {}}
 
 test reduce-4.2 {the sections keep the chain's resistance} -body {
-    expr {abs([resistance [chain]] / (6 * (260.0 * 20 + 140)) - 1) < 1e-6}
+    expr {abs([resistance [chain]] / (12 * (260.0 * 20 + 140)) - 1) < 1e-6}
 } -result 1
 
 test reduce-4.3 {the sections and the added capacitance keep the body capacitance} -body {
@@ -138,34 +147,37 @@ test reduce-4.3 {the sections and the added capacitance keep the body capacitanc
     set total 0.0
     foreach line $lines {
         if {[string match Xfold0_* $line]} {
-            set total [expr {$total + [body_af [parameter $line l] 5e-7]}]
+            set total [expr {$total + [body_af [exact $line l] 5e-7]}]
         }
         if {[string match Cfold0_* $line]} {
             set total [expr {$total + [value [lindex $line 3]] * 1e18}]
         }
     }
-    set expected [expr {6 * (90.0 * 10.86 * 0.5 + 50.0 * (10.86 + 0.5))}]
+    set expected [expr {12 * (90.0 * 10.86 * 0.5 + 50.0 * (10.86 + 0.5))}]
     expr {abs($total / $expected - 1) < 1e-6}
 } -result 1
 
-test reduce-4.4 {inner wiring moves to the nearest section node, and a cap inside one node goes} -body {
+test reduce-4.4 {wiring moves to the nearest section node, and a cap inside one node goes} -body {
     set lines [chain]
-    set inner {}
-    foreach line $lines {
-        if {[string match Xfold0_* $line]} {
-            lappend inner [lindex $line 2]
-        }
-    }
-    set inner [lrange $inner 0 end-1]
-    list [expr {[lsearch $inner [lindex [device $lines C1] 1]] >= 0}] \
-        [lindex [device $lines C2] 2] [device $lines C3] [llength [lsearch -all $lines C*]]
-} -result {1 c {} 8}
+    list [device $lines C1] [device $lines C2] [device $lines C3] [device $lines C4] \
+        [llength [lsearch -all $lines C*]]
+} -result {{C1 a vss 1f} {C2 n3 c 2f} {} {C4 n6 n3 0.3f} 8}
 
 test reduce-4.5 {a chain of three and a lone resistor stay as drawn} -body {
     set lines [chain]
-    list [device $lines X7] [device $lines X9] [device $lines X10]
-} -result {{X7 b m1 vss rppd l=20u w=1u} {X9 m2 c vss rppd l=20u w=1u} {X10 a c vss rppd l=5u w=2u}}
+    list [device $lines X13] [device $lines X15] [device $lines X16]
+} -result {{X13 b m1 vss rppd l=20u w=1u} {X15 m2 c vss rppd l=20u w=1u} {X16 a c vss rppd l=5u w=2u}}
 
-test reduce-4.6 {a segment without its length fails} -body {
+test reduce-4.6 {a chain of seven stays as drawn} -body {
+    set lines {{.subckt cell a b vss}}
+    set nodes {a n1 n2 n3 n4 n5 n6 b}
+    for {set i 0} {$i < 7} {incr i} {
+        lappend lines "X$i [lindex $nodes $i] [lindex $nodes [expr {$i + 1}]] vss rppd l=10u w=0.5u"
+    }
+    lappend lines .ends
+    expr {[fold $lines 4] eq $lines}
+} -result 1
+
+test reduce-4.7 {a segment without its length fails} -body {
     fold {{.subckt cell a b vss} {X1 a b vss rppd w=0.5u} .ends} 4
 } -returnCodes error -result {X1 has no l}
