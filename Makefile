@@ -5,7 +5,7 @@ export TMPDIR := /tmp
 CELLS := bias clkgen ota1 sc1 ota2 sc2 comparator
 NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile xschemrc -o build
-LAYOUTS := ota1 sc1 integ1 ota2 sc2 integ2 comparator
+LAYOUTS := ota1 sc1 integ1 ota2 sc2 integ2 comparator clkgen
 GDS := $(LAYOUTS:%=build/layout/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIGS := $(wildcard signoff/*.toml)
