@@ -371,9 +371,10 @@ foreach device $devices {
         lappend runs [list $x $x]
     }
 }
+set well_bottom [expr {$pmos_top - $widest(p) - 1.79}]
 foreach run $runs {
     lassign $run a b
-    rect nwell [expr {$a - 1.3}] [expr {$pmos_bottom - 0.31}] [expr {$b + 1.3}] [expr {$pmos_top + 0.31}]
+    rect nwell [expr {$a - 1.3}] $well_bottom [expr {$b + 1.3}] [expr {$pmos_top + 0.31}]
 }
 
 # Delay columns. The resistor's sections stand in series from the bottom
