@@ -181,7 +181,6 @@ proc narrow_gate {x y w dir} {
     return $yc
 }
 
-
 # x plan: the devices of a gate side by side in their own rows, both rows
 # of a gate starting together
 set x 2.0
@@ -208,7 +207,7 @@ foreach item $plan {
 set right [expr {$x - $device_pitch - $group_gap + 2.2}]
 set left 0.0
 
-# terminals: net, x, y of the pad, and the row that it rises from
+# terminals on the channel: net, x, and the row that it rises from
 set terminals {}
 foreach device $devices {
     lassign $device name type w left_net gate right_net x
