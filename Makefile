@@ -5,16 +5,16 @@ export TMPDIR := /tmp
 CELLS := bias clkgen ota1 sc1 ota2 sc2 comparator
 NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile xschemrc -o build
-LAYOUTS := ota1 sc1 integ1 ota2 sc2 integ2 comparator bias
+LAYOUTS := ota1 sc1 integ1 ota2 sc2 integ2 comparator bias clkgen
 GDS := $(LAYOUTS:%=build/layout/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all layout plots layout-plots model-plots circuit-plots sim sim-transistor check test signoff spectrum crossings testmode datasheet cost offset-folding clean
-.SECONDARY: build/extracted/ota1.spice build/extracted/ota2.spice build/extracted/comparator.spice build/extracted/bias.spice
+.SECONDARY: build/extracted/ota1.spice build/extracted/ota2.spice build/extracted/comparator.spice build/extracted/bias.spice build/extracted/clkgen.spice
 
-all: $(NETLISTS) build/integ1.spice build/integ2.spice layout build/reduced/ota1.spice build/reduced/ota2.spice build/reduced/bias.spice
+all: $(NETLISTS) build/integ1.spice build/integ2.spice layout build/reduced/ota1.spice build/reduced/ota2.spice build/reduced/bias.spice build/reduced/clkgen.spice
 
 layout: $(GDS)
 
@@ -119,7 +119,7 @@ crossings: all
 # datasheet rows from the figures of the last signoff run; RUN names that run
 RUN ?= the last signoff run in build/signoff
 SHEET_CONFIGS := signoff/vigrel.limits.toml signoff/vigrel.toml signoff/ota1.toml signoff/sc1.toml signoff/integ1.toml \
-	signoff/ota2.toml signoff/sc2.toml signoff/integ2.toml signoff/comparator.toml signoff/bias.toml
+	signoff/ota2.toml signoff/sc2.toml signoff/integ2.toml signoff/comparator.toml signoff/bias.toml signoff/clkgen.toml
 datasheet:
 	tclsh measure/datasheet.tcl "$(RUN)" $(wildcard build/signoff/*/spec/values.csv) -- $(SHEET_CONFIGS) > doc/datasheet_figures.rst.new
 	mv doc/datasheet_figures.rst.new doc/datasheet_figures.rst
