@@ -1023,3 +1023,59 @@ which 246 went to the whole-circuit runs, at 4.5 to 4.7 s a clock with
 eight runs sharing the machine. The margin to 300 is small: a further drawn
 block adds parasitics to all eleven runs, so the clock generator and the
 bias, when drawn, must come with another cut.
+
+Second-integrator sampling from the holding ota1
+------------------------------------------------
+
+sc2_sample drove v1 from an ideal source behind 1 kohm, so Cs2's charge
+settled in 12 to 174 ns. With v1 held by ota1 across Ci1 (ota1's schematic,
+0.93 pF on each summing node, ideal 10 uA bias), the charges on Cs2 and Cr2
+came within 1e-5 of their step only after 233 ns at tt and 295 ns at
+slow_cold, against phi1's 235 ns at slow_cold (clkgen_gap on the schematic,
+50 % crossings). The sample is the first integrator's output restored
+through its phi1 loop, whose output impedance rises to about 2 kohm near
+50 MHz (ac run of the extracted ota1 with Ci1 at tt). An error of the
+sampled v1 in proportion to v1 is an error of a2, which moves the
+noise-transfer poles and not its zeros, so the row now asks for 1e-4, ten
+times below the second integrator's 0.1 % row, within 230 ns: 111.9, 136.0
+and 118.7 ns at tt, slow_cold and fast_hot on the schematic. Five mismatch
+samples at slow_cold (`signoff sim signoff/sc2.toml sc2_sample --corner
+slow_cold --samples 5`, outside CI) gave 113 to 169 ns to 1e-4 and 268 to
+306 ns to 1e-5. The time to 1e-5 is printed beside the row.
+
+Comparator kickback from the holding second integrator
+------------------------------------------------------
+
+comparator_block drove its inputs from 1 kohm and 1 pF. An ac run of the
+extracted ota2 holding with Ci2 on its summing nodes (tt) showed its
+outputs capacitive above 50 MHz, 0.46 pF behind about 5 kohm, and integ2's
+assembly adds about 0.25 pF. On that source the kickback at tt rose from
+20.0 to 33.0 mV on each input, and the decision time from 2.48 to 2.50 ns,
+with no wrong decision.
+
+Resistor chains and solver settings of the whole-circuit runs
+-------------------------------------------------------------
+
+Measured on 14.5-clock copies of modulator_dc at tt, started side by side
+on the netlists of commit b2c007f, with `rusage all`:
+
+======================================  ==========  ==========  ==========
+variant                                 run time    iterations  accepted
+======================================  ==========  ==========  ==========
+as landed (147 rppd)                    62.2 s      31,857      6,163
+chains folded into four sections (47)   61.9 s      31,817      6,163
+folded, klu                             52.9 s      31,854      6,162
+folded, klu, trtol 10                   48.0 s      28,910      5,464
+folded, klu, vntol 1e-5                 57.6 s      31,120      6,170
+folded, klu, itl4 30                    58.7 s      31,854      6,162
+======================================  ==========  ==========  ==========
+
+Device evaluation was 83 % of the run. Folding the extracted sense chains
+removed 100 rppd instances and saved nothing measurable: the PSP
+transistors and the time points set the cost, and 2,545 of the 8,708 time
+points were rejected. klu saved 15 % and trtol 10 another 9 %. vntol and
+itl4 did not help, so the rejections are set by truncation error, not
+convergence. klu and trtol 10 were adopted for the five whole-circuit decks
+after whole-length runs at every corner of their rows (below); the fold is
+kept because it makes the extracted chains simulate like the drawn line
+with four sections.
