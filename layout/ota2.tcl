@@ -14,10 +14,11 @@ set cc_side 25.8;  set cs_side 8.2
 set rz_w 1;        set rz_l 75;       set rz_segments 2
 set rn3_w 0.5;     set rn3_l 140;     set rn3_segments 2
 
-# The segment count sets the field's height, matched to the bands. 38
-# segments of 101.05 um come 0.1 um short of 3840 um, well inside the
-# match tolerance.
-set rsense_w 0.5;  set rsense_l 3840; set rsense_segments 38
+# The segment count sets the field's height, matched to the bands, and
+# must be even so that both ends of a chain face the tracks below. 22
+# segments of 96.45 um come 0.1 um short of the schematic's four sections
+# of 530.5 um, well inside the match tolerance.
+set rsense_w 0.5;  set rsense_l 2121.9; set rsense_segments 22
 
 set track_pitch 0.9
 set strap_pitch 1.2
