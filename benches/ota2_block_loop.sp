@@ -21,6 +21,14 @@ xcmpt cmptail 0 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 xcwp outp 0 cap_cmim w=4.47u l=4.47u m=1
 xcwn outn 0 cap_cmim w=4.47u l=4.47u m=1
 
+* Wiring that integ2's extraction adds on each output beyond ota2's own:
+* 166 fF to ground, supplies and switched nets, and 48 fF between the
+* outputs, most of it in sc2's array and reset switch.
+.param integ2_out = 165.7f integ2_cross = 47.9f
+cwirep outp 0 {integ2_out}
+cwiren outn 0 {integ2_out}
+cwirex outp outn {integ2_cross}
+
 * summing nodes held at their DC level through 1 GH, open above a few Hz
 lsp sum sp 1g
 lsn sum sn 1g

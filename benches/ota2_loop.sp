@@ -61,6 +61,14 @@ xcomp outp outn 0 0 cmpy cmpyb vdd 0 comparator
 xcwp outp 0 cap_cmim w=4.47u l=4.47u m=1
 xcwn outn 0 cap_cmim w=4.47u l=4.47u m=1
 
+* Wiring that integ2's extraction adds on each output beyond ota2's own:
+* 166 fF to ground, supplies and switched nets, and 48 fF between the
+* outputs, most of it in sc2's array and reset switch.
+.param integ2_out = 165.7f integ2_cross = 47.9f
+cwirep outp 0 {integ2_out}
+cwiren outn 0 {integ2_out}
+cwirex outp outn {integ2_cross}
+
 * Loop break after the OTA outputs (Tian): a series voltage and a shunt
 * current injection, run one at a time, give the loop gain with every load
 * in place. The n side is driven in antiphase for the differential loop.
