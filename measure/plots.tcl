@@ -78,6 +78,28 @@ proc settling_error {short long} {
     return $rows
 }
 
+# ota2_block_cm's output common mode against its final value, in percent of
+# the largest excursion, against the time since the kick
+proc cm_step {columns kick} {
+    lassign $columns times offsets
+    set peak 0.0
+    foreach offset $offsets {
+        set peak [expr {max($peak, abs($offset))}]
+    }
+    if {$peak == 0} {
+        error "the common mode never moves"
+    }
+    set rows {}
+    foreach time $times offset $offsets {
+        if {$time < $kick} continue
+        lappend rows [list [expr {($time - $kick) * 1e9}] [expr {100.0 * $offset / $peak}]]
+    }
+    if {[llength $rows] == 0} {
+        error "the run ends before the kick"
+    }
+    return $rows
+}
+
 proc write_rows {path rows} {
     set channel [open $path w]
     foreach row $rows {
@@ -156,11 +178,43 @@ proc settling_plot {output folders} {
     puts "wrote $png from the runs of commit [commit]"
 }
 
+proc cm_step_plot {output folders} {
+    set plots {}
+    set type 0
+    foreach folder $folders {
+        set corner [file tail $folder]
+        incr type
+        set rows [cm_step [wrdata::read [run_file $folder cm_step.txt] 2] 100e-9]
+        set data [file join $folder cm_step_pct.txt]
+        write_rows $data $rows
+        lappend plots [format {"%s" using 1:2 with lines linetype %d title "%s"} $data $type $corner]
+    }
+    set png [file join $output ota2_cm_step.png]
+    gnuplot [string map [list @PNG@ $png @PLOTS@ [join $plots ", "] @COMMIT@ [commit]] {
+        set terminal pngcairo size 800,500 font ",10" noenhanced
+        set output "@PNG@"
+        set xrange [0:1500]
+        set yrange [-6:3]
+        set xlabel "time since the kick (ns)"
+        set ylabel "output common mode against its final value (% of the kick)"
+        set grid
+        set key right bottom
+        set arrow from graph 0, first 1 to graph 1, first 1 nohead linecolor "red" dashtype 2
+        set arrow from graph 0, first -1 to graph 1, first -1 nohead linecolor "red" dashtype 2
+        set arrow from 488.28, graph 0 to 488.28, graph 1 nohead linecolor "red" dashtype 2
+        set label "1 %" at graph 0.01, first 1.3 textcolor "red"
+        set label "one clock" at 495, graph 0.95 textcolor "red"
+        set title "ota2 output common mode after a 0.2 V kick through 100 fF at both outputs\nota2 extracted, ideal bias, integration-phase load, commit @COMMIT@"
+        plot @PLOTS@
+    }]
+    puts "wrote $png from the runs of commit [commit]"
+}
+
 proc main {arguments} {
     lassign $arguments kind output
     set folders [lrange $arguments 2 end]
-    if {$kind ni {open_loop settling} || $output eq "" || [llength $folders] == 0} {
-        error "usage: plots.tcl open_loop|settling OUTPUT_FOLDER RUN_FOLDER..."
+    if {$kind ni {open_loop settling cm_step} || $output eq "" || [llength $folders] == 0} {
+        error "usage: plots.tcl open_loop|settling|cm_step OUTPUT_FOLDER RUN_FOLDER..."
     }
     file mkdir $output
     ${kind}_plot $output $folders

@@ -80,6 +80,27 @@ test plots-6 {a run without a p2 pulse fails} -body {
     settling_error [list $times [lrepeat [llength $times] 0.0] $v1] [packet_columns 100e-9 0.0]
 } -returnCodes error -result {p2 never rises}
 
+test plots-7 {common-mode step in percent of its peak, from the kick} -body {
+    set times {}
+    set offsets {}
+    for {set i 0} {$i <= 300} {incr i} {
+        set time [expr {$i * 1e-9}]
+        lappend times $time
+        lappend offsets [expr {$time < 100e-9 ? 0.0 : -0.02 * exp(-($time - 100e-9) / 50e-9)}]
+    }
+    set rows [cm_step [list $times $offsets] 100e-9]
+    list [close_to [lindex $rows 0 0] 0 1e-6] [close_to [lindex $rows 0 1] -100 1e-9] \
+        [close_to [row_near $rows 50] [expr {-100 * exp(-1)}] 1e-9] [llength $rows]
+} -result {1 1 1 201}
+
+test plots-8 {a common mode that never moves fails} -body {
+    cm_step {{0 1e-7 2e-7} {0 0 0}} 100e-9
+} -returnCodes error -result {the common mode never moves}
+
+test plots-9 {a run that ends before the kick fails} -body {
+    cm_step {{0 5e-8} {0 0.01}} 100e-9
+} -returnCodes error -result {the run ends before the kick}
+
 if {![info exists ::tests_from_runner]} {
     cleanupTests
 }
