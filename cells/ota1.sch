@@ -214,17 +214,33 @@ N 1900 10 2000 10 {lab=outn}
 N 1840 10 1840 70 {lab=outn}
 N 1900 10 1900 70 {lab=outn}
 T {0.5 mohm sense} 1640 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1700 100 0 0 {name=RSA w=0.5e-6 l=960e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1900 100 0 0 {name=RSB w=0.5e-6 l=960e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {four sections,
+as drawn} 1960 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1700 100 0 0 {name=RSA1 w=0.5e-6 l=240e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1700 190 0 0 {name=RSA2 w=0.5e-6 l=240e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1700 280 0 0 {name=RSA3 w=0.5e-6 l=240e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1700 370 0 0 {name=RSA4 w=0.5e-6 l=240e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1900 100 0 0 {name=RSB1 w=0.5e-6 l=240e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1900 190 0 0 {name=RSB2 w=0.5e-6 l=240e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1900 280 0 0 {name=RSB3 w=0.5e-6 l=240e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1900 370 0 0 {name=RSB4 w=0.5e-6 l=240e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 1700 130 1700 160 {}
+N 1700 220 1700 250 {}
+N 1700 310 1700 340 {}
+N 1900 130 1900 160 {}
+N 1900 220 1900 250 {}
+N 1900 310 1900 340 {}
 T {200 ff, swamps
 sense parasitics} 1760 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1760 100 0 0 {name=CSA model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1840 100 0 0 {name=CSB model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
-N 1700 130 1700 160 {lab=cms}
-N 1760 130 1760 160 {lab=cms}
-N 1840 130 1840 160 {lab=cms}
-N 1900 130 1900 160 {lab=cms}
-N 1380 160 1900 160 {lab=cms}
-C {lab_wire.sym} 1800 160 0 0 {name=l30 lab=cms}
+N 1700 400 1700 460 {lab=cms}
+N 1760 130 1760 460 {lab=cms}
+N 1840 130 1840 460 {lab=cms}
+N 1900 400 1900 460 {lab=cms}
+N 1650 460 1900 460 {lab=cms}
+N 1650 160 1650 460 {lab=cms}
+N 1380 160 1650 160 {lab=cms}
+C {lab_wire.sym} 1800 460 0 0 {name=l30 lab=cms}
 N 1380 160 1380 400 {lab=cms}
 N 1380 400 1400 400 {lab=cms}
