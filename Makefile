@@ -87,6 +87,8 @@ circuit-plots: all
 	-signoff sim signoff/vigrel.toml ota1_ac integ1_settle --corner tt,slow_cold,fast_hot -j 2 --out build/plots_circuit
 	tclsh measure/plots.tcl open_loop doc $(CIRCUIT_RUNS)/ota1_ac/tt $(CIRCUIT_RUNS)/ota1_ac/slow_cold $(CIRCUIT_RUNS)/ota1_ac/fast_hot
 	tclsh measure/plots.tcl settling doc $(CIRCUIT_RUNS)/integ1_settle/tt $(CIRCUIT_RUNS)/integ1_settle/slow_cold $(CIRCUIT_RUNS)/integ1_settle/fast_hot
+	-signoff sim signoff/ota2.toml ota2_block_cm --corner tt,slow_cold,fast_hot -j 2 --out build/plots_cm
+	tclsh measure/plots.tcl cm_step doc build/plots_cm/spec/ota2_block_cm/tt build/plots_cm/spec/ota2_block_cm/slow_cold build/plots_cm/spec/ota2_block_cm/fast_hot
 
 test:
 	tclsh tests/all.tcl

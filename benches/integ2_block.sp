@@ -74,6 +74,8 @@ xcwn v2n 0 cap_cmim w=4.47u l=4.47u m=1
 .csparam p2_half = {vdd/2}
 .csparam packet_low = {2*(a2*v1 + a2*b*vref/2)}
 .csparam packet_high = {2*(a2*v1 - a2*b*vref/2)}
+.csparam v1_side = {v1}
+.csparam vref_side = {vref/2}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -120,10 +122,16 @@ let packet_low_v = ($low - $high_reversed)/2
 let packet_high_v = ($high - $low_reversed)/2
 let packet_offset_mv = 1e3*($low + $high_reversed)/2
 print packet_low_v packet_high_v packet_offset_mv
-let packet_error_pct = 100*(packet_low_v/packet_low - 1)
-print packet_error_pct
-let packet_error_pct = 100*(packet_high_v/packet_high - 1)
-print packet_error_pct
+let packet_low_error_pct = 100*(packet_low_v/packet_low - 1)
+let packet_high_error_pct = 100*(packet_high_v/packet_high - 1)
+print packet_low_error_pct packet_high_error_pct
+
+* The y-high packet is the small difference of the two paths, so its error
+* is the coefficients' magnified about five times; the coefficients
+* themselves come from the sum and the difference of the two packets.
+let a2_error_pct = 100*((packet_low_v + packet_high_v)/(4*v1_side)/0.25 - 1)
+let a2b_error_pct = 100*((packet_low_v - packet_high_v)/(4*vref_side)/(1/6) - 1)
+print a2_error_pct a2b_error_pct
 
 alterparam v1sign = 1
 alterparam tlow = 2u
