@@ -19,7 +19,7 @@ all: $(NETLISTS) build/integ1.spice build/integ2.spice layout build/reduced/ota1
 layout: $(GDS)
 
 # each script draws its cell in build/layout and writes CELL.gds there
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }

@@ -77,7 +77,7 @@ proc generated {name x y args} {
 }
 
 # m2 stub from a terminal to its m3 track
-proc hook {net x yterm ytrack} {
+proc bias_hook {net x yterm ytrack} {
     global hooks
     rect metal2 [expr {$x - 0.15}] [expr {min($yterm, $ytrack) - 0.15}] \
         [expr {$x + 0.15}] [expr {max($yterm, $ytrack) + 0.15}]
@@ -86,9 +86,9 @@ proc hook {net x yterm ytrack} {
 }
 
 # tap ring to a track through its own m2 stub
-proc ring_hook {net x yring ytrack} {
+proc bias_ring_hook {net x yring ytrack} {
     square via1 $x $yring 0.4
-    hook $net $x $yring $ytrack
+    bias_hook $net $x $yring $ytrack
 }
 
 # a device row in its tap ring: source and drain tracks below, gate
@@ -122,9 +122,9 @@ proc mos_band {row type x0 y0 sdnets gatenets} {
         set xc [expr {($bx1 + $bx2) / 2.0}]
         set yc [expr {$by2 - 0.37 - $w / 2.0}]
         set side [expr {$l / 2.0 + 0.19}]
-        hook $left [expr {$xc - $side}] $yc [dict get $tracks sd_$left]
-        hook $right [expr {$xc + $side}] $yc [dict get $tracks sd_$right]
-        hook $gate $xc [expr {$yc + $w / 2.0 + 0.22}] [dict get $tracks gate_$gate]
+        bias_hook $left [expr {$xc - $side}] $yc [dict get $tracks sd_$left]
+        bias_hook $right [expr {$xc + $side}] $yc [dict get $tracks sd_$right]
+        bias_hook $gate $xc [expr {$yc + $w / 2.0 + 0.22}] [dict get $tracks gate_$gate]
         set x [expr {$bx2 + $device_gap}]
     }
     set x1 $x0
@@ -134,11 +134,11 @@ proc mos_band {row type x0 y0 sdnets gatenets} {
     if {$type eq "pmos"} {
         ring nsd nsc [expr {$x1 + 1.8}] [expr {$y0 + 1.8}] [expr {$x2 - 1.8}] [expr {$y_top - 1.8}]
         rect nwell [expr {$x1 + 1.4}] [expr {$y0 + 1.4}] [expr {$x2 - 1.4}] [expr {$y_top - 1.4}]
-        ring_hook vdd [expr {$x1 + 2.05}] [expr {$y0 + 2.05}] [dict get $tracks sd_vdd]
-        ring_hook vss [expr {$x1 + 1.0}] [expr {$y_top - 0.25}] [dict get $tracks gate_vss]
+        bias_ring_hook vdd [expr {$x1 + 2.05}] [expr {$y0 + 2.05}] [dict get $tracks sd_vdd]
+        bias_ring_hook vss [expr {$x1 + 1.0}] [expr {$y_top - 0.25}] [dict get $tracks gate_vss]
     } else {
-        ring_hook vss [expr {$x1 + 1.0}] [expr {$y0 + 0.25}] [dict get $tracks sd_vss]
-        ring_hook vss [expr {$x1 + 1.0}] [expr {$y_top - 0.25}] [dict get $tracks gate_vss]
+        bias_ring_hook vss [expr {$x1 + 1.0}] [expr {$y0 + 0.25}] [dict get $tracks sd_vss]
+        bias_ring_hook vss [expr {$x1 + 1.0}] [expr {$y_top - 0.25}] [dict get $tracks gate_vss]
     }
     return [list $x2 $y_top $tracks]
 }
@@ -212,9 +212,9 @@ for {set i 0} {$i < $rcore_segments - 1} {incr i} {
     rect metal2 [expr {$xa - 0.43}] [expr {$y - 0.2}] [expr {$xb + 0.43}] [expr {$y + 0.2}]
 }
 lassign [lindex $rcore 0] x bottom
-hook nr $x $bottom [dict get $nmos_y sd_nr]
+bias_hook nr $x $bottom [dict get $nmos_y sd_nr]
 lassign [lindex $rcore end] x bottom
-hook vss $x $bottom [dict get $nmos_y sd_vss]
+bias_hook vss $x $bottom [dict get $nmos_y sd_vss]
 set rcore_top [lindex $rcore 0 2]
 
 # divider column: each segment's ends on m2 stubs, left to the m3 track

@@ -281,7 +281,7 @@ load clkgen
 units microns
 box values 0 0 0 0
 
-proc riser {layer net x y} {
+proc channel_riser {layer net x y} {
     set yt [track_y $net]
     rect $layer [expr {$x - 0.2}] [expr {min($y, $yt)}] [expr {$x + 0.2}] [expr {max($y + 0.4, $yt + 0.4)}]
     if {$layer eq "metal3"} {
@@ -310,7 +310,7 @@ foreach device $devices {
             rect via2 [expr {$xr - 0.2}] 0 [expr {$xr + 0.2}] 0.4
             rect via1 [expr {$xr - 0.2}] 0 [expr {$xr + 0.2}] 0.4
         } else {
-            riser metal3 $net $xr [expr {$y - 0.2}]
+            channel_riser metal3 $net $xr [expr {$y - 0.2}]
         }
     }
     if {$w < 1} {
@@ -321,7 +321,7 @@ foreach device $devices {
     }
     rect metal2 [expr {$x - 0.2}] $pad [expr {$x + 0.2}] [expr {$pad + 0.4}]
     rect via2 [expr {$x - 0.2}] $pad [expr {$x + 0.2}] [expr {$pad + 0.4}]
-    riser metal3 $gate $x $pad
+    channel_riser metal3 $gate $x $pad
 }
 
 # pmos row: ring tops on one line, vdd up to the rail on metal3, every
@@ -343,7 +343,7 @@ foreach device $devices {
         } else {
             square via3 $xr $y 0.4
             square via4 $xr $y 0.4
-            riser metal5 $net $xr [expr {$y - 0.2}]
+            channel_riser metal5 $net $xr [expr {$y - 0.2}]
             if {$net in $top_ports && ![dict exists $outputs $net]} {
                 rect metal5 [expr {$xr - 0.2}] $y [expr {$xr + 0.2}] $top
                 dict set outputs $net $xr
@@ -356,7 +356,7 @@ foreach device $devices {
     foreach via {via2 via3 via4} {
         rect $via [expr {$x - 0.2}] $pad [expr {$x + 0.2}] [expr {$pad + 0.4}]
     }
-    riser metal5 $gate $x $pad
+    channel_riser metal5 $gate $x $pad
 }
 
 # n-well over each run of pmos devices, broken at the delay columns
@@ -406,7 +406,7 @@ foreach column $columns {
         lassign [lindex $ends $index] xc low
         square metal2 $xc $low 0.4
         square via2 $xc $low 0.4
-        riser metal3 $net $xc [expr {$low - 0.2}]
+        channel_riser metal3 $net $xc [expr {$low - 0.2}]
     }
 
     set cx [expr {$x0 + 0.5 + ($sections - 1) * $section_pitch + 1.5 + $cap_side / 2.0 + 0.6}]
@@ -425,7 +425,7 @@ foreach column $columns {
     rect metal6 $cx [expr {$cy - 0.9}] [expr {$xt + 0.9}] [expr {$cy + 0.9}]
     square via5 $xt $cy 0.8
     square metal5 $xt $cy 0.8
-    riser metal5 $to $xt [expr {$cy - 0.2}]
+    channel_riser metal5 $to $xt [expr {$cy - 0.2}]
 }
 
 # tracks

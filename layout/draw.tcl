@@ -57,7 +57,7 @@ proc port_label {net layer x1 y1 x2 y2 {index ""}} {
 # globals channel_bottom, track_pitch and switch_nets, and records how far
 # each track must reach in switch_reach. Returns the device centres and the
 # row's end.
-proc track_y {net} {
+proc switch_track_y {net} {
     global channel_bottom track_pitch switch_nets
     return [expr {$channel_bottom + [lsearch $switch_nets $net] * $track_pitch}]
 }
@@ -67,7 +67,7 @@ proc riser {x1 x2 y_from net} {
     if {![info exists switch_reach($net)] || $x2 > $switch_reach($net)} {
         set switch_reach($net) $x2
     }
-    set y [track_y $net]
+    set y [switch_track_y $net]
     rect m3 $x1 $y_from $x2 [expr {$y + 0.4}]
     rect via3 $x1 $y $x2 [expr {$y + 0.4}]
 }
@@ -155,6 +155,128 @@ proc spines {spine_nets tracks_name track_width} {
         }
         incr index
     }
+}
+
+# m2 stub from a terminal to its track
+
+proc hook {net x yterm ytrack} {
+    global hooks
+    rect metal2 [expr {$x - 0.15}] [expr {min($yterm, $ytrack) - 0.15}] \
+        [expr {$x + 0.15}] [expr {max($yterm, $ytrack) + 0.15}]
+    square via2 $x $ytrack 0.4
+    lappend hooks [list metal3 $net $ytrack $x]
+}
+
+# ring bottom side to its net through m1, via1 and via2
+
+proc ring_hook {net x y} {
+    global hooks
+    square via1 $x $y 0.4
+    square via2 $x $y 0.4
+    lappend hooks [list metal3 $net $y $x]
+}
+
+
+proc stack_hook {net x yterm ytrack} {
+    global hooks
+    rect metal2 [expr {$x - 0.18}] [expr {min($yterm, $ytrack) - 0.18}] \
+        [expr {$x + 0.18}] [expr {max($yterm, $ytrack) + 0.18}]
+    square via2 $x $ytrack 0.4
+    square via3 $x $ytrack 0.4
+    square via4 $x $ytrack 0.4
+    lappend hooks [list metal5 $net $ytrack $x]
+}
+
+# resistors, vertical, in one band of m5 tracks above and below
+
+proc resistor {name w l x y} {
+    box values [on_grid $x] [on_grid $y] [on_grid $x] [on_grid $y]
+    magic::gencell sg13g2::rppd $name w $w l $l bar 0 guard 0
+    select cell $name
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {$y1 + 0.15}] [expr {$y2 - 0.15}] $x2]
+}
+
+# units of two fingers: source, drain, source
+
+proc finger_units {pattern nets gate source} {
+    set gates {}
+    set stripes {}
+    foreach u $pattern {
+        lappend gates [lindex $gate $u] [lindex $gate $u]
+        lappend stripes [lindex $nets $u] $source
+    }
+    return [list $gates $stripes]
+}
+
+# a b b a a b ..., common-centroid for an even count
+
+proc interleave {count a b} {
+    set order {}
+    for {set i 0} {$i < $count} {incr i} {
+        if {$i % 2 == 0} { lappend order $a $b } else { lappend order $b $a }
+    }
+    return $order
+}
+
+
+proc pair_row {pattern drains gates source bulk} {
+    lassign [finger_units $pattern $drains $gates $source] g s
+    return [list [concat $bulk $g $bulk] [concat $bulk $source $s $bulk]]
+}
+
+# A row of devices {w l gates stripes} from x0, y0: source and drain tracks
+# below and gate tracks above, each terminal hooked to its track. Returns the
+# row's left and right edges and the top of its gate tracks.
+proc device_row {name type x0 y0 margin sdnets gatenets groups} {
+    global track_pitch
+    set sdtrack {}
+    set y [expr {$y0 + $margin + 0.9}]
+    foreach net $sdnets {
+        dict set sdtrack $net $y
+        set y [expr {$y + $track_pitch}]
+    }
+    set dbot [expr {$y + 0.6}]
+    set wmax 0
+    foreach group $groups { set wmax [expr {max($wmax, [lindex $group 0])}] }
+    set y [expr {$dbot + $wmax + 1.1}]
+    set gtrack {}
+    foreach net $gatenets {
+        dict set gtrack $net $y
+        set y [expr {$y + $track_pitch}]
+    }
+    set ytop [expr {$y - $track_pitch + 0.8}]
+
+    set x [expr {$x0 + $margin + 1.0}]
+    set index 0
+    foreach group $groups {
+        lassign $group w l gates stripes
+        set nf [llength $gates]
+        set below [expr {$type eq "pmos" ? 0.31 : 0.18}]
+        box values [on_grid $x] [on_grid [expr {$dbot - $below}]] [on_grid $x] [on_grid [expr {$dbot - $below}]]
+        set inst ${name}_$index
+        magic::gencell sg13g2::sg13_lv_$type $inst w $w l $l nf $nf botc 0
+        select cell $inst
+        lassign [select bbox] bx1 by1 bx2 by2
+        select clear
+        set cx [expr {($bx1 + $bx2) / 2.0}]
+        set dtop [expr {$by2 - 0.37}]
+        set pitch [expr {$l + 0.38}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set xs [expr {$cx + ($k - $nf / 2.0) * $pitch}]
+            hook [lindex $stripes $k] $xs [expr {$dtop - $w + 0.3}] [dict get $sdtrack [lindex $stripes $k]]
+        }
+        for {set k 0} {$k < $nf} {incr k} {
+            set xg [expr {$cx + ($k - $nf / 2.0 + 0.5) * $pitch}]
+            hook [lindex $gates $k] $xg [expr {$dtop + 0.22}] [dict get $gtrack [lindex $gates $k]]
+        }
+        set x [expr {$bx2 + 1.0}]
+        incr index
+    }
+    set x1 $x0
+    set x2 [expr {$x + $margin}]
+    return [list $x1 $x2 $ytop]
 }
 
 # bounding box of a loaded cell

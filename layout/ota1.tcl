@@ -17,6 +17,8 @@ set rsense_w 0.5;  set rsense_l 960; set rsense_segments 20
 set track_pitch 0.9
 set strap_pitch 1.2
 
+source [file join [file dirname [info script]] draw.tcl]
+
 if {[file exists ota1.mag]} { file delete ota1.mag }
 load ota1
 units microns
@@ -27,96 +29,12 @@ set hooks {}
 set straps {}
 set rightmost 0
 
-proc on_grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2]
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# m2 stub from a terminal to its track
-proc hook {net x yterm ytrack} {
-    global hooks
-    rect metal2 [expr {$x - 0.15}] [expr {min($yterm, $ytrack) - 0.15}] \
-        [expr {$x + 0.15}] [expr {max($yterm, $ytrack) + 0.15}]
-    square via2 $x $ytrack 0.4
-    lappend hooks [list metal3 $net $ytrack $x]
-}
-
-proc ring {diff cont x1 y1 x2 y2} {
-    foreach side [list [list $x1 $y1 $x2 [expr {$y1 + 0.5}]] \
-                      [list $x1 [expr {$y2 - 0.5}] $x2 $y2] \
-                      [list $x1 $y1 [expr {$x1 + 0.5}] $y2] \
-                      [list [expr {$x2 - 0.5}] $y1 $x2 $y2]] {
-        lassign $side a b c d
-        rect $diff $a $b $c $d
-        rect $cont [expr {$a + 0.08}] [expr {$b + 0.08}] [expr {$c - 0.08}] [expr {$d - 0.08}]
-    }
-}
-
-# ring bottom side to its net through m1, via1 and via2
-proc ring_hook {net x y} {
-    global hooks
-    square via1 $x $y 0.4
-    square via2 $x $y 0.4
-    lappend hooks [list metal3 $net $y $x]
-}
-
 # a row of devices with source/drain tracks below and gate tracks above,
 # in a substrate ring, pmos with a bulk ring and n-well inside it
 proc band {name type bulk x0 y0 sdnets gatenets groups} {
     global track_pitch rightmost
     set margin [expr {$type eq "pmos" ? 2.3 : 0.5}]
-    set sdtrack {}
-    set y [expr {$y0 + $margin + 0.9}]
-    foreach net $sdnets {
-        dict set sdtrack $net $y
-        set y [expr {$y + $track_pitch}]
-    }
-    set dbot [expr {$y + 0.6}]
-    set wmax 0
-    foreach group $groups { set wmax [expr {max($wmax, [lindex $group 0])}] }
-    set y [expr {$dbot + $wmax + 1.1}]
-    set gtrack {}
-    foreach net $gatenets {
-        dict set gtrack $net $y
-        set y [expr {$y + $track_pitch}]
-    }
-    set ytop [expr {$y - $track_pitch + 0.8}]
-
-    set x [expr {$x0 + $margin + 1.0}]
-    set index 0
-    foreach group $groups {
-        lassign $group w l gates stripes
-        set nf [llength $gates]
-        set below [expr {$type eq "pmos" ? 0.31 : 0.18}]
-        box values [on_grid $x] [on_grid [expr {$dbot - $below}]] [on_grid $x] [on_grid [expr {$dbot - $below}]]
-        set inst ${name}_$index
-        magic::gencell sg13g2::sg13_lv_$type $inst w $w l $l nf $nf botc 0
-        select cell $inst
-        lassign [select bbox] bx1 by1 bx2 by2
-        select clear
-        set cx [expr {($bx1 + $bx2) / 2.0}]
-        set dtop [expr {$by2 - 0.37}]
-        set pitch [expr {$l + 0.38}]
-        for {set k 0} {$k <= $nf} {incr k} {
-            set xs [expr {$cx + ($k - $nf / 2.0) * $pitch}]
-            hook [lindex $stripes $k] $xs [expr {$dtop - $w + 0.3}] [dict get $sdtrack [lindex $stripes $k]]
-        }
-        for {set k 0} {$k < $nf} {incr k} {
-            set xg [expr {$cx + ($k - $nf / 2.0 + 0.5) * $pitch}]
-            hook [lindex $gates $k] $xg [expr {$dtop + 0.22}] [dict get $gtrack [lindex $gates $k]]
-        }
-        set x [expr {$bx2 + 1.0}]
-        incr index
-    }
-    set x1 $x0
-    set x2 [expr {$x + $margin}]
+    lassign [device_row $name $type $x0 $y0 $margin $sdnets $gatenets $groups] x1 x2 ytop
     set y2 [expr {$ytop + $margin}]
 
     if {$type eq "pmos"} {
@@ -131,31 +49,6 @@ proc band {name type bulk x0 y0 sdnets gatenets groups} {
     }
     set rightmost [expr {max($rightmost, $x2)}]
     return $y2
-}
-
-# units of two fingers: source, drain, source
-proc finger_units {pattern nets gate source} {
-    set gates {}
-    set stripes {}
-    foreach u $pattern {
-        lappend gates [lindex $gate $u] [lindex $gate $u]
-        lappend stripes [lindex $nets $u] $source
-    }
-    return [list $gates $stripes]
-}
-
-# a b b a a b ..., common-centroid for an even count
-proc interleave {count a b} {
-    set order {}
-    for {set i 0} {$i < $count} {incr i} {
-        if {$i % 2 == 0} { lappend order $a $b } else { lappend order $b $a }
-    }
-    return $order
-}
-
-proc pair_row {pattern drains gates source bulk} {
-    lassign [finger_units $pattern $drains $gates $source] g s
-    return [list [concat $bulk $g $bulk] [concat $bulk $source $s $bulk]]
 }
 
 # bands, bottom to top
@@ -210,26 +103,6 @@ foreach net $strap_nets {
     set x [expr {$x + $strap_pitch}]
 }
 set column [expr {$x + 2.0}]
-
-# resistors, vertical, in one band of m5 tracks above and below
-proc resistor {name w l x y} {
-    box values [on_grid $x] [on_grid $y] [on_grid $x] [on_grid $y]
-    magic::gencell sg13g2::rppd $name w $w l $l bar 0 guard 0
-    select cell $name
-    lassign [select bbox] x1 y1 x2 y2
-    select clear
-    return [list [expr {($x1 + $x2) / 2.0}] [expr {$y1 + 0.15}] [expr {$y2 - 0.15}] $x2]
-}
-
-proc stack_hook {net x yterm ytrack} {
-    global hooks
-    rect metal2 [expr {$x - 0.18}] [expr {min($yterm, $ytrack) - 0.18}] \
-        [expr {$x + 0.18}] [expr {max($yterm, $ytrack) + 0.18}]
-    square via2 $x $ytrack 0.4
-    square via3 $x $ytrack 0.4
-    square via4 $x $ytrack 0.4
-    lappend hooks [list metal5 $net $ytrack $x]
-}
 
 set lower {outp cms outn vss xa xb}
 set upper {za zb xsa xsb nbs vcr}
@@ -334,11 +207,6 @@ foreach net $strap_nets {
     rect metal4 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
 }
 
-proc port_label {net layer x1 y1 x2 y2 index} {
-    box values [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2]
-    label $net c $layer
-    port make $index
-}
 set index 1
 foreach net {inp inn outp outn vocm ibias vdd vss} {
     if {[lsearch $left_ports $net] >= 0} {
@@ -358,22 +226,5 @@ select top cell
 puts "ota1 bbox [select bbox]"
 gds write ota1.gds
 
-# Magic writes no EXTBlock (111/0) over rppd, so add it here: the poly
-# heads and body of each resistor cell, grown by 0.18 um.
-set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
-exec $python -c {
-import klayout.db as db
-layout = db.Layout()
-layout.read("ota1.gds")
-poly = layout.layer(5, 0)
-body = layout.layer(128, 0)
-block = layout.layer(111, 0)
-for cell in layout.each_cell():
-    if cell.name.startswith("rppd"):
-        region = db.Region(cell.begin_shapes_rec(poly))
-        region += db.Region(cell.begin_shapes_rec(body))
-        region.merge()
-        cell.shapes(block).insert(region.sized(int(0.18 / layout.dbu)))
-layout.write("ota1.gds")
-}
+add_extblock ota1.gds
 quit -noprompt

@@ -23,6 +23,8 @@ set rsense_w 0.5;  set rsense_l 2121.9; set rsense_segments 22
 set track_pitch 0.9
 set strap_pitch 1.2
 
+source [file join [file dirname [info script]] draw.tcl]
+
 if {[file exists ota2.mag]} { file delete ota2.mag }
 load ota2
 units microns
@@ -31,45 +33,6 @@ box values 0 0 0 0
 
 set hooks {}
 set straps {}
-
-proc on_grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2]
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# m2 stub from a terminal to its track
-proc hook {net x yterm ytrack} {
-    global hooks
-    rect metal2 [expr {$x - 0.15}] [expr {min($yterm, $ytrack) - 0.15}] \
-        [expr {$x + 0.15}] [expr {max($yterm, $ytrack) + 0.15}]
-    square via2 $x $ytrack 0.4
-    lappend hooks [list metal3 $net $ytrack $x]
-}
-
-proc ring {diff cont x1 y1 x2 y2} {
-    foreach side [list [list $x1 $y1 $x2 [expr {$y1 + 0.5}]] \
-                      [list $x1 [expr {$y2 - 0.5}] $x2 $y2] \
-                      [list $x1 $y1 [expr {$x1 + 0.5}] $y2] \
-                      [list [expr {$x2 - 0.5}] $y1 $x2 $y2]] {
-        lassign $side a b c d
-        rect $diff $a $b $c $d
-        rect $cont [expr {$a + 0.08}] [expr {$b + 0.08}] [expr {$c - 0.08}] [expr {$d - 0.08}]
-    }
-}
-
-proc ring_hook {net x y} {
-    global hooks
-    square via1 $x $y 0.4
-    square via2 $x $y 0.4
-    lappend hooks [list metal3 $net $y $x]
-}
 
 # the p side's straps run left of the bands and the n side's right of them
 proc strap_side {net} {
@@ -100,51 +63,7 @@ proc band {name type bulk y0 sdnets gatenets groups} {
     global track_pitch axis
     set margin [expr {$type eq "pmos" ? 2.3 : 0.5}]
     set x0 [expr {$axis - [band_width $type $groups] / 2.0}]
-    set sdtrack {}
-    set y [expr {$y0 + $margin + 0.9}]
-    foreach net $sdnets {
-        dict set sdtrack $net $y
-        set y [expr {$y + $track_pitch}]
-    }
-    set dbot [expr {$y + 0.6}]
-    set wmax 0
-    foreach group $groups { set wmax [expr {max($wmax, [lindex $group 0])}] }
-    set y [expr {$dbot + $wmax + 1.1}]
-    set gtrack {}
-    foreach net $gatenets {
-        dict set gtrack $net $y
-        set y [expr {$y + $track_pitch}]
-    }
-    set ytop [expr {$y - $track_pitch + 0.8}]
-
-    set x [expr {$x0 + $margin + 1.0}]
-    set index 0
-    foreach group $groups {
-        lassign $group w l gates stripes
-        set nf [llength $gates]
-        set below [expr {$type eq "pmos" ? 0.31 : 0.18}]
-        box values [on_grid $x] [on_grid [expr {$dbot - $below}]] [on_grid $x] [on_grid [expr {$dbot - $below}]]
-        set inst ${name}_$index
-        magic::gencell sg13g2::sg13_lv_$type $inst w $w l $l nf $nf botc 0
-        select cell $inst
-        lassign [select bbox] bx1 by1 bx2 by2
-        select clear
-        set cx [expr {($bx1 + $bx2) / 2.0}]
-        set dtop [expr {$by2 - 0.37}]
-        set pitch [expr {$l + 0.38}]
-        for {set k 0} {$k <= $nf} {incr k} {
-            set xs [expr {$cx + ($k - $nf / 2.0) * $pitch}]
-            hook [lindex $stripes $k] $xs [expr {$dtop - $w + 0.3}] [dict get $sdtrack [lindex $stripes $k]]
-        }
-        for {set k 0} {$k < $nf} {incr k} {
-            set xg [expr {$cx + ($k - $nf / 2.0 + 0.5) * $pitch}]
-            hook [lindex $gates $k] $xg [expr {$dtop + 0.22}] [dict get $gtrack [lindex $gates $k]]
-        }
-        set x [expr {$bx2 + 1.0}]
-        incr index
-    }
-    set x1 $x0
-    set x2 [expr {$x + $margin}]
+    lassign [device_row $name $type $x0 $y0 $margin $sdnets $gatenets $groups] x1 x2 ytop
     set y2 [expr {$ytop + $margin}]
 
     ring psd psc $x1 $y0 $x2 $y2
@@ -159,31 +78,6 @@ proc band {name type bulk y0 sdnets gatenets groups} {
         }
     }
     return $y2
-}
-
-# units of two fingers: source, drain, source
-proc finger_units {pattern nets gate source} {
-    set gates {}
-    set stripes {}
-    foreach u $pattern {
-        lappend gates [lindex $gate $u] [lindex $gate $u]
-        lappend stripes [lindex $nets $u] $source
-    }
-    return [list $gates $stripes]
-}
-
-# a b b a a b ..., common-centroid for an even count
-proc interleave {count a b} {
-    set order {}
-    for {set i 0} {$i < $count} {incr i} {
-        if {$i % 2 == 0} { lappend order $a $b } else { lappend order $b $a }
-    }
-    return $order
-}
-
-proc pair_row {pattern drains gates source bulk} {
-    lassign [finger_units $pattern $drains $gates $source] g s
-    return [list [concat $bulk $g $bulk] [concat $bulk $source $s $bulk]]
 }
 
 # band contents, bottom to top; the loads sit side by side in the middle
@@ -263,27 +157,6 @@ set y [band mirrors pmos vdd [expr {$y + $gap}] {vdd vc ibias tail nb nc cmc cmd
     {ibias cmc cmd} $mirrors]
 set y [band outputs pmos vdd [expr {$y + $gap}] {vdd outp outn} {ibias vdd} $outputs]
 set top $y
-
-# resistors, vertical segments in series, both ends hooked down to the
-# m5 tracks below the field
-proc resistor {name w l x y} {
-    box values [on_grid $x] [on_grid $y] [on_grid $x] [on_grid $y]
-    magic::gencell sg13g2::rppd $name w $w l $l bar 0 guard 0
-    select cell $name
-    lassign [select bbox] x1 y1 x2 y2
-    select clear
-    return [list [expr {($x1 + $x2) / 2.0}] [expr {$y1 + 0.15}] [expr {$y2 - 0.15}] $x2]
-}
-
-proc stack_hook {net x yterm ytrack} {
-    global hooks
-    rect metal2 [expr {$x - 0.18}] [expr {min($yterm, $ytrack) - 0.18}] \
-        [expr {$x + 0.18}] [expr {max($yterm, $ytrack) + 0.18}]
-    square via2 $x $ytrack 0.4
-    square via3 $x $ytrack 0.4
-    square via4 $x $ytrack 0.4
-    lappend hooks [list metal5 $net $ytrack $x]
-}
 
 proc track_y {net} {
     global rbase row
@@ -411,11 +284,6 @@ dict for {net xs} $straps {
     }
 }
 
-proc port_label {net layer x1 y1 x2 y2 index} {
-    box values [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2]
-    label $net c $layer
-    port make $index
-}
 set index 1
 foreach net {inp inn outp outn vocm ibias vdd vss} {
     if {[lsearch $left_ports $net] >= 0} {
@@ -437,22 +305,5 @@ puts [format "ota2 area %.1f x %.1f um = %.0f um2" [expr {$x2 - $x1}] [expr {$y2
     [expr {($x2 - $x1) * ($y2 - $y1)}]]
 gds write ota2.gds
 
-# Magic writes no EXTBlock (111/0) over rppd, so add it here: the poly
-# heads and body of each resistor cell, grown by 0.18 um.
-set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
-exec $python -c {
-import klayout.db as db
-layout = db.Layout()
-layout.read("ota2.gds")
-poly = layout.layer(5, 0)
-body = layout.layer(128, 0)
-block = layout.layer(111, 0)
-for cell in layout.each_cell():
-    if cell.name.startswith("rppd"):
-        region = db.Region(cell.begin_shapes_rec(poly))
-        region += db.Region(cell.begin_shapes_rec(body))
-        region.merge()
-        cell.shapes(block).insert(region.sized(int(0.18 / layout.dbu)))
-layout.write("ota2.gds")
-}
+add_extblock ota2.gds
 quit -noprompt

@@ -176,7 +176,7 @@ spines $spine_nets array_tracks $track_width
 # port labels on the switch channel tracks
 set index 1
 foreach net $ports {
-    set y [track_y $net]
+    set y [switch_track_y $net]
     port_label $net metal4 [expr {$spine_left - 0.5}] $y [expr {$spine_left + 0.5}] [expr {$y + $track_width}] $index
     incr index
 }
