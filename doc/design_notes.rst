@@ -1079,3 +1079,91 @@ convergence. klu and trtol 10 were adopted for the five whole-circuit decks
 after whole-length runs at every corner of their rows (below); the fold is
 kept because it makes the extracted chains simulate like the drawn line
 with four sections.
+
+ota2's common-mode sense as a distributed line
+----------------------------------------------
+
+ota2 sensed its output common mode through two 2 Mohm rppd resistors
+(3,840 um, 0.5 um wide), drawn as chains of 38 segments. The kit's model
+carries about 365 fF of body capacitance in each, which one schematic
+device puts at its two ends, while the drawn chain is a distributed line of
+about 74 ns (RC/pi^2). integ2_block read 0.0033 % on the schematic and
+0.0319 % extracted at tt; the schematic with each resistor in four sections
+read 0.0186 %. The sense resistors are now 1.1 Mohm a side (2,122 um, drawn
+as 22 segments, entered as four equal sections), and integ2_block reads
+0.0038 % on the schematic and 0.0020 % extracted at tt, 0.0402 % at
+slow_cold (the main loop's own decay at about 33 ns a time constant) and
+0.0030 % at fast_hot. ota2's gain at fast_hot fell from 65.7 to 64.8 dB. The
+common-mode step (ota2_block_cm) now settles to 1 % of the kick in 218 to
+265 ns, against 81.5 ns at tt on the old chain, which reached 1 % through
+its bypass and then held about 0.3 % of the kick for over 500 ns. Larger
+bypass capacitors (198 and 298 fF) shortened the step to 162 to 219 ns but
+took ota2's block phase margin at fast_hot to 66.9 and 65.4 deg, and were
+not kept. ota1's 960 um chain, entered as four sections, leaves no tail:
+ota1_loop's late decay equals its whole decay (16.21 ns, schematic, tt).
+
+A first redraw with 21 segments a side failed LVS, because an odd chain ends
+at the far side of the resistor field, away from its track. The count must
+be even. ota2_block_cm stopped at 1 ps with a collapsed step at reltol 1e-6
+and chgtol 1e-20, and runs at reltol 1e-5 and vntol 10 nV, which moved the
+figure by 0.03 ns against reltol 1e-6 with vntol 1 nV.
+
+Second-integrator coefficients from the packets
+-----------------------------------------------
+
+integ2_block prints the packet of each y state, with v1 reversed in a
+second run of each so that a charge of -0.16 to -0.18 mV that every packet
+carries whatever its inputs drops out. Against 2(a2 v1 + a2 b vref/2) and
+2(a2 v1 - a2 b vref/2) the extracted packets read -0.32 % and -1.10 % at
+fast_hot. The y-high packet is the difference of the two paths, a fifth of
+the y-low packet, so it shows the coefficients' errors about five times:
+a2 is 0.45 % low and a2 b 0.13 % low at fast_hot. integ2's assembly puts
+10.5 fF across each Ci2 (0.87 %), Cs2 gains 1.9 fF and Cr2 1.7 fF, and
+ota2's gain at fast_hot takes about 0.2 %. The rows hold a2 and a2 b, taken
+from the sum and the difference of the two packets, within 1 %, which is
+the size of coefficient error that the loop tolerates; the packets and
+their own errors are printed beside them.
+
+Drawn bias
+----------
+
+At first LVS the bias's vdd and vss were each split in two, because the
+supply lines in the first and third gaps of the decoupling array were never
+joined; they are linked on Metal3 between the capacitor rows. The bench's
+operating point failed under the switched loads and ngspice quietly went on
+from a transient point, so start-up read as the whole window; the reference
+levels are now the means over the last four clocks. Four sections of
+33.75 um lowered ib1 by 0.7 % (6.05 against 6.09 uA at slow_cold), because
+each section brings its own head resistance; sections of 33.545 um restore
+it. A `.meas from={...}` with a parameter expression cannot be read inside
+`.control`, and the window's start is typed as a number. The cell is 16 %
+over its 50,000 um2 aim (57,979 um2): the eight decoupling capacitors alone
+take 304.8 x 149 um; the first cut was 66,348 um2 before it was compacted.
+
+Drawn clock generator
+---------------------
+
+The kit's cap_cmim generator does not centre its cell on the box, so the
+TopMetal1 tab and via of each delay capacitor landed on the capacitor
+itself and LVS lost the capacitors; each instance is moved to its intended
+centre by its bounding box. The long rows of 0.5 um nmos had no ring of
+their own and sat over 20 um from a substrate tie (14 LU.b errors); a p-tap
+strip runs under the whole vss rail. The first wired schematic had three
+shorts where net tags sat on another net's vertical wire. At the
+modulator's 20 ns step limit the clock generator alone takes about 460 time
+points a clock, schematic and extracted alike (clkgen_gap copies with
+`rusage all`, tt).
+
+Layout scripts on shared drawing procs
+--------------------------------------
+
+The seven landed layout scripts repeated their drawing procs. The
+rectangles, rings, via stacks to tracks, the switch row and its risers,
+the device rows of the OTAs, child placement with mirroring, pin transforms
+and edge stubs now stand once in layout/draw.tcl, which every script
+sources. Each cell's GDS before and after was compared by a KLayout script
+outside the repository that XORs the flattened shapes of every layer and
+compares every label's layer, text and position: ota1, sc1, integ1, ota2,
+sc2, integ2, the comparator, the bias and the clock generator showed no
+differing shape and no differing label (commits 1e3cf6f and 93fdba5, each
+against the GDS built just before it).
