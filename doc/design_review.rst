@@ -8,8 +8,10 @@ came from a later reading of the plan and the limits, a third (D1 to D5)
 from a review of the first transistor-level landing and its clean-clone run,
 a fourth (D6 to D8) from a review of the drawn first integrator, M1 to M5
 from a reading of the model's plan against the landed benches before the
-model was built, and T1 to T4 and P1 to P4 from a review of the built
-specification and of the plan to draw the rest of the modulator. The last
+model was built, T1 to T4 and P1 to P4 from a review of the built
+specification and of the plan to draw the rest of the modulator, S1 to S5
+from a review of the drawn second integrator and comparator, and P5 to P9
+from a reading of the plan for the drawn top. The last
 column names the
 test or run that now covers the case, or says plainly that nothing covers it
 yet.
@@ -337,3 +339,86 @@ yet.
        kit's model the units change Cs2 and Cr2 by under 0.1 %; the
        2 to 4 % of the finding is netgen's area and perimeter comparison.
      - sc2's LVS, and the modulator rows on the drawn sc2.
+   * - S1
+     - integ2's slow tail is ota2's common-mode sense: two 2 Mohm rppd
+       chains, a distributed line of about 74 ns that the schematic's single
+       devices hide (0.0033 % on the schematic, 0.0305 % extracted).
+     - high
+     - Sense cut to 1.1 Mohm a side and entered as four equal sections in
+       the schematic; every long rppd in the schematics is entered as the
+       sections the layout draws. ota1's chain was checked the same way and
+       leaves no tail.
+     - integ2_block_settling on the sectioned schematic and on the
+       extraction (0.0020 % at tt); ota2_block_cm_settling, the common-mode
+       step, with its picture.
+   * - S2
+     - integ2_block's error is relative to its own long phase, so a wrong
+       a2 or b passes.
+     - medium
+     - integ2_block prints both packets and holds a2 and a2 b, taken from
+       their sum and difference, within 1 %.
+     - integ2_block_a2 and integ2_block_a2b.
+   * - S3
+     - ota2's loop benches lacked about 200 fF a side of integ2's extracted
+       output wiring.
+     - medium
+     - ota2_loop and ota2_block_loop load each output with 165.7 fF and
+       47.9 fF between the outputs, from integ2's extraction.
+     - ota2_phase_margin and ota2_block_phase_margin.
+   * - S4
+     - sc2_sample drove v1 from 1 kohm, and its limit did not count from
+       the clock generator's phase.
+     - low
+     - v1 is held by ota1 across Ci1; the row asks for 1e-4 within 230 ns,
+       from phi1's 235 ns at slow_cold less the delayed phase. The time to
+       1e-5 (up to 295 ns) is printed. Five mismatch samples at slow_cold
+       were run outside CI.
+     - sc2_sample_settling; design notes.
+   * - S5
+     - The comparator benches understated kickback, and the wired
+       schematic lost its inner net names.
+     - low
+     - comparator_block drives its inputs as integ2's outputs hold in phi1
+       (0.46 pF behind about 5 kohm, and 0.25 pF of wiring) and prints the
+       kickback (33 mV at tt); the names xa, xb, tail, sa, sb, da, db, y_t,
+       y_s and yb_s are back as wire labels.
+     - comparator_block rows; comparator's LVS.
+   * - P5
+     - With folded chains and klu, CI was estimated at about 225
+       core-minutes, no margin on two cores.
+     - high
+     - Measured profile of a 14.5-clock run: folding saves nothing, klu 15 %
+       and trtol 10 another 9 %; klu and trtol 10 adopted after whole-length
+       runs at every corner of their rows.
+     - CI cost table in the README.
+   * - P6
+     - A switched-capacitor common-mode feedback cannot be benched by .op and
+       .ac.
+     - medium
+     - Not used; a shorter continuous-time sense instead.
+     - ota2_dc_gain, ota2_cm_phase_margin, integ2_block rows.
+   * - P7
+     - A bias column beside the line of integ1, integ2 and the comparator
+       takes the macro to 0.34 mm2.
+     - low
+     - The bias goes in the space beside integ1 that integ2 and the
+       comparator leave.
+     - Area printed by the top's script. Not covered yet where the top is
+       not landed.
+   * - P8
+     - spice/vigrel.spice held ideal capacitors, which the top's LVS
+       refuses.
+     - low
+     - spice/vigrel.spice holds kit devices only; the estimated wiring and
+       the wrapper vigrel_wired that the benches run are in
+       spice/vigrel_wired.spice.
+     - LVS of the top, once it is drawn.
+   * - P9
+     - A chain in two sections overstates the line's slowest time constant
+       by 23 %.
+     - low
+     - At least four equal sections in every schematic, and the extracted
+       chains of eight segments or more folded into four in the reduced
+       netlists.
+     - integ2_block on the sectioned schematic and on the extraction;
+       tcltests reduce-4.1 to reduce-4.7.
