@@ -16,11 +16,13 @@ of the input so that a counter can read the untrimmed offset.
                      │ dp, dn            │ dp, dn     │ + SR latch │  │
                      │                   │            └────────────┘  │
  clk, rst, test ─►┌──┴───────────────────┴──────────────────────────┐ │
-                  │ clkgen: non-overlap phases, strobe, DAC steering│◄┘
+                  │ clkgen [D]: non-overlap phases, strobe, DAC     │◄┘
+                  │ steering                                        │
                   └─────────────────────────────────────────────────┘
-                  bias: constant-gm currents, vcm = vdd/2, vcmota ≈ 0.21 vdd
+                  bias [D]: constant-gm currents, vcm = vdd/2,
+                  vcmota ≈ 0.21 vdd
 
- [D] drawn in Magic and extracted; clkgen and bias are schematics
+ [D] drawn in Magic and extracted
 ```
 
 The loop is the Boser-Wooley structure with a1 = 1/3, a2 = 1/4 and b = 2/3,
@@ -275,23 +277,32 @@ estimated from this one and not run.
 ## Layout
 
 Each drawn cell is one Magic Tcl script under layout/, run by `make` with
-the kit's device generators, and prints its area. `make plots` draws the
-pictures in doc/ from the GDS with KLayout. Areas (signoff's, from the GDS) and check results are
-from the clean-clone run of 0034418; the aims were set from counted devices
-before each cell was drawn. ota2 is 2 % over its aim, and integ2 16 % over:
-its summing nodes rise about 30 um on Metal3 in the gap between ota2 and
-sc2, because levelling ota2's inputs with sc2's tracks would have added
-about 8,000 um2 more.
+the kit's device generators, and prints its area. The scripts share their
+drawing procs (rectangles, rings, via stacks, the switch row, the OTAs'
+device rows, child placement and pin stubs) in layout/draw.tcl; moving the
+procs there left every cell's GDS unchanged by XOR (design notes). `make
+plots` draws the pictures in doc/ from the GDS with KLayout. The areas of
+ota1, sc1, integ1, sc2 and the comparator are signoff's, from the GDS, in
+the clean-clone run of 0034418; those of ota2, integ2, the bias and the
+clock generator are from their own `signoff run` on this branch before the
+merge (ota2 and integ2 after the shorter common-mode sense). The aims were
+set from counted devices before each cell was drawn.
 
 | cell | size | area | aim | DRC | LVS |
 |---|---|---|---|---|---|
 | ota1 | 166.8 x 182.1 um | 30,384 um2 | as drawn earlier | clean | match |
 | sc1 | 139.3 x 350.9 um | 48,876 um2 | as drawn earlier | clean | match |
 | integ1 | 319.9 x 401.0 um | 128,373 um2 | as drawn earlier | clean | match |
-| ota2 | 181.1 x 112.3 um | 20,337 um2 | 20,000 um2 | clean | match |
+| ota2 | 142.5 x 112.1 um | 16,001 um2 | 20,000 um2 | clean | match |
 | sc2 | 135.7 x 158.0 um | 21,439 um2 | 23,000 um2 | clean | match |
-| integ2 | 330.6 x 158.0 um | 52,257 um2 | 45,000 um2 | clean | match |
+| integ2 | 292.3 x 158.0 um | 46,190 um2 | 45,000 um2 | clean | match |
 | comparator | 42.4 x 25.1 um | 1,052 um2 | 2,000 um2 | clean | match |
+| bias | 304.8 x 190.2 um | 57,979 um2 | 50,000 um2 | clean | match |
+| clkgen | 243.4 x 23.4 um | 5,696 um2 | 10,000 um2 | clean | match |
+
+integ2 is 3 % over its aim and the bias 16 % over. The bias's eight
+decoupling capacitors (29 pF on each of vcm and vcmota) alone take 304.8 x
+149 um.
 
 ota1 has its input pair interdigitated common-centroid (ABBA ABBA ABBA of
 two-finger units) with a dummy at each end, in its own n-well tied to the
@@ -306,57 +317,76 @@ inputs face the summing-node tracks of sc1.
 
 ota2 follows ota1: its input pair is ABBA twice with a dummy at each end in
 its own n-well, the loads stand side by side with each cascode at its own
-side's end of the row, and the two sense resistors (38 segments each) and
+side's end of the row, and the two sense resistors (22 segments each) and
 Miller capacitors are mirrored about the block's axis. sc2 places the 34
 units of Cs2, Cr2 and Ci2 (100 fF each, 8.12 um square) of both sides in one
 array, interleaved by side and mirrored through its centre, inside one ring
 of dummy units, with its switches in one guarded row below. integ2 mirrors
-ota2 beside sc2 so that its inputs face sc2's summing-node tracks, and its
-two output runs are of equal capacitance within 0.1 fF. The comparator's
-StrongARM pair and both cross-coupled pairs are mirrored about the vertical
-axis, its inputs leave the pair straight down to the bottom edge, and the
-latch outputs swap tracks at the axis with supply shields in the gaps, so
-that both outputs see the same strobe and supply coupling.
+ota2 beside sc2 so that its inputs face sc2's summing-node tracks. The
+comparator's StrongARM pair and both cross-coupled pairs are mirrored about
+the vertical axis, its inputs leave the pair straight down to the bottom
+edge, and the latch outputs swap tracks at the axis with supply shields in
+the gaps, so that both outputs see the same strobe and supply coupling.
 
-Each drawn cell has its own configuration of kind analog, with one row that
-its layout can move:
+The bias mirrors its twelve n1-gated fingers (the ota1 and ota2 mirrors,
+the core device and the reference) about the row's middle with a dummy at
+each end, draws the constant-gm resistor as one serpentine in four
+sections, lays the 14 divider segments in one column with the vcm and
+vcmota groups interleaved about its middle, and places its decoupling last
+as a 2 x 4 array. The clock generator is one nmos row on the vss rail and
+one pmos row under the vdd rail with its gates in signal order and a Metal4
+track channel between them; each rppd and cap_cmim delay stands beside its
+gates, and the phase outputs leave on Metal5 at the top edge.
+
+Each drawn cell has its own configuration of kind analog, with the rows
+that its layout can move:
 
 | cell | row | limit |
 |---|---|---|
 | ota1 | phase margin between Cs1 and Ci1, ideal bias | at least 60 deg |
 | sc1 | input sampling settling to 1e-5 | at most 118 ns |
 | integ1 | settling error of the full-scale packet, ideal phases | at most 0.02 % |
-| ota2 | phase margin between Cs2 + Cr2 and Ci2, ideal bias | at least 60 deg |
-| sc2 | sampling settling to 1e-5 | at most 236 ns |
+| ota2 | phase margin between Cs2 + Cr2 and Ci2 with integ2's output wiring, ideal bias | at least 60 deg |
+| ota2 | output common mode within 1 % of a kick | at most 488 ns |
+| sc2 | sampling settling to 1e-4, v1 held by ota1 | at most 230 ns |
 | integ2 | settling error of the full-scale packet, ideal phases | at most 0.1 % |
+| integ2 | errors of a2 and a2 b from the two packets | within 1 % |
 | comparator | decision time at +1 and -1 mV, and wrong decisions | at most 20 ns, none |
+| bias | start-up, ib1, ib2, vcm - vdd/2 and vcmota/vdd under their loads | 10 us; 5.9 to 17 uA; 2.95 to 8.5 uA; 3 mV; 0.205 to 0.225 |
+| clkgen | non-overlap gap, DAC exclusivity, reset idle | at least 1 ns; both true |
 
-integ2's limit is looser than integ1's because the second integrator's error
-reaches the input through the first integrator's gain and is shaped to first
-order, and a settled fraction of the packet acts as a small error of a2 and
-b. Its first cut was held to 0.02 % and missed it (design notes). The
-planted layout faults type one Ci1 unit of the sc1 array as a Cs1 unit, and
-join one Cr2 unit of the sc2 array to Cs2's plate; each cell's LVS catches
-its fault.
+integ2's settling limit is looser than integ1's because the second
+integrator's error reaches the input through the first integrator's gain
+and is shaped to first order, and a settled fraction of the packet acts as
+a small error of a2 and b. Its first cut was held to 0.02 % and missed it
+(design notes). The planted layout faults type one Ci1 unit of the sc1
+array as a Cs1 unit, and join one Cr2 unit of the sc2 array to Cs2's plate;
+each cell's LVS catches its fault.
 
 ![ota1](doc/ota1_layout.png) ![sc1](doc/sc1_layout.png) ![integ1](doc/integ1_layout.png)
 ![ota2](doc/ota2_layout.png) ![sc2](doc/sc2_layout.png) ![integ2](doc/integ2_layout.png)
-![comparator](doc/comparator_layout.png)
+![comparator](doc/comparator_layout.png) ![bias](doc/bias_layout.png)
+![clkgen](doc/clkgen_layout.png)
+
+ota2's output common mode after a kick, at the three corners (ota2_block_cm):
+
+![ota2 common-mode step](doc/ota2_cm_step.png)
 
 ## Blocks
 
 | cell | view | topology |
 |---|---|---|
-| bias | xschem | constant-gm reference (K = 4, rppd), start-up inverter and kick device, NMOS mirrors for ota1 (10 µA) and ota2 (5 µA), one rppd string for vcm and vcmota with 29 pF of cap_cmim on each |
-| clkgen | xschem | cross-coupled NOR non-overlap generator with rppd/cap_cmim delays, delayed bottom-plate phases and complements, strobe, DAC steering and test gating, reset latch that releases only while clk is high |
+| bias | xschem, drawn | constant-gm reference (K = 4, rppd in four sections), start-up inverter and kick device, NMOS mirrors for ota1 (10 µA) and ota2 (5 µA), one rppd string for vcm and vcmota with 29 pF of cap_cmim on each |
+| clkgen | xschem, drawn | cross-coupled NOR non-overlap generator with rppd/cap_cmim delays (each rppd in four sections), delayed bottom-plate phases and complements, strobe, DAC steering and test gating, reset latch that releases only while clk is high |
 | ota1 | xschem, drawn | two-stage Miller, PMOS pair 60/2 µm in its own n-well, cascoded and degenerated NMOS loads, Rz-Cc (5.7 kΩ, 2 pF), resistive CMFB acting on part of the tail |
 | sc1 | xschem, drawn | Cs1 6 and Ci1 18 units of 250 fF a side, CMOS input, test and reference switches, NMOS right-plate switches, reset switches |
 | integ1 | SPICE, drawn | sc1 and ota1 |
-| ota2 | xschem, drawn | ota1's topology at about a third of its current, 40/2 µm pair, cascoded loads, 2 MΩ common-mode sense |
+| ota2 | xschem, drawn | ota1's topology at about a third of its current, 40/2 µm pair, cascoded loads, 1.1 MΩ common-mode sense in four sections a side |
 | sc2 | xschem, drawn | Cs2, Cr2 and Ci2 of 3, 2 and 12 units of 100 fF a side, CMOS sampling, reference and vcm switches, NMOS right-plate switches, reset switches |
 | comparator | xschem, drawn | NMOS-input StrongARM latch, matched buffers, NAND set-reset latch that rst forces low |
 | integ2 | SPICE, drawn | sc2 and ota2 |
-| vigrel | SPICE | the top; it adds the top-level wire loads and the assemblies' lumped wiring |
+| vigrel | SPICE | the top, kit devices only (spice/vigrel.spice) |
+| vigrel_wired | SPICE | the top with the top-level wire loads and the assemblies' lumped wiring, as the benches run it (spice/vigrel_wired.spice) |
 | offset_counter | SystemVerilog | test-mode counter, every register on the falling clk edge |
 | vigrel_model | SystemVerilog | real-number model of the modulator and test mode |
 
