@@ -12,6 +12,9 @@ view.set_config("text-visible", "false")
 box = view.cellview(0).layout().top_cell().dbbox()
 height = 600
 width = int(height * box.width() / box.height())
+if width > 1600:
+    width = 1600
+    height = int(width * box.height() / box.width())
 view.resize(width, height)
 view.zoom_box(box)
 view.save_image(os.environ["PNG"], width, height)

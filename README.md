@@ -293,9 +293,9 @@ set from counted devices before each cell was drawn.
 | ota1 | 166.8 x 182.1 um | 30,384 um2 | as drawn earlier | clean | match |
 | sc1 | 139.3 x 350.9 um | 48,876 um2 | as drawn earlier | clean | match |
 | integ1 | 319.9 x 401.0 um | 128,373 um2 | as drawn earlier | clean | match |
-| ota2 | 142.5 x 112.1 um | 16,001 um2 | 20,000 um2 | clean | match |
+| ota2 | 142.7 x 112.2 um | 16,001 um2 | 20,000 um2 | clean | match |
 | sc2 | 135.7 x 158.0 um | 21,439 um2 | 23,000 um2 | clean | match |
-| integ2 | 292.3 x 158.0 um | 46,190 um2 | 45,000 um2 | clean | match |
+| integ2 | 292.4 x 158.0 um | 46,190 um2 | 45,000 um2 | clean | match |
 | comparator | 42.4 x 25.1 um | 1,052 um2 | 2,000 um2 | clean | match |
 | bias | 304.8 x 190.2 um | 57,979 um2 | 50,000 um2 | clean | match |
 | clkgen | 243.4 x 23.4 um | 5,696 um2 | 10,000 um2 | clean | match |
