@@ -126,9 +126,9 @@ Each row of the specification and of the project is listed with its least
 and greatest value over the three corners and its value at tt. The view
 names what was simulated: the real-number model, the schematic, a drawn
 cell extracted (capacitance only) with ideal sources around it, or the whole
-transistor circuit with its five drawn leaves extracted (ota1, sc1, ota2,
-sc2 and the comparator) and the clock generator and bias on their
-schematics. The model takes its parameters from the OTA benches run at the
+transistor circuit with its seven drawn leaves extracted (ota1, sc1, ota2,
+sc2, the comparator, the clock generator and the bias) and the top-level
+wiring between them as estimated loads. The model takes its parameters from the OTA benches run at the
 same corner inside its own bench. OTA noise from .noise is an estimate,
 because ngspice has no periodic noise analysis.
 
@@ -256,12 +256,13 @@ Drawn cells
      -
      -
 
-The first integrator is drawn in Magic Tcl from the kit's device
-generators. Cs1 and Ci1 of both sides are 250 fF units in a point-symmetric
-array inside a ring of dummy units, and ota1's input pair is interdigitated
-common-centroid in its own n-well. The second integrator, comparator, clock
-generator and bias are delivered as schematics and are not drawn yet. The
-counter's figure counts the kit's DRC deck without its global density and
+Every leaf is drawn in Magic Tcl from the kit's device generators. Cs1 and
+Ci1 of both sides are 250 fF units in a point-symmetric array inside a ring
+of dummy units, and ota1's input pair is interdigitated common-centroid in
+its own n-well. The second integrator follows the same scheme at a third of
+the size, the comparator is mirrored about its vertical axis, the bias
+interdigitates its mirrors with their reference, and the clock generator
+stands its delays beside their gates. The counter's figure counts the kit's DRC deck without its global density and
 coverage rules, which the chip's fill must meet.
 
 Plots

@@ -41,18 +41,20 @@ integrator uses the same scheme.
 
 ## Results
 
-The signal path is drawn and extracted: ota1, sc1 and their assembly
-integ1, ota2, sc2 and their assembly integ2, and the comparator. Every row of
-the modulator configuration simulates the extracted netlists of the five
-drawn leaves (capacitance only). The clock generator and the bias are still
-schematics with estimated wire loads, and so is the top-level routing between
-the blocks. The wiring of the two assemblies enters as lumped loads read
-back from their extractions, because the configuration lists leaf cells
-only. ota1's and ota2's netlists there are Magic's with their identical
-parallel fingers folded into one instance with m and their shorted dummies
-dropped (layout/reduce.tcl). The SNDR rows are judged on the real-number
-model, whose parameters come from ota1_ac, ota1_loop and ota2_ac run at the
-same corner inside its own bench.
+Every leaf is drawn and extracted: ota1, sc1 and their assembly integ1,
+ota2, sc2 and their assembly integ2, the comparator, the clock generator and
+the bias. Every row of the modulator configuration simulates the extracted
+netlists of the seven drawn leaves (capacitance only). The wiring of the
+two assemblies enters as lumped loads read back from their extractions,
+because the configuration lists leaf cells only, and the top-level routing
+between the blocks as estimated loads (spice/vigrel_wired.spice). The
+netlists of ota1, ota2, the bias and the clock generator there are Magic's
+with their identical parallel fingers folded into one instance with m,
+their shorted dummies dropped, and each drawn rppd chain of eight or more
+segments folded into four equal sections that keep its resistance and body
+capacitance (layout/reduce.tcl). The SNDR rows are judged on the
+real-number model, whose parameters come from ota1_ac, ota1_loop and
+ota2_ac run at the same corner inside its own bench.
 
 The table below holds every row of the modulator configuration and of the
 seven drawn cells' configurations, with its least and greatest value over
