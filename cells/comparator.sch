@@ -203,5 +203,5 @@ C {lab_wire.sym} 1040 -400 3 0 {name=l64 sig_type=std_logic lab=da}
 C {lab_wire.sym} 920 60 3 0 {name=l65 sig_type=std_logic lab=sb}
 C {lab_wire.sym} 1040 60 3 0 {name=l66 sig_type=std_logic lab=db}
 C {lab_wire.sym} 1220 -460 3 0 {name=l67 sig_type=std_logic lab=y_t}
-C {lab_wire.sym} 1360 -250 3 0 {name=l68 sig_type=std_logic lab=y_s}
+C {lab_wire.sym} 1360 -240 3 0 {name=l68 sig_type=std_logic lab=y_s}
 C {lab_wire.sym} 1360 150 3 0 {name=l69 sig_type=std_logic lab=yb_s}
