@@ -113,10 +113,20 @@ testmode: all
 # each block's shortest bench at the crossings of process, supply, temperature
 # and passives, run once outside CI
 CROSSINGS := ff_low_hot,ss_low_hot,ff_high_cold,sf_low_cold,fs_low_cold,ss_passives_low,ff_passives_high
-crossings: all
+CROSSING_BLOCKS := ota2_block_loop ota2_block_cm sc2_sample comparator_block bias_block clkgen_block
+crossings: all build/crossings_integ2.toml
 	signoff sim benches/crossings.toml ota1_ac ota1_loop ota2_ac ota2_loop bias_startup clkgen_gap comparator_decide sc1_sample --corner $(CROSSINGS) --out build/crossings
 	signoff sim benches/crossings.toml integ1_settle --corner ff_low_hot,ss_low_hot,ff_high_cold --out build/crossings_settle
 	signoff sim benches/crossings.toml integ1_settle_cm --corner slow_cold --at dvcmota=-0.1,0.1 --out build/crossings_cm
+	signoff sim benches/crossings.toml $(CROSSING_BLOCKS) --corner $(CROSSINGS) -j 2 --out build/crossings_blocks
+	signoff sim build/crossings_integ2.toml integ2_block --corner $(CROSSINGS) -j 2 --out build/crossings_integ2
+
+# integ2_block needs the extracted integ2 assembly, which the crossing
+# configuration cannot list beside its leaves, so it runs on integ2's own
+# configuration with the crossing corners added
+build/crossings_integ2.toml: signoff/integ2.toml benches/crossings.toml
+	@mkdir -p build
+	{ cat signoff/integ2.toml; echo; awk '/^\[/ { keep = ($$0 == "[[corner]]") } keep' benches/crossings.toml; } > $@
 
 # datasheet rows from the figures of the last signoff run; RUN names that run
 RUN ?= the last signoff run in build/signoff
