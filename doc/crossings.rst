@@ -168,15 +168,14 @@ Their figures are kept in the last table.
      - every crossing
      - pass
 
-Each limit is that of the same row in the block's own configuration, and
-for ota2_ac and ota2_loop the modulator configuration's. Where a row has a
-band, the least and the greatest figure are given. ota2's gain at
-ff_low_hot is 61.9 dB on the extracted cell with the 1.1 Mohm sense, where
-the first runs read 62.3 dB on the schematic with its earlier sense.
-sc2_sample also prints the time to 1e-5, which has no row and
-reaches 322 ns at ss_low_hot, longer than phi1 (about 235 ns). The comparator's kickback,
-printed without a row, is largest at ff_high_cold with 45.2 mV on each
-input.
+Each limit is that of the same row in the block's own configuration, and for
+ota2_ac and ota2_loop the modulator configuration's. Where a row has a band,
+the least and the greatest figure are given. ota2's gain at ff_low_hot is
+61.9 dB on the extracted cell with the 1.1 Mohm sense, where the first runs
+read 62.3 dB on the schematic with its earlier sense. sc2_sample also prints
+the time to 1e-5, which has no row and reaches 322 ns at ss_low_hot, longer
+than phi1 (about 235 ns). The comparator's kickback, printed without a row,
+is largest at ff_high_cold with 45.2 mV on each input.
 
 .. list-table:: Worst figure over the seven crossings, first runs
    :header-rows: 1
