@@ -175,18 +175,17 @@ SNDR at -6 dBFS (model, same run):
      - 10.3 uV
      - 14.9 uV
    * - peak SNDR (input level)
-     - 81.8 dB (-4 dBFS)
-     - 82.1 dB (-3 dBFS)
-     - 81.0 dB (-4 dBFS)
+     - 81.7 dB (-4 dBFS)
+     - 82.0 dB (-5 dBFS)
+     - 80.8 dB (-4 dBFS)
    * - overload level
-     - -1.50 dBFS
-     - -1.64 dBFS
-     - -1.43 dBFS
+     - -1.47 dBFS
+     - -1.52 dBFS
+     - -1.44 dBFS
 
 Peak SNDR and overload come from a 25-level sweep of the model on the
-parameters of the model_sndr runs of commit 8acdb5c, with the first
-integrator drawn and every other block on its schematic. The sweep was not
-run again on the drawn second integrator and comparator.
+parameters of the model_sndr runs of ``make model-plots`` on commit
+9f9bc53, with every leaf drawn and extracted.
 
 Power and offset
 ~~~~~~~~~~~~~~~~
@@ -275,7 +274,7 @@ names the commit of the runs that made it.
 .. figure:: model_spectrum_tt.png
 
    Output spectrum of the model at -6 dBFS and 2 kHz, tt (model_sndr,
-   65536 clocks, parameters from the block benches of commit 8acdb5c).
+   65536 clocks, parameters from the block benches of commit 9f9bc53).
 
 .. figure:: model_spectrum_fast_hot.png
 

@@ -211,13 +211,11 @@ bitstream's in-band power at the three corners.
 Results
 -------
 
-The figures below come from ``signoff sim signoff/vigrel.toml model_sndr``
-at each corner on commit 8acdb5c, with ota1 and sc1 extracted and the other
-blocks on their schematics. A corner took 71 s (tt) and 89 s (slow_cold)
-with the two running together, and 76 s (fast_hot) alone. Peak SNDR and
-overload level come from the sweep of model/plots.tcl over 25 input levels
-from -100 to 0 dBFS on the parameters saved by those runs (8 min for the
-three corners in one process). The pictures below are drawn by
+The figures below come from ``make model-plots`` on commit 9f9bc53, which
+runs ``signoff sim signoff/vigrel.toml model_sndr`` at each corner with
+every leaf drawn and extracted. Peak SNDR and overload level come from the
+sweep of model/plots.tcl over 25 input levels from -100 to 0 dBFS on the
+parameters saved by those runs. The pictures below are drawn by
 model/plots.tcl with gnuplot (``make model-plots``) from the same runs.
 
 .. list-table:: Model at -6 dBFS
@@ -228,20 +226,20 @@ model/plots.tcl with gnuplot (``make model-plots``) from the same runs.
      - slow_cold
      - fast_hot
    * - SNDR
-     - 80.2 dB
-     - 81.5 dB
+     - 80.6 dB
+     - 81.8 dB
      - 79.7 dB
    * - in-band noise and distortion
-     - 20.7 µV
-     - 17.9 µV
+     - 19.8 µV
+     - 17.2 µV
      - 22.1 µV
    * - quantization alone
-     - 14.6 µV
-     - 13.8 µV
+     - 13.6 µV
      - 13.3 µV
+     - 13.1 µV
    * - quantization in the noisy run
-     - 13.7 µV
      - 12.4 µV
+     - 11.3 µV
      - 11.7 µV
    * - kT/C
      - 9.3 µV
@@ -252,17 +250,17 @@ model/plots.tcl with gnuplot (``make model-plots``) from the same runs.
      - 10.3 µV (7.0, 6.7)
      - 14.9 µV (10.7, 9.0)
    * - settling
-     - 0.0015 µV
-     - 0.088 µV
-     - 8e-8 µV
+     - 0.0017 µV
+     - 0.12 µV
+     - 7e-8 µV
    * - peak SNDR (at its level)
-     - 81.8 dB (-4 dBFS)
-     - 82.1 dB (-3 dBFS)
-     - 81.0 dB (-4 dBFS)
+     - 81.7 dB (-4 dBFS)
+     - 82.0 dB (-5 dBFS)
+     - 80.8 dB (-4 dBFS)
    * - overload level (6 dB below the peak)
-     - -1.50 dBFS
-     - -1.64 dBFS
-     - -1.43 dBFS
+     - -1.47 dBFS
+     - -1.52 dBFS
+     - -1.44 dBFS
 
 .. image:: model_spectrum_tt.png
 .. image:: model_spectrum_fast_hot.png

@@ -135,12 +135,11 @@ run. model_agreement compares three cuts of phi2 at each corner, chosen from
 the model for 1e-2 to 1e-4 of the step, and prints the full phase as left
 out with the long phase's drift.
 
-The model's SNDR against input level peaks at 81.8 dB (-4 dBFS) at tt,
-82.1 dB (-3 dBFS) at slow_cold and 81.0 dB (-4 dBFS) at fast_hot, and it
-overloads at -1.5, -1.6 and -1.4 dBFS (25-level sweep of model/plots.tcl on
-the parameters of the model_sndr runs of commit 8acdb5c, with the first
-integrator alone drawn; the sweep and the pictures were not made again on
-the drawn second integrator). The model itself is described in
+The model's SNDR against input level peaks at 81.7 dB (-4 dBFS) at tt,
+82.0 dB (-5 dBFS) at slow_cold and 80.8 dB (-4 dBFS) at fast_hot, and it
+overloads at -1.47, -1.52 and -1.44 dBFS (25-level sweep of model/plots.tcl
+on the parameters of the model_sndr runs of `make model-plots` on commit
+9f9bc53, every leaf drawn and extracted). The model itself is described in
 doc/model.rst.
 
 ![spectrum at tt](doc/model_spectrum_tt.png) ![SNDR against level](doc/model_sndr_level.png)
