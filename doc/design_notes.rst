@@ -1167,3 +1167,24 @@ compares every label's layer, text and position: ota1, sc1, integ1, ota2,
 sc2, integ2, the comparator, the bias and the clock generator showed no
 differing shape and no differing label (commits 1e3cf6f and 93fdba5, each
 against the GDS built just before it).
+
+Whole-length runs of the solver settings
+----------------------------------------
+
+klu with trtol 10 ran the whole 290.5 clocks without a collapsed step in
+every run made with it: modulator_dc and modulator_dc_neg at the three
+corners on the netlists of commit d16716e (1,000 to 1,050 s a run, six to
+eight runs sharing the machine), modulator_levels at tt on those of
+dde36d2 and 264039f, and modulator_dc and modulator_dc_neg at slow_cold and
+fast_hot with every leaf drawn (commit c2b6b6d, 1,400 to 1,470 s with ten
+to twelve runs sharing the machine). Against the clean-clone run of 0034418
+the bitstream means moved by at most one bit in 128 (0.0078): mean_pos_half
+0.5078, 0.5 and 0.5078, mean_neg_half -0.4922, -0.5 and -0.5, and the five
+levels within 0.0078 of their inputs; power at tt read 277.9 uW.
+
+trtol 15 and 20 took 0.93 and 0.88 of trtol 10's Newton iterations on the
+14.5-clock copy. Run whole with every leaf drawn, trtol 20 stopped with a
+collapsed step on vrefp in three of the eight runs at tt (modulator_dc at
+113.5 us, modulator_levels at -0.25 and +0.25 at 123.3 and 89.1 us), as
+trtol 30 and 50 did before, while its six runs at slow_cold and fast_hot
+went through. trtol 10 is kept.
