@@ -5,7 +5,7 @@ export TMPDIR := /tmp
 CELLS := bias clkgen ota1 sc1 ota2 sc2 comparator
 NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile xschemrc -o build
-LAYOUTS := ota1 sc1 integ1 ota2 sc2 integ2 comparator bias clkgen
+LAYOUTS := ota1 sc1 integ1 ota2 sc2 integ2 comparator bias clkgen vigrel
 GDS := $(LAYOUTS:%=build/layout/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIGS := $(wildcard signoff/*.toml)
@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 .PHONY: all layout plots layout-plots model-plots circuit-plots sim sim-transistor check test signoff spectrum crossings testmode datasheet cost offset-folding clean
 .SECONDARY: build/extracted/ota1.spice build/extracted/ota2.spice build/extracted/comparator.spice build/extracted/bias.spice build/extracted/clkgen.spice
 
-all: $(NETLISTS) build/integ1.spice build/integ2.spice layout build/reduced/ota1.spice build/reduced/ota2.spice build/reduced/bias.spice build/reduced/clkgen.spice
+all: $(NETLISTS) build/integ1.spice build/integ2.spice build/vigrel.spice layout build/reduced/ota1.spice build/reduced/ota2.spice build/reduced/bias.spice build/reduced/clkgen.spice
 
 layout: $(GDS)
 
@@ -26,6 +26,8 @@ build/layout/%.gds: layout/%.tcl
 
 build/layout/integ1.gds: build/layout/ota1.gds build/layout/sc1.gds
 build/layout/integ2.gds: build/layout/ota2.gds build/layout/sc2.gds
+build/layout/vigrel.gds: build/layout/integ1.gds build/layout/integ2.gds build/layout/comparator.gds build/layout/bias.gds build/layout/clkgen.gds
+build/layout/vigrel.lef: build/layout/vigrel.gds
 
 # magic's extraction of a drawn cell, matched against its schematic
 build/extracted/%.spice: build/layout/%.gds build/%.spice signoff/%.toml
@@ -51,6 +53,12 @@ build/integ1.spice: spice/integ1.spice build/sc1.spice build/ota1.spice
 
 build/integ2.spice: spice/integ2.spice build/sc2.spice build/ota2.spice
 	cat build/sc2.spice build/ota2.spice spice/integ2.spice > $@
+
+# the top for its layout's lvs, every level in one file
+TOP_NETLISTS := $(CELLS:%=build/%.spice)
+build/vigrel.spice: spice/vigrel.spice spice/integ1.spice spice/integ2.spice $(TOP_NETLISTS)
+	cat $(TOP_NETLISTS) > $@
+	grep -hv '^\.include' spice/integ1.spice spice/integ2.spice spice/vigrel.spice >> $@
 
 build/%.spice: cells/%.sch cells/%.sym xschemrc
 	@mkdir -p build $(HOME)/.xschem
