@@ -32,10 +32,10 @@ proc size {cell} {
 }
 
 # floor plan
-set ring_outer 0.5
-set ring_inner 4.5
+set ring_outer 0.0
+set ring_inner 4.0
 set ring_width 3.0
-set pin_zone 4.0
+set pin_zone 4.5
 set side [expr {$ring_inner + $ring_width + 1.5}]
 set base [expr {$pin_zone + $side}]
 set bus_bottom [expr {$base + [lindex [size clkgen] 1] + 1.5}]
@@ -363,7 +363,6 @@ foreach {net offset} $inputs {
 tap rst m5 $input_x(rst) [pin_y clkgen,rst]
 
 # straps from the bus to the bottom ring, in the free band under sc1
-set ring_bottom_inner [expr {$pin_zone + $ring_inner}]
 set vss_tracks $track(vss)
 foreach x [list [expr {$px1 + 40.0}] [expr {$px1 + 90.0}]] {
     vwire m5 vss $x [expr {$pin_zone + $ring_inner + 1.0}] [lindex $vss_tracks end]
@@ -374,8 +373,9 @@ foreach x [list [expr {$px1 + 40.0}] [expr {$px1 + 90.0}]] {
     set y [expr {$pin_zone + $ring_inner + $ring_width + 1.2}]
     tap vdd m5 $x $y
     via via4 vdd $x $y
-    vwire m4 vdd $x $y [expr {$pin_zone + 1.5}]
-    via via4 vdd $x [expr {$pin_zone + 1.5}]
+    set ring_y [expr {$pin_zone + $ring_outer + $ring_width / 2.0}]
+    vwire m4 vdd $x $y $ring_y
+    via via4 vdd $x $ring_y
 }
 
 # vss shields and guards join every vss track they cross

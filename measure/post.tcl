@@ -52,7 +52,7 @@ proc fit_figures {prefix run} {
 
 proc main {arguments} {
     if {[llength $arguments] < 1} {
-        error "usage: post.tcl positive|negative|level|settle|offset|loop|spectrum points tone"
+        error "usage: post.tcl positive|negative|top|level|settle|offset|loop|spectrum points tone"
     }
     switch -- [lindex $arguments 0] {
         positive {
@@ -62,6 +62,11 @@ proc main {arguments} {
         negative {
             set vdd [setting SIGNOFF_VDD]
             figure mean_neg_half [bitstream::file_mean [run_file bits_neg.txt] $vdd]
+        }
+        top {
+            set vdd [setting SIGNOFF_VDD]
+            set samples [bitstream::samples [wrdata::read [run_file bits_top.txt] 4] $vdd]
+            figure top_mean [bitstream::mean $samples 8 32]
         }
         level {
             set vdd [setting SIGNOFF_VDD]
