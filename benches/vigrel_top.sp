@@ -23,7 +23,7 @@ cbit bit 0 30f
 
 * solver settings of the whole-modulator benches, with their reasons there
 .options klu trtol=10 method=gear reltol=1e-4 abstol=1e-9 rshunt=1e12 cshunt=1e-16
-.csparam tstop = {43*tclk}
+.csparam tstop = {41.7*tclk}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,5 +1,6 @@
 set wire 0.36
 set pitch 0.6
+set bus_pitch 0.8
 set space 0.21
 
 source [file join [file dirname [info script]] draw.tcl]
@@ -43,7 +44,7 @@ set bus_tracks {
     vdd strobe rst p1 p2 p1d p1db p2d p2db sin sinb scm scmb dp dpb dn dnb
     vss v1p v1n vss vrefp vrefn vss vcm vss vcmota vss ib1 vss
 }
-set bus_top [expr {$bus_bottom + ([llength $bus_tracks] - 1) * $pitch}]
+set bus_top [expr {$bus_bottom + ([llength $bus_tracks] - 1) * $bus_pitch}]
 
 lassign [size integ1] integ1_width integ1_height
 lassign [size integ2] integ2_width integ2_height
@@ -59,7 +60,7 @@ set gap_x0 [expr {$integ1_right + 1.6}]
 set right_column [expr {$gap_x0 + ([llength $gap_nets] - 1) * $pitch + 2.0}]
 
 set left(integ2) $right_column
-set bottom(integ2) [expr {$bus_top + 4.6}]
+set bottom(integ2) [expr {$bus_top + 2.5}]
 set integ2_top [expr {$bottom(integ2) + $integ2_height}]
 set mini_tracks {vss vcmota vss ib2}
 set mini_bottom [expr {$integ2_top + 1.0}]
@@ -68,9 +69,9 @@ set bottom(bias) [expr {$mini_bottom + ([llength $mini_tracks] - 1) * $pitch + 1
 set left(comparator) [expr {$right_column + $integ2_width + 5.24}]
 set bottom(comparator) $bottom(integ2)
 set comparator_left $left(comparator)
-# clkgen sits where none of its outputs meets a tap into integ2 or the
-# comparator's feed
-set left(clkgen) [expr {$comparator_left - 206.0}]
+# clkgen as far left as its outputs allow: the taps into integ2 fall in the
+# gap between its p2 and p2d outputs
+set left(clkgen) [expr {$right_column + 20.0}]
 set bottom(clkgen) $base
 
 set bit_x [expr {max($comparator_left + $comparator_width, $left(clkgen) + [lindex [size clkgen] 0]) + 1.2}]
@@ -128,7 +129,7 @@ proc stack {net x y} {
 # bus tracks along the channel between clkgen and integ2
 set index 0
 foreach net $bus_tracks {
-    lappend track($net) [expr {$bus_bottom + $index * $pitch}]
+    lappend track($net) [expr {$bus_bottom + $index * $bus_pitch}]
     incr index
 }
 # the second integrator's outputs run only right of the bias feed into integ1
@@ -187,7 +188,7 @@ foreach item $integ2_taps {
 }
 
 # the ota bias inputs: metal3 pads in the channels
-proc ibias_tap {key net from_bus} {
+proc ibias_tap {key net} {
     global at
     lassign $at($key) x1 y1 x2 y2
     set x [expr {($x1 + $x2) / 2.0}]
@@ -196,17 +197,14 @@ proc ibias_tap {key net from_bus} {
     via via4 $net $x $y 0.4
     return [list $x $y]
 }
-lassign [ibias_tap integ1,ibias ib1 1] x y
+lassign [ibias_tap integ1,ibias ib1] x y
 tap ib1 m5 $x $y
 
 # reference pair and inputs of integ1 from the top edge, with vss shields
 set top_y [expr {$height - $base + 0.75}]
 set shield_top [expr {$height - $pin_zone - $ring_inner - $ring_width + 0.5}]
-set vinp_y [pin_y integ1,vinp]
-set vref_bottom [track_of vrefp]
 foreach {net offset} {vss -10.6 vinp -10.0 vinn -9.4 vss -8.8 vrefp -8.2 vrefn -7.6 vss -7.0} {
     set x [expr {$px1 + $offset}]
-    set column($net,$offset) $x
     if {$net eq "vss"} {
         vwire m5 vss $x $shield_top [track_of vss]
         lappend reach(vss) $x
@@ -273,7 +271,6 @@ foreach {net index} {vss 0 vcm 1 vss 2 vcmota 3 vss 4 ib1 5 ib2 6} {
             via via4 vcmota $x [lindex $mini(vcmota) 0]
         }
         ib1 {
-            set x1 [expr {$x}]
             tap ib1 m5 $x [bias_exit bias,ib1 ib1 m3 $x]
         }
         ib2 {
@@ -285,7 +282,7 @@ foreach {net index} {vss 0 vcm 1 vss 2 vcmota 3 vss 4 ib1 5 ib2 6} {
 }
 
 # metal4 tracks between integ2 and the bias
-lassign [ibias_tap integ2,ibias ib2 0] ib2_x ib2_y
+lassign [ibias_tap integ2,ibias ib2] ib2_x ib2_y
 set vcmota_x [expr {$px2 - 11.4}]
 set vcmota_y [stub_to integ2,vcmota vcmota m5 $vcmota_x]
 vwire m5 vcmota $vcmota_x [lindex $mini(vcmota) 0] $vcmota_y
