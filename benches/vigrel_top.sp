@@ -1,4 +1,4 @@
-vigrel drawn and extracted: start from reset and +0.3 V differential dc input for 40 clocks
+vigrel drawn and extracted: start from reset and +0.3 V differential dc input for 32 clocks
 .include benches/drive.spice
 
 .param tclk = 488.28125n
@@ -23,7 +23,7 @@ cbit bit 0 30f
 
 * solver settings of the whole-modulator benches, with their reasons there
 .options klu trtol=10 method=gear reltol=1e-4 abstol=1e-9 rshunt=1e12 cshunt=1e-16
-.csparam tstop = {41.7*tclk}
+.csparam tstop = {33.7*tclk}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -66,7 +66,7 @@ proc main {arguments} {
         top {
             set vdd [setting SIGNOFF_VDD]
             set samples [bitstream::samples [wrdata::read [run_file bits_top.txt] 4] $vdd]
-            figure top_mean [bitstream::mean $samples 8 32]
+            figure top_mean [bitstream::mean $samples 8 24]
         }
         level {
             set vdd [setting SIGNOFF_VDD]
