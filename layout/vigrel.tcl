@@ -40,8 +40,10 @@ set pin_zone 4.5
 set side [expr {$ring_inner + $ring_width + 1.5}]
 set base [expr {$pin_zone + $side}]
 set bus_bottom [expr {$base + [lindex [size clkgen] 1] + 1.5}]
+# rst, scm and scmb hold still in normal operation, so they stand between
+# phases that must not kick each other
 set bus_tracks {
-    vdd strobe rst p1 p2 p1d p1db p2d p2db sin sinb scm scmb dp dpb dn dnb
+    vdd strobe p1 rst p2 p1d p1db scm p2d p2db scmb sin sinb dp dpb dn dnb
     vss v1p v1n vss vrefp vrefn vss vcm vss vcmota vss ib1 vss
 }
 set bus_top [expr {$bus_bottom + ([llength $bus_tracks] - 1) * $bus_pitch}]
