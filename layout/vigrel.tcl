@@ -258,7 +258,6 @@ proc bias_exit {key net layer x} {
     return $y
 }
 
-set mini_right [expr {$px2 - 8.0}]
 foreach {net index} {vss 0 vcm 1 vss 2 vcmota 3 vss 4 ib1 5 ib2 6} {
     set x $gap_column($net,$index)
     switch $net {
@@ -330,7 +329,7 @@ foreach {name net} {inp v2p inn v2n} {
 
 # bit: the comparator's y down the right side to the bottom pin, with clkgen's y
 set bit_top [stub_to comparator,y bit m5 $bit_x]
-set bit_clkgen [stub_to clkgen,y bit m5 $bit_x]
+stub_to clkgen,y bit m5 $bit_x
 set bottom_via [expr {$pin_zone + $ring_inner + $ring_width + 0.5 + 0.4}]
 vwire m5 bit $bit_x $bit_top $bottom_via
 via via4 bit $bit_x $bottom_via
