@@ -310,6 +310,21 @@ test post-1 {each half prints its own mean from its own file} -body {
         $status_neg [figure $output_neg mean_neg_half] [string match *mean_pos_half* $output_neg]
 } -result {0 0.5 0 0 -0.5 0}
 
+test post-top-1 {the top's mean over clocks 9 to 32, not over the start} -body {
+    set dir [scratch_dir posttop1]
+    set pattern [concat [lrepeat 5 1] [lrepeat 8 0] [repeat_pattern {1 1 1 0} 24] [lrepeat 3 1]]
+    bit_file [file join $dir bits_top.txt] $pattern 5
+    lassign [post_run top $dir {SIGNOFF_VDD 1.2 SIGNOFF_CORNER tt}] status output
+    list $status [figure $output top_mean]
+} -result {0 0.5}
+
+test post-top-2 {a top run shorter than its 32 clocks fails} -body {
+    set dir [scratch_dir posttop2]
+    set pattern [concat [lrepeat 5 1] [lrepeat 8 0] [repeat_pattern {1 1 1 0} 12]]
+    bit_file [file join $dir bits_top.txt] $pattern 5
+    lindex [post_run top $dir {SIGNOFF_VDD 1.2}] 0
+} -result 1
+
 test post-2 {level below the mean} -body {
     set dir [scratch_dir post2]
     bit_file [file join $dir bits_level.txt] [half_pattern {1 0 0 0}] 5
