@@ -1188,3 +1188,22 @@ collapsed step on vrefp in three of the eight runs at tt (modulator_dc at
 113.5 us, modulator_levels at -0.25 and +0.25 at 123.3 and 89.1 us), as
 trtol 30 and 50 did before, while its six runs at slow_cold and fast_hot
 went through. trtol 10 is kept.
+
+Drawn top
+---------
+
+integ1 inverts inside, so its outp port is v1p; the first cut tapped outn as
+v1p and LVS refused it. integ1's vss shields dropped vias onto vss bus
+tracks that did not reach that far left, leaving 18 Metal4 pads under their
+minimum area (M4.d); the tracks now run under the shields. On a 0.6 um bus
+about 500 um long the phase lines carried about 240 fF of top wiring (dp
+coupled 129 fF to dpb and 106 fF to scmb); a 0.8 um pitch and the clock
+generator moved 111 um left, so that its taps into integ2 fall between its
+p2 and p2d outputs, brought dp to 122 fF. p1 coupled 60 fF to p2 on
+adjacent tracks; rst, scm and scmb, quiet in normal operation, now run
+between phases, and p1 couples 22 fF. The first top row ran 40 clocks in
+300 to 316 s a corner on a shared machine, and was cut to 8 + 24 clocks
+(221 to 235 s). The lumped top wiring in the modulator rows comes from the
+extraction of commit 380f963, read before ota2 and integ2 were redrawn with
+the shorter sense; on the merged circuit the macro is 38 um narrower and its
+wiring was not read again.

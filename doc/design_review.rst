@@ -403,8 +403,7 @@ yet.
      - low
      - The bias goes in the space beside integ1 that integ2 and the
        comparator leave.
-     - Area printed by the top's script. Not covered yet where the top is
-       not landed.
+     - Area printed by the top's script: 685.3 x 429.2 um, 0.294 mm2.
    * - P8
      - spice/vigrel.spice held ideal capacitors, which the top's LVS
        refuses.
@@ -412,7 +411,8 @@ yet.
      - spice/vigrel.spice holds kit devices only; the estimated wiring and
        the wrapper vigrel_wired that the benches run are in
        spice/vigrel_wired.spice.
-     - LVS of the top, once it is drawn.
+     - LVS of the top in signoff/vigrel_top.toml, and its planted
+       vcm and vcmota exchange.
    * - P9
      - A chain in two sections overstates the line's slowest time constant
        by 23 %.

@@ -22,7 +22,7 @@ of the input so that a counter can read the untrimmed offset.
                   bias [D]: constant-gm currents, vcm = vdd/2,
                   vcmota ≈ 0.21 vdd
 
- [D] drawn in Magic and extracted
+ [D] drawn in Magic and extracted; the macro vigrel places them all
 ```
 
 The loop is the Boser-Wooley structure with a1 = 1/3, a2 = 1/4 and b = 2/3,
@@ -46,8 +46,9 @@ ota2, sc2 and their assembly integ2, the comparator, the clock generator and
 the bias. Every row of the modulator configuration simulates the extracted
 netlists of the seven drawn leaves (capacitance only). The wiring of the
 two assemblies enters as lumped loads read back from their extractions,
-because the configuration lists leaf cells only, and the top-level routing
-between the blocks as estimated loads (spice/vigrel_wired.spice). The
+because the configuration lists leaf cells only, and so does the drawn top's
+routing between the blocks, read from its extraction less the blocks' own
+(spice/vigrel_wired.spice). The
 netlists of ota1, ota2, the bias and the clock generator there are Magic's
 with their identical parallel fingers folded into one instance with m,
 their shorted dummies dropped, and each drawn rppd chain of eight or more
@@ -209,6 +210,7 @@ clocks.
 | one Cr2 unit of the sc2 array joined to Cs2's left plate | tests/faults/sc2_unit_on_cs2.patch | sc2's LVS |
 | ota1's input pair 0.2 um long instead of 2 um, schematic and layout | tests/faults/ota1_pair_short.patch | sndr, through the model |
 | the counter's window typed as 4095 samples | tests/faults/counter_window.patch | counter_bench |
+| vcm and vcmota exchanged at the first integrator's straps in the top | tests/faults/vigrel_top_vcm_swap.patch | the top's LVS |
 
 On patched copies outside CI, the short pair gave 77.6, 78.6 and 76.3 dB at
 tt, slow_cold and fast_hot against 80.2, 81.5 and 79.7 dB without it (commit
@@ -300,6 +302,7 @@ set from counted devices before each cell was drawn.
 | comparator | 42.4 x 25.1 um | 1,052 um2 | 2,000 um2 | clean | match |
 | bias | 304.8 x 190.2 um | 57,979 um2 | 50,000 um2 | clean | match |
 | clkgen | 243.4 x 23.4 um | 5,696 um2 | 10,000 um2 | clean | match |
+| vigrel (macro) | 685.3 x 429.2 um | 294,117 um2 | 0.30 mm2, 0.35 at most | clean | match |
 
 integ2 is 3 % over its aim and the bias 16 % over. The bias's eight
 decoupling capacitors (29 pF on each of vcm and vcmota) alone take 304.8 x
@@ -355,6 +358,7 @@ that its layout can move:
 | comparator | decision time at +1 and -1 mV, and wrong decisions | at most 20 ns, none |
 | bias | start-up, ib1, ib2, vcm - vdd/2 and vcmota/vdd under their loads | 10 us; 5.9 to 17 uA; 2.95 to 8.5 uA; 3 mV; 0.205 to 0.225 |
 | clkgen | non-overlap gap, DAC exclusivity, reset idle | at least 1 ns; both true |
+| vigrel (macro) | bitstream mean over clocks 9 to 32 from reset at +0.3 V, fully extracted | 0.33 to 0.67 |
 
 integ2's settling limit is looser than integ1's because the second
 integrator's error reaches the input through the first integrator's gain
@@ -368,6 +372,50 @@ each cell's LVS catches its fault.
 ![ota2](doc/ota2_layout.png) ![sc2](doc/sc2_layout.png) ![integ2](doc/integ2_layout.png)
 ![comparator](doc/comparator_layout.png) ![bias](doc/bias_layout.png)
 ![clkgen](doc/clkgen_layout.png)
+
+### The macro
+
+The top cell vigrel (layout/vigrel.tcl) places integ1 upright on the left,
+integ2 and the comparator in a line beside it, the bias in the space above
+them, and the clock generator below integ2. The phases and steering lines
+run from the clock generator's top edge in one Metal4 bus at 0.8 um pitch
+into the integrators' switch-row pins, with rst, scm and scmb between
+phases so that p1 and p2 couple by 22 fF. vrefp and vrefn run as a pair to
+both integrators, vcm and vcmota from the bias, and vdd and vss as two
+Metal5 rings with straps into each block. Magic writes the abstract
+(build/layout/vigrel.lef, CLASS BLOCK, obstructions from GatPoly to
+TopMetal1 over the whole cell), so TopMetal2 is left to the chip above the
+macro. Its own configuration, signoff/vigrel_top.toml, checks DRC, LVS
+against the SPICE top of kit devices (build/vigrel.spice), the abstract
+against the layout, and runs the fully extracted macro for 33.7 clocks at
+each corner: the bitstream mean over clocks 9 to 32 at half scale must lie
+within 1/6 of 0.5, which a correct loop meets and a swapped reference, a
+dead clock or a missing bias does not. A 685.3 x 429.2 um macro (0.294 mm2)
+met its aim of about 0.30 mm2.
+
+| pin | edge | metal | x (um) | y (um) |
+|---|---|---|---|---|
+| vinp | top | TopMetal2 | 164.6 to 167.6 | 426.19 to 429.19 |
+| vinn | top | TopMetal2 | 170.6 to 173.6 | 426.19 to 429.19 |
+| vrefp | top | TopMetal2 | 184.4 to 187.4 | 426.19 to 429.19 |
+| vrefn | top | TopMetal2 | 190.4 to 193.4 | 426.19 to 429.19 |
+| clk | bottom | TopMetal2 | 332.1 to 335.1 | 0 to 3 |
+| rst | bottom | TopMetal2 | 338.1 to 341.1 | 0 to 3 |
+| test | bottom | TopMetal2 | 344.1 to 347.1 | 0 to 3 |
+| bit | bottom | TopMetal2 | 675.1 to 678.1 | 0 to 3 |
+| vdd | left and right, on the outer ring | TopMetal2 | 0 to 3 and 682.3 to 685.3 | 198.6 to 210.6 |
+| vss | left and right, on the inner ring | TopMetal2 | 4 to 7 and 678.3 to 681.3 | 218.6 to 230.6 |
+
+The top-level wiring, read from the macro's extraction less the blocks'
+own and lumped to vss, is 19 to 125 fF on each phase and steering line,
+102 fF on sin and sinb, 146 and 106 fF on ib1 and ib2, 252 and 301 fF on
+vcm and vcmota, 110 fF on each first-integrator output and about 250 fF on
+each reference line; the modulator rows carry these in place of the earlier
+estimates. They were read on commit 380f963, before ota2 and integ2 were
+redrawn with the shorter sense, which moved the macro's width from 723.7 to
+685.3 um; they were not read again.
+
+![vigrel](doc/vigrel_layout.png)
 
 ota2's output common mode after a kick, at the three corners (ota2_block_cm):
 
