@@ -1038,7 +1038,10 @@ through its phi1 loop, whose output impedance rises to about 2 kohm near
 sampled v1 in proportion to v1 is an error of a2, which moves the
 noise-transfer poles and not its zeros, so the row now asks for 1e-4, ten
 times below the second integrator's 0.1 % row, within 230 ns: 111.9, 136.0
-and 118.7 ns at tt, slow_cold and fast_hot on the schematic. Five mismatch
+and 118.7 ns at tt, slow_cold and fast_hot with ota1's schematic, and 126.3,
+135.8 and 130.2 ns with the extracted ota1 that sc2's configuration now
+runs (353 ns to 1e-5 at slow_cold). A first cut keyed ota1 without its
+layout, and signoff left the row unsigned for it. Five mismatch
 samples at slow_cold (`signoff sim signoff/sc2.toml sc2_sample --corner
 slow_cold --samples 5`, outside CI) gave 113 to 169 ns to 1e-4 and 268 to
 306 ns to 1e-5. The time to 1e-5 is printed beside the row.
