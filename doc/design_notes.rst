@@ -1210,3 +1210,19 @@ between phases, and p1 couples 22 fF. The first top row ran 40 clocks in
 extraction of commit 380f963, read before ota2 and integ2 were redrawn with
 the shorter sense; on the merged circuit the macro is 38 um narrower and its
 wiring was not read again.
+
+Top-level wiring in the modulator rows
+--------------------------------------
+
+The drawn macro's wiring, read from its extraction less the blocks' own
+(commit 380f963) and lumped to vss, is 1.1 to 6 times the earlier estimates
+on the phase, steering and bias lines (85 fF on p1, 122 to 125 fF on dp, dpb
+and dn, 102 fF on sin, 250 fF on each reference line). Entered in
+vigrel_wired in place of the estimates, the clean-clone run of commit
+26fe120 met every modulator row but model_agreement, which read 19.5, 28.7
+and 43.4 % at tt, slow_cold and fast_hot against 25 %; with the estimates it
+reads 11.4 % at slow_cold and 18.6 % at fast_hot (`signoff sim`, same
+circuit). The heavier phase lines slow the edges that model_agreement's
+cuts of phi2 fall between, which the model's phase timing does not follow.
+The estimates stay in vigrel_wired until the model follows the loaded
+phases; the extracted figures are kept in the README.
