@@ -223,61 +223,51 @@ on sc2's).
 
 ### CI time
 
-`.ci/run` on a clean clone of commit 0034418 took 51 min 12 s (3072 s) on
-8 cores with an empty HOME and ended "174 passed, 0 failed": 166 tcltest
-cases and the eight configurations, with SIGNOFF PASS for ota1, sc1,
-integ1, ota2, sc2, integ2 and the comparator and SIGNOFF OPEN for vigrel,
-where the ota1 noise row is the one open item. That is inside the 60
-minutes that CI is held to, and above the 45 minutes aimed at.
+The last clean-clone `.ci/run` on this machine (commit 26fe120, 8 cores,
+empty HOME) took 55 min (3,300 s) and did not pass: the tcltests (178) and
+the nine drawn cells' configurations passed with SIGNOFF PASS, the modulator
+configuration failed on model_agreement (43.4 % at fast_hot against 25 %)
+with the macro's extracted top-level wiring in vigrel_wired, and the
+macro's own configuration was therefore not reached. The wiring was taken
+back to the estimates after that run (design notes); with them
+model_agreement reads 11.4 and 18.6 % at slow_cold and fast_hot. No whole
+clean-clone run was made after that change. The macro's configuration
+passed on its own (`signoff run signoff/vigrel_top.toml`, commit 26fe120's
+circuit), 221 to 235 s a corner for its row.
 
-The simulations summed 291.2 core-minutes against a budget of 300. The
-table was written by `make cost` (measure/cost.tcl) from the run folders of
-that run: each folder is one ngspice thread or one command bench, timed
-from its first command file to its last written file, with eight runs
-sharing the machine.
+The simulations of that run summed 291.6 core-minutes (`make cost` on its
+run folders), against a budget of 240, without the macro's row (about 11
+more). The eleven whole-circuit runs took 21.1 to 21.9 minutes each with
+eight runs sharing the machine, 235 core-minutes in all, at about 4.4 s a
+clock. Folding the extracted resistor chains saved nothing measurable, klu
+and trtol 10 about a quarter of a clock on a copy run alone, and trtol 20
+collapsed in three of eight whole runs at tt (design notes); the extracted
+clock generator and bias took back part of the saving. A 2-core machine
+would need about two and a half hours for the same simulations, estimated
+from this run and not run.
 
 | configuration | bench | runs | minutes a run | core-minutes |
 |---|---|---|---|---|
-| vigrel | modulator_levels | 5 | 22.5 | 112.3 |
-| vigrel | modulator_dc | 3 | 22.6 | 67.9 |
-| vigrel | modulator_dc_neg | 3 | 21.9 | 65.6 |
-| vigrel | integ1_offset | 30 | 0.4 | 13.2 |
+| vigrel | modulator_levels | 5 | 21.1 | 105.6 |
+| vigrel | modulator_dc_neg | 3 | 21.9 | 65.8 |
+| vigrel | modulator_dc | 3 | 21.3 | 64.0 |
+| vigrel | integ1_offset | 30 | 0.5 | 15.0 |
 | vigrel | model_agreement | 3 | 2.2 | 6.6 |
-| vigrel | model_sndr | 3 | 1.4 | 4.3 |
-| vigrel fault ota1_pair_short | model_sndr | 3 | 1.2 | 3.6 |
-| vigrel | ota2_loop | 3 | 1.1 | 3.3 |
-| vigrel | integ1_settle | 3 | 0.9 | 2.6 |
-| integ1 | integ1_block | 3 | 0.7 | 1.9 |
-| integ2 | integ2_block | 3 | 0.6 | 1.8 |
-| vigrel | ota1_loop | 3 | 0.5 | 1.5 |
-| vigrel fault ota1_miller_quarter | ota1_loop | 3 | 0.5 | 1.4 |
-| vigrel | counter_flow | 1 | 1.2 | 1.2 |
-| vigrel | clkgen_gap | 3 | 0.3 | 1.0 |
-| vigrel | ota1_ac | 3 | 0.3 | 0.9 |
-| vigrel | bias_startup | 3 | 0.2 | 0.6 |
-| vigrel | comparator_decide | 3 | 0.1 | 0.4 |
-| comparator | comparator_block | 3 | 0.1 | 0.3 |
-| sc1 | sc1_sample | 3 | 0.0 | 0.1 |
-| sc2 | sc2_sample | 3 | 0.0 | 0.1 |
-| ota2 | ota2_block_loop | 3 | 0.0 | 0.1 |
-| vigrel | ota2_ac | 3 | 0.0 | 0.1 |
-| ota1 | ota1_block_loop | 3 | 0.0 | 0.1 |
-| vigrel fault counter_window | counter_bench | 1 | 0.1 | 0.1 |
-| vigrel | counter_bench | 1 | 0.1 | 0.1 |
-| all | | | | 291.2 |
-
-The eleven whole-circuit runs take 246 of the 291 core-minutes. Each runs
-290.5 clocks, so modulator_dc took 4.7 s a clock, modulator_dc_neg 4.5 and
-modulator_levels 4.6, against 5.7 s alone and 8.4 s shared in the
-clean-clone run of 605c056 on another machine, with the first integrator
-alone drawn, and 4.4 s for a 20-clock start
-at slow_cold with the drawn leaves on this machine before the run. The offset
-samples went from 33 clocks at chgtol 1e-16 to 9.2 clocks at the default
-charge tolerance, from about 6 minutes each in that run to 0.4. Solver settings of the
-whole-circuit benches were not changed: each trial that loosened them
-stopped with a collapsed time step within the 290 clocks (design notes). A
-2-core machine would need about two and a half hours for the same run,
-estimated from this one and not run.
+| vigrel fault ota1_pair_short | model_sndr | 3 | 1.7 | 5.2 |
+| vigrel | model_sndr | 3 | 1.5 | 4.5 |
+| integ2 | integ2_block | 3 | 1.2 | 3.6 |
+| vigrel | integ1_settle | 3 | 0.9 | 2.8 |
+| integ1 | integ1_block | 3 | 0.9 | 2.6 |
+| vigrel fault ota1_miller_quarter | ota1_loop | 3 | 0.8 | 2.3 |
+| clkgen | clkgen_block | 3 | 0.7 | 2.0 |
+| vigrel | ota1_loop | 3 | 0.6 | 1.9 |
+| ota2 | ota2_block_cm | 3 | 0.5 | 1.5 |
+| vigrel | counter_flow | 1 | 1.4 | 1.4 |
+| vigrel | clkgen_gap | 3 | 0.4 | 1.2 |
+| vigrel | ota1_ac | 3 | 0.4 | 1.2 |
+| bias | bias_block | 3 | 0.4 | 1.1 |
+| other benches, each under 1 | | | | 3.1 |
+| all | | | | 291.6 |
 
 ## Layout
 
