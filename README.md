@@ -266,7 +266,7 @@ from this run and not run.
 | vigrel | clkgen_gap | 3 | 0.4 | 1.2 |
 | vigrel | ota1_ac | 3 | 0.4 | 1.2 |
 | bias | bias_block | 3 | 0.4 | 1.1 |
-| other benches, each under 1 | | | | 3.1 |
+| other benches, each under 1 | | | | 3.3 |
 | all | | | | 291.6 |
 
 ## Layout
