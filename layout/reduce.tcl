@@ -14,6 +14,18 @@ proc value {text} {
     return [expr {$number * [dict get $scale [string tolower $suffix]]}]
 }
 
+# key=value words of one instance line
+proc parameters {name words} {
+    set params [dict create]
+    foreach word $words {
+        if {![regexp {^([a-z_]+)=(\S+)$} $word -> key text]} {
+            error "unreadable parameter '$word' of $name"
+        }
+        dict set params $key [value $text]
+    }
+    return $params
+}
+
 proc reduce {lines} {
     set mos {sg13_lv_nmos sg13_lv_pmos}
     set out {}
@@ -25,13 +37,7 @@ proc reduce {lines} {
             continue
         }
         lassign $words name drain gate source bulk model
-        set params [dict create]
-        foreach word [lrange $words 6 end] {
-            if {![regexp {^([a-z_]+)=(\S+)$} $word -> key text]} {
-                error "unreadable parameter '$word' of $name"
-            }
-            dict set params $key [value $text]
-        }
+        set params [parameters $name [lrange $words 6 end]]
         foreach key {w l ad as pd ps} {
             if {![dict exists $params $key]} {
                 error "$name has no $key"
@@ -126,13 +132,7 @@ proc fold {lines sections} {
         }
         if {[string match x* $first] && [lindex $words 4] eq "rppd"} {
             lassign $words name a b body
-            set params [dict create]
-            foreach word [lrange $words 5 end] {
-                if {![regexp {^([a-z_]+)=(\S+)$} $word -> key text]} {
-                    error "unreadable parameter '$word' of $name"
-                }
-                dict set params $key [value $text]
-            }
+            set params [parameters $name [lrange $words 5 end]]
             foreach key {l w} {
                 if {![dict exists $params $key]} {
                     error "$name has no $key"
