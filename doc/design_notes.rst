@@ -1226,3 +1226,12 @@ circuit). The heavier phase lines slow the edges that model_agreement's
 cuts of phi2 fall between, which the model's phase timing does not follow.
 The estimates stay in vigrel_wired until the model follows the loaded
 phases; the extracted figures are kept in the README.
+
+Net label on a crossing in the comparator schematic
+---------------------------------------------------
+
+The restored inner net names were placed as wire labels at the middle of
+each net's first wire. y_s's label fell where the yb wire crosses it, and
+xschem took the two nets as shorted and exited 10, so a clean build stopped
+at the comparator's netlist while the netlist it wrote was unchanged. The
+label now sits off the crossing, and every schematic netlists with exit 0.
