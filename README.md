@@ -223,51 +223,45 @@ on sc2's).
 
 ### CI time
 
-The last clean-clone `.ci/run` on this machine (commit 26fe120, 8 cores,
-empty HOME) took 55 min (3,300 s) and did not pass: the tcltests (178) and
-the nine drawn cells' configurations passed with SIGNOFF PASS, the modulator
-configuration failed on model_agreement (43.4 % at fast_hot against 25 %)
-with the macro's extracted top-level wiring in vigrel_wired, and the
-macro's own configuration was therefore not reached. The wiring was taken
-back to the estimates after that run (design notes); with them
-model_agreement reads 11.4 and 18.6 % at slow_cold and fast_hot. No whole
-clean-clone run was made after that change. The macro's configuration
-passed on its own (`signoff run signoff/vigrel_top.toml`, commit 26fe120's
-circuit), 221 to 235 s a corner for its row.
+The last clean-clone `.ci/run` on this machine (commit 4569e39, 8 cores,
+empty HOME) took 40 min (2,402 s) and printed "189 passed, 0 failed": the
+178 tcltests, SIGNOFF PASS for the nine drawn cells and for vigrel_top, and
+SIGNOFF OPEN for vigrel, whose one open row is ota1_noise (15.67 uV at
+fast_hot against 13.4 uV, pending). model_agreement read 5.1, 11.4 and
+18.6 % at tt, slow_cold and fast_hot against 25 %, with the estimated
+top-level wiring in vigrel_wired. The commits after 4569e39 change
+documents only, and no whole run was made on them.
 
-The simulations of that run summed 291.6 core-minutes (`make cost` on its
-run folders), against a budget of 240, without the macro's row (about 11
-more). The eleven whole-circuit runs took 21.1 to 21.9 minutes each with
-eight runs sharing the machine, 235 core-minutes in all, at about 4.4 s a
-clock. Folding the extracted resistor chains saved nothing measurable, klu
-and trtol 10 about a quarter of a clock on a copy run alone, and trtol 20
-collapsed in three of eight whole runs at tt (design notes); the extracted
-clock generator and bias took back part of the saving. A 2-core machine
-would need about two and a half hours for the same simulations, estimated
-from this run and not run.
+The simulations of that run summed 209.9 core-minutes (`make cost` on its
+run folders), against a budget of 240 and an aim of 200. The eleven
+whole-circuit runs took 14.2 to 14.8 minutes each with eight runs sharing
+the machine, 159 core-minutes in all. Folding the extracted resistor chains
+saved nothing measurable, klu and trtol 10 about a quarter of a clock on a
+copy run alone, and trtol 20 collapsed in three of eight whole runs at tt
+(design notes). A 2-core machine would need about an hour and three
+quarters for the same simulations, estimated from this run and not run.
 
 | configuration | bench | runs | minutes a run | core-minutes |
 |---|---|---|---|---|
-| vigrel | modulator_levels | 5 | 21.1 | 105.6 |
-| vigrel | modulator_dc_neg | 3 | 21.9 | 65.8 |
-| vigrel | modulator_dc | 3 | 21.3 | 64.0 |
-| vigrel | integ1_offset | 30 | 0.5 | 15.0 |
-| vigrel | model_agreement | 3 | 2.2 | 6.6 |
-| vigrel fault ota1_pair_short | model_sndr | 3 | 1.7 | 5.2 |
-| vigrel | model_sndr | 3 | 1.5 | 4.5 |
-| integ2 | integ2_block | 3 | 1.2 | 3.6 |
-| vigrel | integ1_settle | 3 | 0.9 | 2.8 |
-| integ1 | integ1_block | 3 | 0.9 | 2.6 |
-| vigrel fault ota1_miller_quarter | ota1_loop | 3 | 0.8 | 2.3 |
-| clkgen | clkgen_block | 3 | 0.7 | 2.0 |
-| vigrel | ota1_loop | 3 | 0.6 | 1.9 |
-| ota2 | ota2_block_cm | 3 | 0.5 | 1.5 |
-| vigrel | counter_flow | 1 | 1.4 | 1.4 |
-| vigrel | clkgen_gap | 3 | 0.4 | 1.2 |
-| vigrel | ota1_ac | 3 | 0.4 | 1.2 |
-| bias | bias_block | 3 | 0.4 | 1.1 |
-| other benches, each under 1 | | | | 3.3 |
-| all | | | | 291.6 |
+| vigrel | modulator_levels | 5 | 14.4 | 71.9 |
+| vigrel | modulator_dc_neg | 3 | 14.8 | 44.4 |
+| vigrel | modulator_dc | 3 | 14.2 | 42.7 |
+| vigrel | integ1_offset | 30 | 0.4 | 11.7 |
+| vigrel_top | vigrel_top | 3 | 2.6 | 7.8 |
+| vigrel | model_agreement | 3 | 1.7 | 5.0 |
+| vigrel fault ota1_pair_short | model_sndr | 3 | 1.3 | 4.0 |
+| vigrel | model_sndr | 3 | 1.3 | 4.0 |
+| integ2 | integ2_block | 3 | 0.8 | 2.5 |
+| vigrel | integ1_settle | 3 | 0.6 | 1.9 |
+| integ1 | integ1_block | 3 | 0.6 | 1.8 |
+| vigrel fault ota1_miller_quarter | ota1_loop | 3 | 0.6 | 1.8 |
+| vigrel | ota1_loop | 3 | 0.5 | 1.6 |
+| clkgen | clkgen_block | 3 | 0.5 | 1.4 |
+| ota2 | ota2_block_cm | 3 | 0.4 | 1.3 |
+| vigrel | counter_flow | 1 | 1.1 | 1.1 |
+| vigrel | clkgen_gap | 3 | 0.3 | 1.0 |
+| other benches, each under 1 | | | | 4.3 |
+| all | | | | 209.9 |
 
 ## Layout
 
