@@ -195,10 +195,10 @@ five drawn leaves extracted). Power is specified at tt only.
 
 The untrimmed input-referred offset of the first integrator has a sigma of
 about 0.48 mV at tt: 1.10 times ota1's 0.44 mV over 200 mismatch samples
-(``make offset-folding``, commit 97ec704). Its 3-sigma spread is therefore
+(extracted, ``make offset-folding``, commit 97ec704). Its 3-sigma spread is therefore
 about ±1.45 mV, or about 5 counts on the offset counter. It is the OTA's
 offset plus a small switch charge-injection term. Two 30-sample sets on
-seeds 1 to 30 (commit 16c264d), each with a full-scale input that test mode
+seeds 1 to 30 (extracted, commit 16c264d), each with a full-scale input that test mode
 shuts out, gave 3 sigma of 1.04 mV on the folded netlist and 1.89 mV on
 Magic's netlist.
 

@@ -227,9 +227,10 @@ The last clean-clone `.ci/run` on this machine (commit 4569e39, 8 cores,
 empty HOME) took 40 min (2,402 s) and printed "189 passed, 0 failed": the
 178 tcltests, SIGNOFF PASS for the nine drawn cells and for vigrel_top, and
 SIGNOFF OPEN for vigrel, whose one open row is ota1_noise (15.67 uV at
-fast_hot against 13.4 uV, pending). model_agreement read 5.1, 11.4 and
-18.6 % at tt, slow_cold and fast_hot against 25 %, with the estimated
-top-level wiring in vigrel_wired. The commits after 4569e39 change
+fast_hot, extracted, against 13.4 uV, pending). model_agreement (the model
+against the extracted first integrator) read 5.1, 11.4 and 18.6 % at tt,
+slow_cold and fast_hot against 25 %, with the estimated top-level wiring in
+vigrel_wired. The commits after 4569e39 change
 documents only, and no whole run was made on them.
 
 The simulations of that run summed 209.9 core-minutes (`make cost` on its
