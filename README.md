@@ -223,20 +223,20 @@ on sc2's).
 
 ### CI time
 
-The last clean-clone `.ci/run` on this machine (commit 4569e39, 8 cores,
-empty HOME) took 40 min (2,402 s) and printed "189 passed, 0 failed": the
+The last clean-clone `.ci/run` on this machine (commit 1cbb25c, 8 cores,
+empty HOME) took 38 min (2,293 s) and printed "189 passed, 0 failed": the
 178 tcltests, SIGNOFF PASS for the nine drawn cells and for vigrel_top, and
 SIGNOFF OPEN for vigrel, whose one open row is ota1_noise (15.67 uV at
 fast_hot, extracted, against 13.4 uV, pending). model_agreement (the model
 against the extracted first integrator) read 5.1, 11.4 and 18.6 % at tt,
 slow_cold and fast_hot against 25 %, with the estimated top-level wiring in
-vigrel_wired. The commits after 4569e39 change
+vigrel_wired. The commits after 1cbb25c change
 documents only, and no whole run was made on them.
 
-The simulations of that run summed 209.9 core-minutes (`make cost` on its
+The simulations of that run summed 201.9 core-minutes (`make cost` on its
 run folders), against a budget of 240 and an aim of 200. The eleven
-whole-circuit runs took 14.2 to 14.8 minutes each with eight runs sharing
-the machine, 159 core-minutes in all. Folding the extracted resistor chains
+whole-circuit runs took 13.8 to 14.1 minutes each with eight runs sharing
+the machine, 153.7 core-minutes in all. Folding the extracted resistor chains
 saved nothing measurable, klu and trtol 10 about a quarter of a clock on a
 copy run alone, and trtol 20 collapsed in three of eight whole runs at tt
 (design notes). A 2-core machine would need about an hour and three
@@ -244,25 +244,23 @@ quarters for the same simulations, estimated from this run and not run.
 
 | configuration | bench | runs | minutes a run | core-minutes |
 |---|---|---|---|---|
-| vigrel | modulator_levels | 5 | 14.4 | 71.9 |
-| vigrel | modulator_dc_neg | 3 | 14.8 | 44.4 |
-| vigrel | modulator_dc | 3 | 14.2 | 42.7 |
-| vigrel | integ1_offset | 30 | 0.4 | 11.7 |
-| vigrel_top | vigrel_top | 3 | 2.6 | 7.8 |
-| vigrel | model_agreement | 3 | 1.7 | 5.0 |
-| vigrel fault ota1_pair_short | model_sndr | 3 | 1.3 | 4.0 |
-| vigrel | model_sndr | 3 | 1.3 | 4.0 |
+| vigrel | modulator_levels | 5 | 14.1 | 70.7 |
+| vigrel | modulator_dc | 3 | 13.9 | 41.7 |
+| vigrel | modulator_dc_neg | 3 | 13.8 | 41.3 |
+| vigrel | integ1_offset | 30 | 0.3 | 10.3 |
+| vigrel_top | vigrel_top | 3 | 2.7 | 8.0 |
+| vigrel | model_agreement | 3 | 1.8 | 5.2 |
+| vigrel fault ota1_pair_short | model_sndr | 3 | 1.3 | 3.8 |
+| vigrel | model_sndr | 3 | 1.2 | 3.5 |
 | integ2 | integ2_block | 3 | 0.8 | 2.5 |
-| vigrel | integ1_settle | 3 | 0.6 | 1.9 |
 | integ1 | integ1_block | 3 | 0.6 | 1.8 |
+| vigrel | integ1_settle | 3 | 0.6 | 1.8 |
 | vigrel fault ota1_miller_quarter | ota1_loop | 3 | 0.6 | 1.8 |
-| vigrel | ota1_loop | 3 | 0.5 | 1.6 |
-| clkgen | clkgen_block | 3 | 0.5 | 1.4 |
-| ota2 | ota2_block_cm | 3 | 0.4 | 1.3 |
-| vigrel | counter_flow | 1 | 1.1 | 1.1 |
-| vigrel | clkgen_gap | 3 | 0.3 | 1.0 |
-| other benches, each under 1 | | | | 4.3 |
-| all | | | | 209.9 |
+| vigrel | ota1_loop | 3 | 0.5 | 1.4 |
+| clkgen | clkgen_block | 3 | 0.4 | 1.2 |
+| ota2 | ota2_block_cm | 3 | 0.4 | 1.2 |
+| other benches, each under 1 | | | | 5.8 |
+| all | | | | 201.9 |
 
 ## Layout
 
@@ -470,9 +468,10 @@ CI runs `bash .ci/run`, which calls `make check`.
 Set-up on a machine of the kit image: `apt-get install tcl make rsync
 gnuplot-nox`, which .ci/run does too except for gnuplot-nox. `make sim` runs
 without gnuplot: it then prints the SNDR and the spectrum file's path and
-says that no picture was drawn. On the clean clone of c5cf38b, after that
-clone's CI build, with an empty HOME and no gnuplot, `make sim` ended with
-exit 0 in 76 s and printed SNDR 80.73 dB at tt and the spectrum's path.
+says that no picture was drawn. On the clean clone of 1cbb25c, after that
+clone's CI build, with an empty HOME and no gnuplot on its PATH, `make sim`
+ended with exit 0 in 79 s and printed SNDR 80.60 dB at tt (model, on that
+run's block benches) and the spectrum's path.
 
 The tools needed are ngspice 45 with the kit's OSDI models, xschem 3.4, Magic
 8.3 with the kit's technology, Netgen, KLayout with its Python module
